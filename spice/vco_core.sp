@@ -10,14 +10,14 @@
 * Tail, scaled with the band against the bias diode (50/0.5, nf 10)
 * -----------------------------------------------------------------------------
 
-* 28 units (5.6 mA) always on, 2 more with B0 and 6 more with B1, so band 3
-* gets 7.2 mA where its Rp is lowest and band 0 keeps its swing, its oxide
+* 30 units (6.0 mA) always on, 2 more with B0 and 6 more with B1, so band 3
+* gets 7.6 mA where its Rp is lowest and band 0 keeps its swing, its oxide
 * stress and the varactor's swing-dependent C down. L 0.5 for output
 * resistance against pushing; 5 um fingers as the diode.
-Xtaila  tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=700 l=0.5 nf=140
-+       ad=101.5 as=102.95 pd=740.6 ps=751.18
-Xtailb  tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=700 l=0.5 nf=140
-+       ad=101.5 as=102.95 pd=740.6 ps=751.18
+Xtaila  tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=750 l=0.5 nf=150
++       ad=108.75 as=110.2 pd=793.5 ps=804.08
+Xtailb  tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=750 l=0.5 nf=150
++       ad=108.75 as=110.2 pd=793.5 ps=804.08
 Xtail0  tail gate0 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20
 +       ad=14.5 as=15.95 pd=105.8 ps=116.38
 Xtail1  tail gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=60
@@ -67,9 +67,9 @@ Xrgn    gaten vss vss sky130_fd_pr__res_high_po w=0.69 l=8
 * -----------------------------------------------------------------------------
 
 * Well on VTUNE, source and drain on VSS, so the channel never inverts and C
-* falls monotonically as VTUNE rises. The kit's pfet conducts from gate to
-* source once the gate is some 0.8 V above it, which kills the tank Q at the
-* low end of VTUNE, so the gates are AC-coupled and biased at VDD/5.
+* falls monotonically as VTUNE rises. In accumulation the model's loss grows
+* with the square of L (Q near 9 at L 0.5), so the gates take only part of
+* the swing through the blocks below.
 * 3 um fingers; seven instances a side because of the kit's width bins.
 Xvarpa  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 +       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
@@ -100,41 +100,52 @@ Xvarnf  vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 Xvarng  vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 +       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
 
-* 7.2 pF blocks pass about 0.7 of the swing, which keeps the gates out of
-* conduction at the low end of VTUNE
-Xblkp   tankp vgp sky130_fd_pr__cap_mim_m3_1 w=60 l=60
-Xblkn   tankn vgn sky130_fd_pr__cap_mim_m3_1 w=60 l=60
-* 19 kOhm a side; the midpoint is a virtual ground for the tank
-Xrvp    vgp vvar vss sky130_fd_pr__res_high_po w=0.35 l=20
-Xrvn    vgn vvar vss sky130_fd_pr__res_high_po w=0.35 l=20
+* four 30 um units a side, about 7.5 pF, pass 0.7 of the swing
+Xblkpa  tankp vgp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xblkpb  tankp vgp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xblkpc  tankp vgp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xblkpd  tankp vgp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xblkna  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xblknb  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xblknc  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xblknd  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* 1 kOhm a side keeps the gate time constant near 60 ns and the
+* resistor noise under -120 dBc/Hz at 1 MHz
+Xrvp    vgp vvar vss sky130_fd_pr__res_high_po w=1.41 l=3
+Xrvn    vgn vvar vss sky130_fd_pr__res_high_po w=1.41 l=3
 
-* Varactor bias at VDD/5 from a 4 uA poly divider. It is flat over
-* temperature and process, and its rise with VDD adds C at the fast corner's
-* 1.98 V and takes it away at the slow corner's 1.62 V, which widens the
-* coverage at both ends.
-Xrvb    vdd vvar vss sky130_fd_pr__res_high_po w=0.35 l=400
-Xrvb2   vvar vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+* Varactor bias at half the VGS of an lvt replica of the pair at the pair's
+* current density, about 0.36 V. It follows the tank common mode over process
+* and temperature and not the supply, so the bands hold at both supply ends.
+* The divider's 1.4 kOhm keeps the node stiff after a VTUNE step.
+* one tail unit, 200 uA, of which some 80 uA reach the 7 um replica
+Xrep    vrep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10
++       ad=7.25 as=8.7 pd=52.9 ps=63.48
+Xrepd   vrep vrep vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=2
++       ad=1.015 as=2.03 pd=8.58 ps=17.16
+Xdiva   vrep vvar vss sky130_fd_pr__res_high_po w=1.41 l=8.6
+Xdivb   vvar vss vss sky130_fd_pr__res_high_po w=1.41 l=9.4
 Xcvb    vvar vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * -----------------------------------------------------------------------------
 * Fixed capacitance
 * -----------------------------------------------------------------------------
 
-* trims the bands onto the specification's range at the fast, hot corner
-Xcfp    tankp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-Xcfn    tankn vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* trims the bands onto the specification's range
+Xcfp    tankp vss sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+Xcfn    tankn vss sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
 
 * -----------------------------------------------------------------------------
 * Band bank
 * -----------------------------------------------------------------------------
 
-* 18.5 x 18.5 um units, 0.68 pF each; LSB one unit a side, MSB two
-Xc0p    tankp bank0p sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
-Xc0n    tankn bank0n sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
-Xc1pa   tankp bank1p sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
-Xc1pb   tankp bank1p sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
-Xc1na   tankn bank1n sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
-Xc1nb   tankn bank1n sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+* 19 x 19 um units, 0.72 pF each; LSB one unit a side, MSB two
+Xc0p    tankp bank0p sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+Xc0n    tankn bank0n sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+Xc1pa   tankp bank1p sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+Xc1pb   tankp bank1p sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+Xc1na   tankn bank1n sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+Xc1nb   tankn bank1n sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 
 * series switches, Q above 40 at 1.62 V and 125 C
 Xsw0    bank0p b0 bank0n vss sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=28
