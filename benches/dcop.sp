@@ -1,5 +1,5 @@
 * =============================================================================
-* dcop.sp   Operating point of the tail and the pairs, band 3
+* dcop.sp   Operating point of the tail, band 3
 * =============================================================================
 
 .include $ROOT/benches/macro_fixture.sp
@@ -15,38 +15,15 @@ alter vb1 dc = $vsup
 alter vtune dc = 0.8
 op
 
-* saturation margin |VDS| - |VDSAT| of each device
-set tail = ( xtaila xtailb xtail0 xtail1 )
-let current = 0
-let headroom = 10
-foreach device $tail
-  let id = @m.xdut.xcore.{$device}.msky130_fd_pr__pfet_01v8[id]
-  let margin = abs(@m.xdut.xcore.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
-  echo "$device: id $&id A, saturation margin $&margin V"
-  let current = current + abs(id)
-  if margin lt headroom
-    let headroom = margin
-  end
-end
-let pair = 10
-foreach device xmnp xmnn
-  let margin = abs(@m.xdut.xcore.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  echo "$device: saturation margin $&margin V"
-  if margin lt pair
-    let pair = margin
-  end
-end
-foreach device xmpp xmpn
-  let margin = abs(@m.xdut.xcore.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
-  echo "$device: saturation margin $&margin V"
-  if margin lt pair
-    let pair = margin
-  end
-end
-let tail_ma = 1000 * current
-echo "tail_ma = $&tail_ma"
+* The tail is read from node voltages, which the extracted core keeps. Its
+* VDSAT is the bias diode's, the same unit at the same gate voltage.
+let vsd = v(vdd) - v(xdut.xcore.tail)
+let vdsat = abs(@m.xdut.xbias.xdiode.msky130_fd_pr__pfet_01v8[vdsat])
+let headroom = vsd - vdsat
+let current = -1000 * i(vdd)
+echo "tail node $&vsd V below VDD, diode VDSAT $&vdsat V"
+echo "supply_ma = $&current"
 echo "tail_headroom_v = $&headroom"
-echo "pair_margin_v = $&pair"
 .endc
 
 .end

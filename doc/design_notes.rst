@@ -6,26 +6,44 @@ Each entry is a design failure met while building the macro, with its cause
 and the fix that was taken. Figures are from schematic simulations with the
 kit's models unless an entry says otherwise.
 
-1. Varactor gate conducting into its grounded source and drain
-==============================================================
+1. Varactor loss in accumulation
+================================
 
 The first core tied the varactor gates straight to the tank, as planned. At
 tt, 27 C the oscillator did not start in any band with VTUNE at 0.3 V, and
 after a kick it settled at 0.17 V peak differential.
 
-Cause. The kit's pfet_01v8 model conducts from gate to source and drain once
-the gate is some 0.7 V above them: 2.2 uA at 0.7 V and 0.87 mA at 1.2 V for a
-100/0.5 device, by an .op of the device alone. With source and drain on VSS
-and the gate at the tank common mode plus the swing, every positive peak
-drives the gate well into that region, and the small-signal Q of the device
-falls from about 90 at VTUNE 1.3 V to under 2 once the gate is 0.2 V above the
-well. Splitting the device into ten instances did not change it, so the loss
-is not the model's body resistance.
+Cause. The first explanation given here, that the kit's pfet_01v8 conducts
+from gate to source and drain, was wrong: its figures were those of a
+forward-biased p+ to n-well junction, as a test deck with swapped terminals
+gives. The device was checked again alone, in the netlist's own terminal
+order (drain, gate, source, well), with the deck below, at tt, 27 C and at
+ff, 125 C. The gate current is zero at every point. The loss is real, but it
+is the model's channel loss in accumulation: Q at 2 GHz is 24 with the gate
+at the well's potential and falls to 8 to 10 once the gate is 0.4 to 0.9 V
+above the well. It does not change with the finger width (nf 10 to 100 give
+Q 8.7 to 8.8 at 1.0 V on a 0.3 V well) and scales with the inverse square of
+L (Q 55, 22, 8.7, 4.3 and 2.1 at L 0.15, 0.25, 0.5, 1 and 2 um).
 
-Fix. The plan's fallback: each varactor bank is AC-coupled to the tank by a
-12.8 pF MIM block and its gates are biased through 19 kOhm of res_high_po from
-an lvt diode at about 0.37 V (0.29 V at 125 C). The tuning range is recovered
-with a larger varactor, six 1000/0.5 instances a side.
+::
+
+    Xv  0 g 0 w  sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=33
+    Vw  w 0 0.3
+    Vg  g 0 dc 0.3 ac 1
+    * gate 0 to 1.2 V, well 0 and 0.3 V: op for -i(vg), ac at 2 GHz for C, Q
+
+Fix. The varactors stay AC-coupled, so that they take only part of the tank
+swing into accumulation, behind four 30 um MIM units a side. A connection
+straight to the tank was tried again on the corrected reading, with the
+varactor bias network removed (whole analog macro on the schematic, outside
+CI, bands 0 and 3 at VTUNE 0.3 and 1.3 V, ss, 1.62 V, 125 C). With enough
+varactor for the bands' overlap the least amplitude was 0.14 V (two 1000/0.5
+a side), 0.21 V (four 1000/0.35), 0.47 V (three 1000/0.3) and 0.62 V (three
+1000/0.25, whose 2.3 to 1 C ratio leaves a band 163 MHz wide at tt, too
+narrow to cover the range with four bands). The tank common mode of 0.5 to
+0.6 V also places the steep part of the C-V near VTUNE 0.3 V, so half of each
+device is out of the window. The AC coupling was therefore kept, and its bias
+was made stiff and independent of the supply (note 7).
 
 2. Amplitude at the slow corner
 ===============================
@@ -36,7 +54,7 @@ VTUNE 0.3 V, ss, 1.62 V, 125 C was 0.01 V, and 0.27 V at VTUNE 1.3 V.
 Cause. The small-signal loop gain was near 1: gm of the lvt pair is 25 mS at
 2.9 mA and 125 C, the pfet pair passes only 0.65 of its gm through the coupling
 divider, and the tank Rp at that corner is under 90 ohm before the varactor and
-bank losses. The varactor's gate conduction (note 1) is the largest of the
+bank losses. The varactor's loss in accumulation (note 1) is the largest of the
 extra losses, and it grows with temperature.
 
 Attempt 1. The lvt pair was widened to 240/0.15, the pfet coupling capacitor
@@ -50,7 +68,7 @@ the rows (ss at both temperatures for the amplitude, ff at -40 C for the top
 and at 125 C for the bottom and the overlap) showed that the coupling of the
 varactor mattered most: a 7.2 pF block in place of 12.8 pF raised the
 amplitude at ss, 125 C from 0.36 to 0.51 V, because the varactor gates swing
-less into conduction, at the cost of tuning range. The tail current was made
+less into accumulation, at the cost of tuning range. The tail current was made
 to follow the band (27 units in band 0, 36 in band 3), which gives band 3 the
 current it needs and keeps band 0's large swing, and with it the varactor's
 swing-dependent C, down. The varactor bias became VDD/5 from a poly divider,
@@ -119,3 +137,35 @@ operating point of the test-mode bench, where TM is high and the header holds
 it there, lets it converge at once, and the run gives COUNT 40 in three
 minutes. The other benches keep gmin stepping, and the item stays in
 signoff/pending until the prescaler's nodes have DC paths.
+
+7. Varactor bias: settling, noise and the supply
+================================================
+
+The varactor gates were biased at VDD/5 from a 457 kOhm divider (73 kOhm
+Thevenin, 0.8 pF) through 19 kOhm a side. After a 0.1 V VTUNE step in band 1
+at tt the frequency moved 7.8 MHz at once and another 1.2 MHz over the next
+1.3 us, because the VTUNE step pulls the gate nodes and the shared bias node
+through the varactors. The 19 kOhm resistors, with the 12 pF of each gate node
+a pole near 700 kHz, left about 10 nV/rtHz on each gate at 1 MHz. Since the
+bias followed VDD, the band edges moved with the supply, and crossings of a
+fast corner at 1.62 V or a slow one at 1.98 V lost the margin that the locked
+corners' pairing gave (the slow corner at 1.98 V, -40 C read 2.1489 GHz at
+the top of band 0).
+
+Fix. The bias is now half the VGS of an nfet_01v8_lvt replica fed with one
+tail unit, at about the pair's current density, through a 2.7 and 2.9 kOhm
+res_high_po divider, and reaches each gate through 1 kOhm. It gives 0.355 V
+at tt, 27 C, follows the tank common mode over process and temperature, and
+does not follow the supply. The tuneport bench measures the settling, the
+VTUNE pin capacitance and the gate noise as a phase-noise contribution.
+With this bias, the band edges at 1.62 and 1.98 V differ by under 3 MHz at
+the slow corner at -40 C and at the fast corner at 125 C, and supply pushing
+at tt fell from 29.8 to 6.5 MHz/V.
+
+The tail was raised by two units in every band (30, 32, 36 and 38 units,
+6.0 to 7.6 mA), the bank units went from 18.5 to 19 um and the fixed MIM
+from 14 to 11.5 um, which re-centre the bands for the new bias and give
+band 0 and band 3 amplitude at ss, 1.62 V, 125 C (0.54 V or more without
+mismatch, whole analog macro on the schematic outside CI). The replica and
+the two tail units raise the power at tt, 1.8 V, 27 C in band 3 from 14.4 to
+15.4 mW.

@@ -1,5 +1,5 @@
 # =============================================================================
-# figures.test   Bench figures: band overlap, pushing slope, file checks
+# figures.test   Bench figures: bands, pushing, tuning port, file checks
 # =============================================================================
 
 package require tcltest 2.5
@@ -227,6 +227,55 @@ test testmode-4 {a garbled count file fails} -setup {
 } -body {
     figures::testmode $scratch
 } -returnCodes error -match glob -result {*not a number*}
+
+# =============================================================================
+# Tuning port
+# =============================================================================
+
+test share-1 {share of a rising step} -body {
+    figures::share 2.00e9 2.02e9 2.015e9
+} -result 75.0
+
+test share-2 {share of a falling step keeps its sign} -body {
+    list [figures::share 2.02e9 2.00e9 2.005e9] [figures::share 2.00e9 2.02e9 1.995e9]
+} -result {75.0 -25.0}
+
+test share-3 {a step that does not move the frequency fails} -body {
+    figures::share 2.00e9 2.00e9 2.00e9
+} -returnCodes error -match glob -result {*moved the frequency*}
+
+# 200 MHz/V with 10 nV/rtHz on each gate, uncorrelated: the sum has 200e-18,
+# a gain of 100 MHz/V gives 2 Hz^2/Hz, and 2 / (2 * 1e12) is -120 dBc/Hz.
+test gatenoise-1 {uncorrelated gates} -body {
+    format %.3f [figures::gate_noise_dbc 200e6 10e-9 10e-9 [expr {sqrt(2) * 10e-9}] 1e6]
+} -result -120.000
+
+# The same noise on both gates, with no difference, counts twice as much
+# power in the sum as uncorrelated noise: 3 dB more.
+test gatenoise-2 {common noise on both gates} -body {
+    format %.3f [figures::gate_noise_dbc 200e6 10e-9 10e-9 0 1e6]
+} -result -116.990
+
+test gatenoise-3 {a tenfold offset is 20 dB lower, a doubled gain 6 dB higher} -body {
+    set base [figures::gate_noise_dbc 200e6 10e-9 10e-9 0 1e6]
+    list [format %.2f [expr {[figures::gate_noise_dbc 200e6 10e-9 10e-9 0 1e7] - $base}]] \
+        [format %.2f [expr {[figures::gate_noise_dbc 400e6 10e-9 10e-9 0 1e6] - $base}]]
+} -result {-20.00 6.02}
+
+test gatenoise-4 {a difference larger than the gates allow fails} -body {
+    figures::gate_noise_dbc 200e6 10e-9 10e-9 30e-9 1e6
+} -returnCodes error -match glob -result {*no common part*}
+
+test gatenoise-5 {a garbled density fails} -body {
+    figures::gate_noise_dbc 200e6 nan 10e-9 0 1e6
+} -returnCodes error -match glob -result {*not a number*}
+
+test tuneport-1 {a missing noise file fails} -setup {
+    file delete -force [file join $scratch tuneport]
+    file mkdir [file join $scratch tuneport]
+} -body {
+    figures::tuneport [file join $scratch tuneport]
+} -returnCodes error -match glob -result {*not written*}
 
 file delete -force $scratch
 cleanupTests

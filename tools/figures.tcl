@@ -285,16 +285,78 @@ proc figures::testmode {folder} {
 }
 
 # =============================================================================
+# Tuning port
+# =============================================================================
+
+# Share of the final frequency step reached, in percent, from the frequencies
+# before the step, long after it and at the time of interest
+proc figures::share {before after reached} {
+    set step [expr {$after - $before}]
+    if {abs($step) < 1e-5 * abs($before)} {
+        error "figures: the VTUNE step moved the frequency by [format %.3g $step] Hz only"
+    }
+    return [expr {100.0 * ($reached - $before) / $step}]
+}
+
+# Phase noise at the offset, in dBc/Hz, from the noise densities (V/rtHz) of
+# the two varactor gates and of their difference. Each gate moves its own
+# side's C, which is half the tank's, so a gate's gain is half the VTUNE gain.
+# The sum's density comes from the three as 2 Sp + 2 Sn - Sd.
+proc figures::gate_noise_dbc {gain positive negative difference offset} {
+    foreach value [list $gain $positive $negative $difference $offset] {
+        if {![waveform::decimal $value]} {
+            error "figures: \"$value\" is not a number"
+        }
+    }
+    if {$offset <= 0} {
+        error "figures: the offset must be positive"
+    }
+    set sum [expr {2 * $positive**2 + 2 * $negative**2 - $difference**2}]
+    if {$sum <= 0} {
+        error "figures: the gate noise densities give no common part"
+    }
+    set frequency_noise [expr {($gain / 2.0)**2 * $sum}]
+    if {$frequency_noise <= 0} {
+        error "figures: the gate has no gain to frequency"
+    }
+    return [expr {10 * log10($frequency_noise / (2.0 * $offset**2))}]
+}
+
+proc figures::tuneport {folder} {
+    set signal [tank [file $folder tuneport_step.txt]]
+    foreach {name from to} {before 234e-9 250e-9 reached 442e-9 458e-9 final 734e-9 750e-9} {
+        set $name [waveform::frequency $signal -from $from -to $to]
+        puts [format "%s: %.5f GHz" $name [expr {[set $name] / 1e9}]]
+    }
+    set gain [expr {($final - $before) / 0.1}]
+    puts [format "kvco_mhz_per_v = %.2f" [expr {$gain / 1e6}]]
+    puts [format "settle_pct = %.2f" [share $before $final $reached]]
+
+    set densities {}
+    foreach side {p n d} {
+        set signals [waveform::read [file $folder tuneport_noise_$side.txt]]
+        if {[llength $signals] != 1} {
+            error "figures: tuneport_noise_$side.txt holds [llength $signals] vectors, not one"
+        }
+        lappend densities [waveform::at [lindex $signals 0] 1e6]
+    }
+    lassign $densities positive negative difference
+    puts [format "gate noise at 1 MHz: %.3f, %.3f nV/rtHz, difference %.3f nV/rtHz" \
+        [expr {$positive * 1e9}] [expr {$negative * 1e9}] [expr {$difference * 1e9}]]
+    puts [format "bias_noise_dbc = %.2f" [gate_noise_dbc $gain $positive $negative $difference 1e6]]
+}
+
+# =============================================================================
 # Entry
 # =============================================================================
 
 if {[info exists argv0] && [::file tail $argv0] eq [::file tail [info script]]} {
     if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh tools/figures.tcl bands|amplitude|startup|pushing|sweep|peakdet|testmode FOLDER"
+        puts stderr "usage: tclsh tools/figures.tcl bands|amplitude|startup|pushing|sweep|peakdet|testmode|tuneport FOLDER"
         exit 2
     }
     lassign $argv bench folder
-    if {$bench ni {bands amplitude startup pushing sweep peakdet testmode}} {
+    if {$bench ni {bands amplitude startup pushing sweep peakdet testmode tuneport}} {
         puts stderr "figures: unknown bench \"$bench\""
         exit 2
     }
