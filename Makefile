@@ -10,7 +10,7 @@ CORNER  ?= tt_027C_1v80
 # benches of the typical whole-circuit run
 TYPICAL := testmode bands power startup
 
-.PHONY: all rtl typical check signoff clean
+.PHONY: all rtl typical crossings check signoff clean
 
 all: typical
 
@@ -33,6 +33,11 @@ typical: rtl
 
 signoff: rtl
 	$(SIGNOFF) run $(CONFIG)
+
+# each block's bench at the crossings of process, passives and supply,
+# outside CI, three simulations at once
+crossings: rtl
+	$(TCLSH) tools/crossings.tcl -signoff $(SIGNOFF)
 
 # =============================================================================
 # Tests
