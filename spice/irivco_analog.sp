@@ -29,11 +29,10 @@ Xdiv    psin tm pclk vdd vss prescaler
 * Wire loads
 * -----------------------------------------------------------------------------
 
-* 150 um of top-metal feed to the spiral and 100 um across the core, a side
-Cwtp    tankp vss 40f
-Cwtn    tankn vss 40f
-* tail gate across the tail array
-Cwvbp   vbp   vss 30f
+* 150 um of top-metal feed from the core's edge to the spiral, a side; the
+* wiring inside the drawn core comes with its extracted view
+Cwtp    tankp vss 24f
+Cwtn    tankn vss 24f
 * buffer taps and outputs to the macro edge
 Cwpsin  psin  vss 10f
 Cwoutp  outp  vss 15f
