@@ -67,54 +67,36 @@ Xrgn    gaten vss vss sky130_fd_pr__res_high_po w=0.69 l=8
 * -----------------------------------------------------------------------------
 
 * Well on VTUNE, source and drain on VSS, so the channel never inverts and C
-* falls monotonically as VTUNE rises. The kit's pfet conducts from gate to
-* source once the gate is some 0.8 V above it, which kills the tank Q at the
-* low end of VTUNE, so the gates are AC-coupled and biased at VDD/5.
+* falls monotonically as VTUNE rises. Gates on the tank nodes.
 * 3 um fingers; seven instances a side because of the kit's width bins.
-Xvarpa  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
+Xvarpa  vss tankp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 +       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarpb  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
+Xvarpb  vss tankp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 +       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarpc  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
+Xvarpc  vss tankp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 +       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarpd  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
+Xvarpd  vss tankp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 +       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarpe  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
+Xvarpe  vss tankp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 +       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarpf  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
+Xvarpf  vss tankp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 +       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarpg  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
+Xvarpg  vss tankp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 +       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarna  vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
+Xvarna  vss tankn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 +       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarnb  vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
+Xvarnb  vss tankn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 +       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarnc  vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
+Xvarnc  vss tankn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 +       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarnd  vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
+Xvarnd  vss tankn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 +       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarne  vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
+Xvarne  vss tankn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 +       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarnf  vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
+Xvarnf  vss tankn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 +       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarng  vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
+Xvarng  vss tankn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 +       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-
-* 7.2 pF blocks pass about 0.7 of the swing, which keeps the gates out of
-* conduction at the low end of VTUNE
-Xblkp   tankp vgp sky130_fd_pr__cap_mim_m3_1 w=60 l=60
-Xblkn   tankn vgn sky130_fd_pr__cap_mim_m3_1 w=60 l=60
-* 19 kOhm a side; the midpoint is a virtual ground for the tank
-Xrvp    vgp vvar vss sky130_fd_pr__res_high_po w=0.35 l=20
-Xrvn    vgn vvar vss sky130_fd_pr__res_high_po w=0.35 l=20
-
-* Varactor bias at VDD/5 from a 4 uA poly divider. It is flat over
-* temperature and process, and its rise with VDD adds C at the fast corner's
-* 1.98 V and takes it away at the slow corner's 1.62 V, which widens the
-* coverage at both ends.
-Xrvb    vdd vvar vss sky130_fd_pr__res_high_po w=0.35 l=400
-Xrvb2   vvar vss vss sky130_fd_pr__res_high_po w=0.35 l=100
-Xcvb    vvar vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * -----------------------------------------------------------------------------
 * Fixed capacitance

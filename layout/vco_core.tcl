@@ -1,0 +1,1326 @@
+# =============================================================================
+# vco_core.tcl   Magic layout of the irivco VCO core
+# =============================================================================
+#
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/vco_core.tcl
+# Writes build/layout/vco_core.gds. Coordinates are in um, with x = 0 on the
+# axis between the tankp half (x < 0) and the tankn half (x > 0).
+
+# =============================================================================
+# Device sizes (spice/vco_core.sp)
+# =============================================================================
+
+# MOSFETs: total width, length and fingers of one schematic instance
+set size(pair_n)    {w 240  l 0.15 nf 48}
+set size(pair_p)    {w 300  l 0.15 nf 60}
+set size(tail)      {w 700  l 0.5  nf 140}
+set size(tail_b0)   {w 100  l 0.5  nf 20}
+set size(tail_b1)   {w 300  l 0.5  nf 60}
+set size(switch_b0) {w 140  l 0.15 nf 28}
+set size(switch_b1) {w 280  l 0.15 nf 56}
+set size(pulldown)  {w 4    l 0.15 nf 1}
+set size(tg_n)      {w 2    l 0.15 nf 1}
+set size(tg_p)      {w 2    l 0.15 nf 1}
+set size(tail_off)  {w 1    l 0.15 nf 1}
+set size(inv_p)     {w 1    l 0.15 nf 1}
+set size(inv_n)     {w 0.42 l 0.15 nf 1}
+
+# Varactors: instances a side, each gate on its tank node
+set size(varactor)  {count 7 w 1000 l 0.5 nf 333}
+
+# MIM capacitors (w x l in um, each at most 30 x 30) and units a side
+set size(coupling)  {w 28   l 28}
+set size(fixed)     {w 14   l 14}
+set size(bank)      {w 18.5 l 18.5}
+set size(bank_lsb)  1
+set size(bank_msb)  2
+
+# res_high_po: width and length in um
+set size(gate_res)  {w 0.69 l 8}
+set size(divider)   {w 0.35 l 50}
+set size(bank_bias) {w 0.35 l 60}
+
+# =============================================================================
+# Arrangement
+# =============================================================================
+
+# pair segments a row, two rows in a checkerboard
+set arrange(pair_n)    4
+set arrange(pair_p)    6
+# tail segments a row, fingers a segment
+set arrange(tail_cols) 6
+set arrange(tail_nf)   10
+# varactor fingers a row
+set arrange(var_cols)  21
+set arrange(var_tiles) 4
+# bank switch segments, each mirrored about the axis
+set arrange(switch_b0) 2
+set arrange(switch_b1) 4
+
+# =============================================================================
+# Drawing helpers
+# =============================================================================
+
+namespace path {::tcl::mathop ::tcl::mathfunc}
+
+# Magic's internal grid is 5 nm
+proc grid {value} {
+    return [expr {round($value * 200)}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [grid [min $x0 $x1]] [grid [min $y0 $y1]] [grid [max $x0 $x1]] [grid [max $y0 $y1]]
+    paint $layer
+}
+
+# cut: smallest square, lower metal and its margin, upper metal and its margin
+array set cut {
+    mcon {0.17 li 0     m1 0.06}
+    via1 {0.26 m1 0.03  m2 0.03}
+    via2 {0.28 m2 0.045 m3 0.025}
+    via3 {0.32 m3 0.03  m4 0.005}
+    via4 {1.18 m4 0     m5 0.12}
+}
+
+# A contact centred on (x, y), at least w x h. The lower and upper metals grow
+# by their margins only along the given directions (h, v or hv), so that a
+# via on a narrow strip does not widen it across.
+proc via {kind x y {w 0} {h 0} {lower hv} {upper hv}} {
+    global cut
+    lassign $cut($kind) side low low_margin up up_margin
+    set w [max $w $side]
+    set h [max $h $side]
+    set x0 [- $x [/ $w 2.0]]
+    set x1 [+ $x [/ $w 2.0]]
+    set y0 [- $y [/ $h 2.0]]
+    set y1 [+ $y [/ $h 2.0]]
+    rect $kind $x0 $y0 $x1 $y1
+    foreach {layer margin direction} [list $low $low_margin $lower $up $up_margin $upper] {
+        set dx [expr {[string match *h* $direction] ? $margin : 0}]
+        set dy [expr {[string match *v* $direction] ? $margin : 0}]
+        rect $layer [- $x0 $dx] [- $y0 $dy] [+ $x1 $dx] [+ $y1 $dy]
+    }
+}
+
+proc middle {pair} {
+    return [expr {([lindex $pair 0] + [lindex $pair 1]) / 2.0}]
+}
+
+# stacked vias from metal `from` up to metal `to` over one rectangle
+proc stack {from to x0 y0 x1 y1} {
+    set x [/ [+ $x0 $x1] 2.0]
+    set y [/ [+ $y0 $y1] 2.0]
+    set w [abs [- $x1 $x0]]
+    set h [abs [- $y1 $y0]]
+    for {set level $from} {$level < $to} {incr level} {
+        via via$level $x $y $w $h
+    }
+}
+
+proc label_port {name layer x0 y0 x1 y1 index} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make $index
+}
+
+# =============================================================================
+# Generated devices
+# =============================================================================
+
+# Each distinct device is generated once and then placed by its origin, which
+# the generators put at the device centre.
+proc generate {type params} {
+    global generated
+    set key [list $type {*}$params]
+    if {![info exists generated($key)]} {
+        box values 0 0 0 0
+        magic::gencell sky130::$type scratch_device {*}$params
+        set def [instance list celldef scratch_device]
+        select cell scratch_device
+        lassign [box values] x0 y0 x1 y1
+        delete
+        select clear
+        set generated($key) [list $def [* 0.005 [- $x1 $x0]] [* 0.005 [- $y1 $y0]]]
+    }
+    return $generated($key)
+}
+
+proc place {def x y {orientation 0}} {
+    box values 0 0 0 0
+    getcell $def $orientation child 0 0 parent [expr {round($x * 200)}] [expr {round($y * 200)}]
+    select clear
+}
+
+# A MOSFET of nf fingers, each w wide, with no guard ring. Returns a dict
+# with the cell, the finger pitch, the x of every source or drain strip and
+# of every gate, and the y of the poly contact rows, all from the centre,
+# where the generator puts the origin. The pitch comes from two and three
+# fingers, since one finger gets both poly contacts and a different outline.
+proc mos {type w l nf {extra {}}} {
+    set params [list w $w l $l nf $nf guard 0 {*}$extra]
+    lassign [generate $type $params] def width height
+    lassign [generate $type [dict merge $params {nf 2}]] - two
+    lassign [generate $type [dict merge $params {nf 3}]] - three
+    set pitch [- $three $two]
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strips [expr {($k - $nf / 2.0) * $pitch}]
+    }
+    set gates {}
+    for {set k 0} {$k < $nf} {incr k} {
+        lappend gates [expr {($k - ($nf - 1) / 2.0) * $pitch}]
+    }
+    set contact [expr {[string match *pfet* $type] ? 0.32 : 0.275}]
+    set pad [+ [/ [max [- $l 0.16] 0.17] 2.0] 0.06]
+
+    # With no bottom poly contact the generator centres the outline, not
+    # the gate: the gate sits below the origin by half the difference
+    # between the top contact's reach and the bare poly end (0.13 um).
+    set shift 0
+    if {[dict exists $extra botc] && ![dict get $extra botc]} {
+        set shift [expr {-round(($contact + 0.085 + 0.08 - 0.13) / 2.0 / 0.005) * 0.005}]
+    }
+    return [dict create def $def pitch $pitch width $width height $height \
+        strips $strips gates $gates w $w l $l nf $nf shift $shift \
+        pad_y [+ [/ $w 2.0] $contact] pad_half $pad]
+}
+
+# m1 strap over a row of poly contacts, from the first gate to the last
+proc gate_strap {device x y side {extend {}}} {
+    set gates [dict get $device gates]
+    set half [dict get $device pad_half]
+    set yc [expr {$y + ($side eq "top" ? 1 : -1) * [dict get $device pad_y]}]
+    set x0 [+ $x [lindex $gates 0] -$half]
+    set x1 [+ $x [lindex $gates end] $half]
+    if {$extend ne ""} {
+        set x0 [min $x0 [lindex $extend 0]]
+        set x1 [max $x1 [lindex $extend 1]]
+    }
+    rect m1 $x0 [- $yc 0.13] $x1 [+ $yc 0.13]
+    return $yc
+}
+
+# via1 from source or drain strip k to an m2 bus at height y
+proc strip_via {device x k y} {
+    via via1 [+ $x [lindex [dict get $device strips] $k]] $y 0 0 v h
+}
+
+# =============================================================================
+# Rings and wells
+# =============================================================================
+
+# Tap ring whose contacts run on the given centre lines, with m1 over it
+proc ring {kind x0 y0 x1 y1} {
+    lassign [list [min $x0 $x1] [min $y0 $y1] [max $x0 $x1] [max $y0 $y1]] x0 y0 x1 y1
+    if {$kind eq "p"} {
+        set contact psc
+        set diffusion psd
+    } else {
+        set contact nsc
+        set diffusion nsd
+        rect nwell [- $x0 0.5] [- $y0 0.5] [+ $x1 0.5] [+ $y1 0.5]
+    }
+    box values [grid $x0] [grid $y0] [grid $x1] [grid $y1]
+    tech unlock *
+    sky130::guard_ring_draw $contact $diffusion
+    tech revert
+    foreach {a0 b0 a1 b1} [list $x0 $y0 $x1 $y0  $x0 $y1 $x1 $y1] {
+        rect mcon [+ $a0 0.3] [- $b0 0.085] [- $a1 0.3] [+ $b1 0.085]
+        rect m1 [- $a0 0.2] [- $b0 0.2] [+ $a1 0.2] [+ $b1 0.2]
+    }
+    foreach {a0 b0 a1 b1} [list $x0 $y0 $x0 $y1  $x1 $y0 $x1 $y1] {
+        rect mcon [- $a0 0.085] [+ $b0 0.3] [+ $a1 0.085] [- $b1 0.3]
+        rect m1 [- $a0 0.2] [- $b0 0.2] [+ $a1 0.2] [+ $b1 0.2]
+    }
+}
+
+# Vertical tap column with m1 over its full length
+proc tap_column {kind x y0 y1} {
+    set diffusion [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
+    rect $diffusion [- $x 0.085] $y0 [+ $x 0.085] $y1
+    rect li [- $x 0.085] $y0 [+ $x 0.085] $y1
+    rect $contact [- $x 0.085] [+ $y0 0.3] [+ $x 0.085] [- $y1 0.3]
+    rect mcon [- $x 0.085] [+ $y0 0.3] [+ $x 0.085] [- $y1 0.3]
+    rect m1 [- $x 0.15] [+ $y0 0.1] [+ $x 0.15] [- $y1 0.1]
+}
+
+# Horizontal tap row through a channel, joining the ring at both ends. It
+# has no metal of its own, since the ring carries the current.
+proc tap_row {kind x0 x1 y} {
+    set diffusion [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
+    rect $diffusion $x0 [- $y 0.085] $x1 [+ $y 0.085]
+    rect li $x0 [- $y 0.085] $x1 [+ $y 0.085]
+    rect $contact [+ $x0 0.5] [- $y 0.085] [- $x1 0.5] [+ $y 0.085]
+}
+
+# =============================================================================
+# Cross-coupled pair
+# =============================================================================
+
+# Two rows of segments in a checkerboard, so that device A (drain on the
+# tankp side) and device B share one centroid, with a dummy at each row end.
+# nets: source, drain and gate of A and of B, and the well or substrate net.
+# The tank bars are inside, no nearer the axis than inner_min, and the gate
+# bars outside, or the source bars where the gates are the tank nodes.
+# Returns the block's outline and the x of its bars.
+proc pair_block {type sizes segments nets y0 inner_min {tail_bars {}}} {
+    dict with sizes {}
+    set finger [expr {double($w) / $nf}]
+    set per_segment [expr {$nf / $segments}]
+    set seg [mos $type $finger $l $per_segment]
+    set dummy [mos $type $finger $l 2]
+    lassign $nets source drain_a drain_b gate_a gate_b bulk
+    set pad [dict get $seg pad_y]
+
+    # segment and dummy centres in a row
+    set span [- [lindex [dict get $seg strips] end] [lindex [dict get $seg strips] 0]]
+    set step [+ $span 1.0]
+    set centres {}
+    for {set i 0} {$i < $segments} {incr i} {
+        lappend centres [expr {($i - ($segments - 1) / 2.0) * $step}]
+    }
+    set dummy_span [- [lindex [dict get $dummy strips] end] [lindex [dict get $dummy strips] 0]]
+    set dummy_x [+ [lindex $centres end] [/ $span 2.0] 1.0 [/ $dummy_span 2.0]]
+    set edge [+ $dummy_x [/ [dict get $dummy width] 2.0]]
+
+    # bars: tank inside, gate outside
+    set inner0 [max [+ $edge 0.6] $inner_min]
+    set inner1 [+ $inner0 2.0]
+    set outer0 [+ $inner1 0.6]
+    set outer1 [+ $outer0 1.0]
+    set bus_end $outer1
+    set ring_x [+ $bus_end 1.2]
+
+    # rows and channels from the bottom up
+    set channel 1.96
+    set row_pitch [+ [* 2 $pad] $channel]
+    set y_row0 [+ $y0 2.93 $pad]
+    set rows [list $y_row0 [+ $y_row0 $row_pitch]]
+
+    foreach y $rows r {0 1} {
+        # row buses over the diffusion
+        set bus_a [expr {$r == 0 ? $y + 1.6 : $y - 1.6}]
+        set bus_b [expr {$r == 0 ? $y - 1.6 : $y + 1.6}]
+        set source_x1 [expr {$source eq $bulk ? $ring_x + 0.3 : $bus_end}]
+        rect m2 -$source_x1 [- $y 0.5] $source_x1 [+ $y 0.5]
+        rect m2 -$bus_end [- $bus_a 0.5] $bus_end [+ $bus_a 0.5]
+        rect m2 -$bus_end [- $bus_b 0.5] $bus_end [+ $bus_b 0.5]
+
+        set i -1
+        foreach x $centres {
+            incr i
+            set device [expr {($i + $r) % 2 == 0 ? "a" : "b"}]
+            place [dict get $seg def] $x $y
+            for {set k 0} {$k <= $per_segment} {incr k} {
+                if {$k % 2 == 0} {
+                    strip_via $seg $x $k $y
+                } else {
+                    strip_via $seg $x $k [set bus_$device]
+                }
+            }
+            set top [gate_strap $seg $x $y top]
+            set bottom [gate_strap $seg $x $y bottom]
+
+            # risers into the channel buses: the lower bus of a channel takes
+            # the gate of A, the upper one the gate of B
+            set net [expr {$device eq "a" ? "a" : "b"}]
+            set up_x [- $x 1.0]
+            set down_x [+ $x 1.0]
+            set above [expr {$net eq "a" ? $top + 0.63 : $top + 1.33}]
+            set below [expr {$net eq "a" ? $bottom - 1.33 : $bottom - 0.63}]
+            rect m1 [- $up_x 0.13] $top [+ $up_x 0.13] [+ $above 0.16]
+            via via1 $up_x $above 0 0 v h
+            rect m1 [- $down_x 0.13] [- $below 0.16] [+ $down_x 0.13] $bottom
+            via via1 $down_x $below 0 0 v h
+        }
+
+        # dummies: every terminal on the bulk net through one m1 plate
+        foreach side {-1 1} {
+            set x [* $side $dummy_x]
+            place [dict get $dummy def] $x $y
+            set half_x [/ [dict get $dummy width] 2.0]
+            set half_y [+ $pad 0.13]
+            rect m1 [- $x $half_x] [- $y $half_y] [+ $x $half_x] [+ $y $half_y]
+            rect m1 [* $side $ring_x] [- $y 0.3] $x [+ $y 0.3]
+        }
+    }
+
+    # channel buses: below row 0, between the rows, above row 1
+    set bottom0 [- [lindex $rows 0] $pad]
+    set top0 [+ [lindex $rows 0] $pad]
+    set top1 [+ [lindex $rows 1] $pad]
+    set gate_buses [list \
+        a [- $bottom0 1.33] b [- $bottom0 0.63] \
+        a [+ $top0 0.63]    b [+ $top0 1.33] \
+        a [+ $top1 0.63]    b [+ $top1 1.33]]
+    foreach {net y} $gate_buses {
+        rect m2 -$bus_end [- $y 0.2] $bus_end [+ $y 0.2]
+    }
+
+    set y_low [- $bottom0 1.33 0.2 0.6]
+    set y_high [+ $top1 1.33 0.2 0.6]
+
+    # bars: the tank inside; gates outside unless they are the tank nodes
+    rect m3 -$inner1 $y_low -$inner0 $y_high
+    rect m3 $inner0 $y_low $inner1 $y_high
+    set middle [/ [+ $inner0 $inner1] 2.0]
+    foreach y $rows r {0 1} {
+        set bus_a [expr {$r == 0 ? $y + 1.6 : $y - 1.6}]
+        set bus_b [expr {$r == 0 ? $y - 1.6 : $y + 1.6}]
+        via via2 -$middle $bus_a 1.8 0.8
+        via via2 $middle $bus_b 1.8 0.8
+    }
+    set outside [/ [+ $outer0 $outer1] 2.0]
+    set gate_middle [expr {$gate_a eq $drain_b ? $middle : $outside}]
+    rect m3 -$outer1 $y_low -$outer0 $y_high
+    rect m3 $outer0 $y_low $outer1 $y_high
+    # the gate of B is on the A side, since B's gate is driven from A's drain
+    foreach {net y} $gate_buses {
+        if {$net eq "b"} {
+            via via2 -$gate_middle $y 0.8 0.28
+        } else {
+            via via2 $gate_middle $y 0.8 0.28
+        }
+    }
+
+    # source to the outer bars and the ring, or to the tail bars
+    foreach y $rows {
+        if {$source eq $bulk} {
+            via via1 -$ring_x $y 0.26 0.8
+            via via1 $ring_x $y 0.26 0.8
+            via via2 -$outside $y 0.8 0.8
+            via via2 $outside $y 0.8 0.8
+        }
+    }
+    foreach x $tail_bars {
+        foreach y $rows {
+            via via2 $x $y 0.6 0.8
+        }
+    }
+
+    ring [expr {$bulk eq "vss" ? "p" : "n"}] -$ring_x [- $y_low 0.3] $ring_x [+ $y_high 0.3]
+    return [dict create x0 [- -$ring_x 0.5] x1 [+ $ring_x 0.5] y0 [- $y_low 0.8] \
+        y1 [+ $y_high 0.8] inner [list $inner0 $inner1] outer [list $outer0 $outer1] \
+        rows $rows y_low $y_low y_high $y_high]
+}
+
+# =============================================================================
+# Tail array
+# =============================================================================
+
+# Segments of one gate net each, mirrored about the axis. The band segments
+# are spread over the rows. Returns the block outline and its bars.
+proc tail_block {y0 tail_bars} {
+    global size arrange
+    set columns $arrange(tail_cols)
+    set per_segment $arrange(tail_nf)
+    set finger [expr {double([dict get $size(tail) w]) / [dict get $size(tail) nf]}]
+    set l [dict get $size(tail) l]
+    set counts [list \
+        vbp   [expr {2 * [dict get $size(tail) nf] / $per_segment}] \
+        gate0 [expr {[dict get $size(tail_b0) nf] / $per_segment}] \
+        gate1 [expr {[dict get $size(tail_b1) nf] / $per_segment}]]
+    set total [+ {*}[dict values $counts]]
+    if {$total % $columns != 0 || $columns % 2 != 0} {
+        error "tail: $total segments do not fill rows of $columns"
+    }
+    set rows [/ $total $columns]
+    set half [/ $columns 2]
+
+    # band segments first, one mirrored pair at a time, spread over the rows
+    array set slot {}
+    foreach net {gate1 gate0} {
+        set pairs [/ [dict get $counts $net] 2]
+        for {set i 0} {$i < $pairs} {incr i} {
+            set r [expr {int(($i + 0.5) * $rows / $pairs)}]
+            foreach c [list 1 [- $half 1] 0] {
+                if {![info exists slot($r,$c)]} {
+                    set slot($r,$c) $net
+                    break
+                }
+            }
+        }
+    }
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $half} {incr c} {
+            if {![info exists slot($r,$c)]} {
+                set slot($r,$c) vbp
+            }
+        }
+    }
+
+    set seg [mos sky130_fd_pr__pfet_01v8 $finger $l $per_segment]
+    set dummy [mos sky130_fd_pr__pfet_01v8 $finger $l 2]
+    set pad [dict get $seg pad_y]
+    set span [- [lindex [dict get $seg strips] end] [lindex [dict get $seg strips] 0]]
+    set step [+ $span 1.0]
+    set dummy_span [- [lindex [dict get $dummy strips] end] [lindex [dict get $dummy strips] 0]]
+    set dummy_x [expr {($half - 0.5) * $step + $span / 2.0 + 1.0 + $dummy_span / 2.0}]
+    set edge [+ $dummy_x [/ [dict get $dummy width] 2.0]]
+    set inner0 [+ $edge 0.6]
+    set inner1 [+ $inner0 1.0]
+    set outer0 [+ $inner1 0.6]
+    set outer1 [+ $outer0 1.0]
+    set ring_x [+ $outer1 1.2]
+
+    set pitch [+ [* 2 $pad] 2.45]
+    set y_first [+ $y0 1.3 $pad]
+    set buses {vbp 0.63 gate0 1.33 gate1 2.03}
+    for {set r 0} {$r < $rows} {incr r} {
+        set y [+ $y_first [* $r $pitch]]
+        set vdd_bus [- $y 1.3]
+        set tail_bus [+ $y 1.3]
+        rect m2 [- -$ring_x 0.3] [- $vdd_bus 0.8] [+ $ring_x 0.3] [+ $vdd_bus 0.8]
+        rect m2 -$outer1 [- $tail_bus 0.8] $outer1 [+ $tail_bus 0.8]
+        via via1 -$ring_x $vdd_bus 0.26 1.2
+        via via1 $ring_x $vdd_bus 0.26 1.2
+        foreach x $tail_bars {
+            via via2 $x $tail_bus 0.6 1.2
+        }
+
+        for {set c 0} {$c < $columns} {incr c} {
+            set x [expr {($c - ($columns - 1) / 2.0) * $step}]
+            set net $slot($r,[min $c [- $columns 1 $c]])
+            place [dict get $seg def] $x $y
+            for {set k 0} {$k <= $per_segment} {incr k} {
+                strip_via $seg $x $k [expr {$k % 2 == 0 ? $vdd_bus : $tail_bus}]
+            }
+            set top [gate_strap $seg $x $y top]
+            set riser [expr {$x - $step / 4.0}]
+            set bus [+ $top [dict get $buses $net]]
+            rect m1 [- $riser 0.13] $top [+ $riser 0.13] [+ $bus 0.16]
+            via via1 $riser $bus 0 0 v h
+        }
+        foreach {net offset} $buses {
+            set bus [+ $y $pad $offset]
+            rect m2 -$outer1 [- $bus 0.2] $outer1 [+ $bus 0.2]
+        }
+        tap_row n -$ring_x $ring_x [+ $y $pad 1.0]
+
+        foreach side {-1 1} {
+            set x [* $side $dummy_x]
+            place [dict get $dummy def] $x $y
+            set half_x [/ [dict get $dummy width] 2.0]
+            set half_y [+ $pad 0.13]
+            rect m1 [- $x $half_x] [- $y $half_y] [+ $x $half_x] [+ $y $half_y]
+            rect m1 [* $side $ring_x] [- $y 0.3] $x [+ $y 0.3]
+        }
+    }
+
+    # gate bars: vbp inside on both sides, gate0 outside on the tankp side,
+    # gate1 outside on the tankn side
+    set y_low [- $y_first $pad 0.2]
+    set y_high [expr {$y_first + ($rows - 1) * $pitch + $pad + 2.03 + 0.6}]
+    rect m3 -$inner1 $y_low -$inner0 $y_high
+    rect m3 $inner0 $y_low $inner1 $y_high
+    rect m3 -$outer1 $y_low -$outer0 $y_high
+    rect m3 $outer0 $y_low $outer1 $y_high
+    set middle [/ [+ $inner0 $inner1] 2.0]
+    set outside [/ [+ $outer0 $outer1] 2.0]
+    for {set r 0} {$r < $rows} {incr r} {
+        set base [+ $y_first [* $r $pitch] $pad]
+        via via2 -$middle [+ $base 0.63] 0.8 0.28
+        via via2 $middle [+ $base 0.63] 0.8 0.28
+        via via2 -$outside [+ $base 1.33] 0.8 0.28
+        via via2 $outside [+ $base 2.03] 0.8 0.28
+    }
+
+    # vdd bars over the ring sides
+    foreach side {-1 1} {
+        set x [* $side $ring_x]
+        rect m3 [- $x 0.5] [- $y_low 0.5] [+ $x 0.5] [+ $y_high 0.3]
+        for {set r 0} {$r < $rows} {incr r} {
+            via via2 $x [expr {$y_first + $r * $pitch - 1.3}] 0.6 1.2
+        }
+    }
+
+    ring n -$ring_x [- $y_low 0.5] $ring_x [+ $y_high 0.3]
+    return [dict create x0 [- -$ring_x 0.5] x1 [+ $ring_x 0.5] y0 [- $y_low 1.0] \
+        y1 [+ $y_high 0.8] inner [list $inner0 $inner1] outer [list $outer0 $outer1] \
+        y_low $y_low y_high $y_high ring_x $ring_x]
+}
+
+# =============================================================================
+# Varactors
+# =============================================================================
+
+# Every varactor finger of one side, as tiles of var_cols fingers by some rows
+# whose poly contact rows are shared, with an n-tap column on each side of a
+# tile so that no p+ diffusion is more than 15 um from a well tap. side is -1
+# for the tankp half, 1 for tankn; x_inner is the |x| of the block's inner
+# edge. The gates go up through m3 bars to a header under the tank's top
+# metal, the sources and drains out through m2 straps to vss bars at both
+# ends, and the well taps down to an m2 vtune bar.
+proc varactor_shape {} {
+    global size arrange
+    dict with size(varactor) {}
+    set total_rows [expr {$count * $nf / $arrange(var_cols)}]
+    set tallest [expr {($total_rows + $arrange(var_tiles) - 1) / $arrange(var_tiles)}]
+    set shape [list w [expr {double($w) / $nf}] l $l nf $arrange(var_cols) poverlap 1 guard 0]
+    lassign [generate sky130_fd_pr__pfet_01v8 [concat $shape m 2]] - - two
+    lassign [generate sky130_fd_pr__pfet_01v8 [concat $shape m 3]] - - three
+    return [list $tallest [- $three $two]]
+}
+
+proc varactor_block {side x_inner y0} {
+    global size arrange
+    dict with size(varactor) {}
+    set fingers [* $count $nf]
+    set columns $arrange(var_cols)
+    set tiles $arrange(var_tiles)
+    if {$fingers % $columns != 0} {
+        error "varactors: $fingers fingers do not fill rows of $columns"
+    }
+    set finger [expr {double($w) / $nf}]
+    set total_rows [/ $fingers $columns]
+    set rows {}
+    for {set t 0} {$t < $tiles} {incr t} {
+        lappend rows [expr {$total_rows / $tiles + ($t < $total_rows % $tiles ? 1 : 0)}]
+    }
+    set tallest [lindex $rows 0]
+
+    # row pitch from the generator, as for the finger pitch
+    set shape [list w $finger l $l nf $columns poverlap 1 guard 0]
+    lassign [generate sky130_fd_pr__pfet_01v8 [concat $shape m 2]] - - two
+    lassign [generate sky130_fd_pr__pfet_01v8 [concat $shape m 3]] - - three
+    set dy [- $three $two]
+
+    # across, from the inner edge out: vss bar, ring, well, taps and tiles
+    set vss_in [list $x_inner [+ $x_inner 2.0]]
+    set ring_in [+ $x_inner 3.0]
+    set well_in [+ $x_inner 4.0]
+    set taps [list [+ $well_in 0.6]]
+    set centres {}
+    set tank_bars {}
+    foreach count_rows $rows {
+        set tile [mos sky130_fd_pr__pfet_01v8 $finger $l $columns [list m $count_rows poverlap 1]]
+        set span [- [lindex [dict get $tile strips] end] [lindex [dict get $tile strips] 0]]
+        set xc [+ [lindex $taps end] 1.2 [/ $span 2.0]]
+        lappend centres $xc
+        lappend taps [+ $xc [/ $span 2.0] 1.2]
+        lappend tiles_drawn [list $tile $count_rows $xc]
+        set bars [expr {max(2, int(ceil($span / 5.0)))}]
+        for {set b 0} {$b < $bars} {incr b} {
+            lappend tank_bars [expr {$xc + ($b - ($bars - 1) / 2.0) * $span / $bars}]
+        }
+    }
+    set well_out [+ [lindex $taps end] 0.6]
+    set ring_out [+ $well_out 1.0]
+    set vss_out [list [+ $ring_out 1.0] [+ $ring_out 3.0]]
+
+    # up, from the bottom: ring, well, vtune bar, tiles, well, ring, header
+    set ring_low [+ $y0 0.5]
+    set well_low [+ $y0 1.5]
+    set y_vtune [+ $y0 2.3]
+    set y_bottom [+ $y0 3.2]
+    set y_top [+ $y_bottom [* $tallest $dy]]
+    set well_high [+ $y_top 1.0]
+    set ring_high [+ $y_top 2.0]
+    set header [list [+ $y_top 3.0] [+ $y_top 6.0]]
+
+    # tiles, bottom-aligned so that their rows line up
+    foreach item $tiles_drawn {
+        lassign $item tile count_rows xc
+        set x [* $side $xc]
+        place [dict get $tile def] $x [+ $y_bottom [/ [* $count_rows $dy] 2.0]]
+        set gates [dict get $tile gates]
+        set half [dict get $tile pad_half]
+        set span_gates [expr {abs([lindex $gates end] - [lindex $gates 0]) / 2.0 + $half}]
+
+        # shared gate rows: m1 over the contacts, via1 every third finger
+        for {set g 0} {$g <= $count_rows} {incr g} {
+            set y [+ $y_bottom [* $g $dy]]
+            rect m1 [- $x $span_gates] [- $y 0.13] [+ $x $span_gates] [+ $y 0.13]
+            for {set k 1} {$k < $columns} {incr k 3} {
+                via via1 [+ $x [lindex $gates $k]] $y 0 0 h h
+            }
+        }
+
+        # sources and drains: every strip to the vss strap of its row
+        for {set r 0} {$r < $count_rows} {incr r} {
+            set y [expr {$y_bottom + ($r + 0.5) * $dy}]
+            foreach strip [dict get $tile strips] {
+                via via1 [+ $x $strip] $y 0 0 v h
+            }
+        }
+    }
+
+    # m2 straps: gate rows across the tiles, source and drain rows out to
+    # the vss bars
+    set first_gate [- [lindex $centres 0] [/ [- [lindex $taps 1] [lindex $taps 0]] 2.0] -1.0]
+    set last_gate [+ [lindex $centres end] [/ [- [lindex $taps end] [lindex $taps end-1]] 2.0] -1.0]
+    for {set g 0} {$g <= $tallest} {incr g} {
+        set y [+ $y_bottom [* $g $dy]]
+        rect m2 [* $side $first_gate] [- $y 0.2] [* $side $last_gate] [+ $y 0.2]
+    }
+    for {set r 0} {$r < $tallest} {incr r} {
+        set y [expr {$y_bottom + ($r + 0.5) * $dy}]
+        rect m2 [* $side [lindex $vss_in 0]] [- $y 0.6] [* $side [lindex $vss_out 1]] [+ $y 0.6]
+        foreach bar [list $vss_in $vss_out] {
+            via via2 [* $side [/ [+ {*}$bar] 2.0]] $y 1.6 1.0
+        }
+        via via1 [* $side $ring_in] $y 0.26 1.0
+        via via1 [* $side $ring_out] $y 0.26 1.0
+    }
+
+    # tank bars from the lowest gate row up into the header
+    foreach bar $tank_bars {
+        set x [* $side $bar]
+        rect m3 [- $x 0.3] [- $y_bottom 0.3] [+ $x 0.3] [lindex $header 1]
+        for {set g 0} {$g <= $tallest} {incr g} {
+            via via2 $x [+ $y_bottom [* $g $dy]] 0.28 0.28
+        }
+    }
+    set header_x0 [* $side [- [lindex $tank_bars 0] 1.0]]
+    set header_x1 [* $side [+ [lindex $tank_bars end] 1.0]]
+    rect m3 $header_x0 [lindex $header 0] $header_x1 [lindex $header 1]
+
+    # vss bars
+    foreach bar [list $vss_in $vss_out] {
+        rect m3 [* $side [lindex $bar 0]] $y0 [* $side [lindex $bar 1]] [+ $ring_high 0.2]
+    }
+
+    # well, taps and the vtune bar
+    rect nwell [* $side $well_in] $well_low [* $side $well_out] $well_high
+    rect m2 [* $side [- [lindex $taps 0] 0.3]] [- $y_vtune 0.3] \
+        [* $side [+ [lindex $taps end] 0.3]] [+ $y_vtune 0.3]
+    foreach tap $taps {
+        tap_column n [* $side $tap] [- $y_vtune 0.3] [+ $y_top 0.3]
+        via via1 [* $side $tap] $y_vtune 0.26 0.26 v h
+    }
+    ring p [* $side $ring_in] $ring_low [* $side $ring_out] $ring_high
+
+    return [dict create x_inner $x_inner x_outer [+ [lindex $vss_out 1] 0.5] \
+        y0 $y0 y1 [+ [lindex $header 1] 0.5] header $header \
+        header_x [list $header_x0 $header_x1] vss_in $vss_in vss_out $vss_out \
+        y_vtune $y_vtune taps $taps tank_bars $tank_bars ring_high $ring_high]
+}
+
+# =============================================================================
+# Small devices
+# =============================================================================
+
+# A row of single-finger devices with the gate contact on top only, so that
+# both strips leave downwards in m1 to m2 tracks under the row and the gate
+# upwards to m2 tracks over it. devices: {type size drain gate source}, all
+# of the row's well kind. The tracks run from x_left to x_right. Returns a
+# dict NET/below or NET/above -> y of the track.
+proc small_row {devices x_left x_right y} {
+    global size
+    set below {}
+    set above {}
+    foreach device $devices {
+        lassign $device type key drain gate source
+        foreach net [list $drain $source] {
+            if {$net ni $below} {lappend below $net}
+        }
+        if {$gate ni $above} {lappend above $gate}
+    }
+
+    set cells {}
+    set width 0
+    foreach device $devices {
+        lassign $device type key
+        dict with size($key) {}
+        set cell [mos $type $w $l 1 {topc 1 botc 0}]
+        lappend cells $cell
+        set width [+ $width [dict get $cell width] 2.0]
+    }
+
+    set tallest 0
+    set top 0
+    foreach cell $cells {
+        set tallest [max $tallest [dict get $cell w]]
+        set top [max $top [dict get $cell pad_y]]
+    }
+    set tracks {}
+    foreach net $below {
+        dict set tracks $net/below [expr {$y - $tallest / 2.0 - 1.0 - 0.7 * [lsearch $below $net]}]
+    }
+    foreach net $above {
+        dict set tracks $net/above [expr {$y + $top + 1.0 + 0.7 * [lsearch $above $net]}]
+    }
+    dict for {net track} $tracks {
+        rect m2 $x_left [- $track 0.2] $x_right [+ $track 0.2]
+    }
+
+    set x [expr {($x_left + $x_right - $width) / 2.0 + 1.0}]
+    foreach device $devices cell $cells {
+        lassign $device type key drain gate source
+        set x [+ $x [/ [dict get $cell width] 2.0]]
+        place [dict get $cell def] $x [- $y [dict get $cell shift]]
+        set half_w [/ [dict get $cell w] 2.0]
+        foreach k {0 1} net [list $drain $source] {
+            set strip [+ $x [lindex [dict get $cell strips] $k]]
+            set track [dict get $tracks $net/below]
+            rect m1 [- $strip 0.13] [- $track 0.16] [+ $strip 0.13] [- $y $half_w]
+            via via1 $strip $track 0 0 v h
+        }
+        set pad [+ $y [dict get $cell pad_y]]
+        set track [dict get $tracks $gate/above]
+        rect m1 [- $x 0.13] $pad [+ $x 0.13] [+ $track 0.16]
+        via via1 $x $track 0 0 v h
+        set x [+ $x [/ [dict get $cell width] 2.0] 2.0]
+    }
+    return $tracks
+}
+
+# =============================================================================
+# Band switches
+# =============================================================================
+
+# One row of switch segments mirrored about the axis (band 0 nearest), each
+# strip alternating between the bank nodes of its bit, with the pull-downs in
+# a row underneath. Bars: bank?p and b0 on the tankp side, bank?n and b1 on
+# the tankn side.
+proc switch_block {y0} {
+    global size arrange
+    set segments {}
+    foreach bit {0 1} {
+        dict with size(switch_b$bit) {}
+        set count $arrange(switch_b$bit)
+        lappend segments $bit [expr {$nf / $count}] [/ $count 2] \
+            [expr {double($w) / $nf}] $l
+    }
+    lassign $segments - per_0 side_0 finger l - per_1 side_1
+    if {$per_0 != $per_1} {
+        error "switches: band 0 and band 1 segments differ ($per_0, $per_1 fingers)"
+    }
+    set seg [mos sky130_fd_pr__nfet_01v8 $finger $l $per_0]
+    set dummy [mos sky130_fd_pr__nfet_01v8 $finger $l 2]
+    set pad [dict get $seg pad_y]
+    set span [- [lindex [dict get $seg strips] end] [lindex [dict get $seg strips] 0]]
+    set step [+ $span 1.0]
+    set order [concat [lrepeat $side_0 0] [lrepeat $side_1 1]]
+    set dummy_span [- [lindex [dict get $dummy strips] end] [lindex [dict get $dummy strips] 0]]
+    set dummy_x [expr {([llength $order] - 0.5) * $step + $span / 2.0 + 1.0 + $dummy_span / 2.0}]
+    set edge [+ $dummy_x [/ [dict get $dummy width] 2.0]]
+    set bars {}
+    set x [+ $edge 0.6]
+    foreach name {bank0 bank1 gate} {
+        dict set bars $name [list $x [+ $x 1.0]]
+        set x [+ $x 1.6]
+    }
+    set bus_end [- $x 0.6]
+    set ring_x [+ $bus_end 1.2]
+
+    set y_pulldown [+ $y0 7.5]
+    set y [+ $y_pulldown 9.0]
+    set buses [dict create bank1p 1.8 bank0p 0.6 bank0n -0.6 bank1n -1.8]
+    dict for {net offset} $buses {
+        rect m2 -$bus_end [+ $y $offset -0.4] $bus_end [+ $y $offset 0.4]
+    }
+    set top [+ $y $pad]
+    set bottom [- $y $pad]
+    foreach offset {0.63 1.33} {
+        rect m2 -$bus_end [+ $top $offset -0.2] $bus_end [+ $top $offset 0.2]
+        rect m2 -$bus_end [- $bottom $offset 0.2] $bus_end [- $bottom $offset -0.2]
+    }
+
+    foreach side {-1 1} {
+        set near [expr {$side < 0 ? "p" : "n"}]
+        set far [expr {$side < 0 ? "n" : "p"}]
+        foreach bit $order j [lsearch -all $order *] {
+            set x [expr {$side * ($j + 0.5) * $step}]
+            place [dict get $seg def] $x $y
+            for {set k 0} {$k <= $per_0} {incr k} {
+                set net bank$bit[expr {$k % 2 == 0 ? $near : $far}]
+                strip_via $seg $x $k [+ $y [dict get $buses $net]]
+            }
+            gate_strap $seg $x $y top
+            gate_strap $seg $x $y bottom
+            set offset [expr {$bit == 0 ? 0.63 : 1.33}]
+            set up_x [- $x 1.0]
+            set down_x [+ $x 1.0]
+            rect m1 [- $up_x 0.13] $top [+ $up_x 0.13] [+ $top $offset 0.16]
+            via via1 $up_x [+ $top $offset] 0 0 v h
+            rect m1 [- $down_x 0.13] [- $bottom $offset 0.16] [+ $down_x 0.13] $bottom
+            via via1 $down_x [- $bottom $offset] 0 0 v h
+        }
+        set x [* $side $dummy_x]
+        place [dict get $dummy def] $x $y
+        set half_x [/ [dict get $dummy width] 2.0]
+        rect m1 [- $x $half_x] [- $bottom 0.13] [+ $x $half_x] [+ $top 0.13]
+        rect m1 [* $side $ring_x] [- $y 0.3] $x [+ $y 0.3]
+    }
+
+    # pull-downs hold both plates of an open bank unit at VSS
+    set tracks [small_row [list \
+        {sky130_fd_pr__nfet_01v8 pulldown bank1p b1 vss} \
+        {sky130_fd_pr__nfet_01v8 pulldown bank0p b0 vss} \
+        {sky130_fd_pr__nfet_01v8 pulldown bank0n b0 vss} \
+        {sky130_fd_pr__nfet_01v8 pulldown bank1n b1 vss}] \
+        -$bus_end $bus_end $y_pulldown]
+    via via1 -$ring_x [dict get $tracks vss/below] 0.26 0.26 v h
+    via via1 $ring_x [dict get $tracks vss/below] 0.26 0.26 v h
+    rect m2 [- -$ring_x 0.3] [- [dict get $tracks vss/below] 0.2] [+ $ring_x 0.3] [+ [dict get $tracks vss/below] 0.2]
+
+    # bars and their vias
+    set y_low [- [dict get $tracks bank1n/below] 0.6]
+    set y_high [+ $top 1.33 0.6]
+    foreach side {-1 1} {
+        foreach name {bank0 bank1 gate} {
+            lassign [dict get $bars $name] a b
+            rect m3 [* $side $a] $y_low [* $side $b] $y_high
+        }
+    }
+    foreach {name side bus_y} [list \
+        bank0 -1 [+ $y 0.6] bank0 1 [- $y 0.6] bank1 -1 [+ $y 1.8] bank1 1 [- $y 1.8] \
+        bank0 -1 [dict get $tracks bank0p/below] bank0 1 [dict get $tracks bank0n/below] \
+        bank1 -1 [dict get $tracks bank1p/below] bank1 1 [dict get $tracks bank1n/below]] {
+        via via2 [* $side [middle [dict get $bars $name]]] $bus_y 0.8 0.28
+    }
+    foreach {side offset} {-1 0.63 1 1.33} {
+        via via2 [* $side [middle [dict get $bars gate]]] [+ $top $offset] 0.8 0.28
+        via via2 [* $side [middle [dict get $bars gate]]] [- $bottom $offset] 0.8 0.28
+        set name [expr {$side < 0 ? "b0/above" : "b1/above"}]
+        via via2 [* $side [middle [dict get $bars gate]]] [dict get $tracks $name] 0.8 0.28
+    }
+
+    ring p -$ring_x [- $y_low 0.3] $ring_x [+ $y_high 0.3]
+    return [dict create x0 [- -$ring_x 0.5] x1 [+ $ring_x 0.5] y0 [- $y_low 0.8] \
+        y1 [+ $y_high 0.8] bars $bars y_low $y_low y_high $y_high tracks $tracks \
+        ring_x $ring_x]
+}
+
+# =============================================================================
+# Band decoding and tail segment switches
+# =============================================================================
+
+# nfet row under pfet row, each in its ring, with m2 tracks out to the bars
+# at x_bars (a dict net -> {x0 x1}, for x < 0 or x > 0 as the net's side).
+# Returns the outline and the y of every track.
+proc control_block {y0 x_extent} {
+    set nfets {
+        {sky130_fd_pr__nfet_01v8 tg_n  gate0 b0 vbp}
+        {sky130_fd_pr__nfet_01v8 inv_n b0n   b0 vss}
+        {sky130_fd_pr__nfet_01v8 inv_n b1n   b1 vss}
+        {sky130_fd_pr__nfet_01v8 tg_n  gate1 b1 vbp}
+    }
+    set pfets {
+        {sky130_fd_pr__pfet_01v8 tail_off gate0 b0  vdd}
+        {sky130_fd_pr__pfet_01v8 tg_p     gate0 b0n vbp}
+        {sky130_fd_pr__pfet_01v8 inv_p    b0n   b0  vdd}
+        {sky130_fd_pr__pfet_01v8 inv_p    b1n   b1  vdd}
+        {sky130_fd_pr__pfet_01v8 tg_p     gate1 b1n vbp}
+        {sky130_fd_pr__pfet_01v8 tail_off gate1 b1  vdd}
+    }
+    set ring_x 14.0
+    set y_n [+ $y0 6.5]
+    set tracks [dict create nfet [small_row $nfets -$x_extent $x_extent $y_n]]
+    set n_low [- [lindex [lsort -real [dict values [dict get $tracks nfet]]] 0] 0.6]
+    set n_high [+ [lindex [lsort -real -decreasing [dict values [dict get $tracks nfet]]] 0] 0.6]
+    ring p -$ring_x $n_low $ring_x $n_high
+
+    set y_p [+ $n_high 7.8]
+    dict set tracks pfet [small_row $pfets -$x_extent $x_extent $y_p]
+    set p_low [- [lindex [lsort -real [dict values [dict get $tracks pfet]]] 0] 0.6]
+    set p_high [+ [lindex [lsort -real -decreasing [dict values [dict get $tracks pfet]]] 0] 0.6]
+    ring n -$ring_x $p_low $ring_x $p_high
+
+    # supplies into the rings
+    foreach side {-1 1} {
+        via via1 [* $side $ring_x] [dict get $tracks nfet vss/below] 0.26 0.26 v h
+        via via1 [* $side $ring_x] [dict get $tracks pfet vdd/below] 0.26 0.26 v h
+    }
+    return [dict create y0 $y0 y1 [+ $p_high 1.0] tracks $tracks ring_x $ring_x \
+        n_ring [list $n_low $n_high] p_ring [list $p_low $p_high]]
+}
+
+# =============================================================================
+# MIM capacitors and resistors
+# =============================================================================
+
+# One MIM unit with its top plate brought out on an m4 tab above it, where
+# via4 may land (via4 cannot sit on the plate's own contact). The unit's m3
+# outline is w + 1.86 by l + 0.4 around its origin; the generator's m4
+# stripe to the bottom plate runs down its +x side, or -x when mirrored.
+# Returns {x of the stripe, x0 and x1 of the tab}.
+proc mim {w l x y mirrored} {
+    lassign [generate sky130_fd_pr__cap_mim_m3_1 [list w $w l $l]] def
+    place $def $x $y [expr {$mirrored ? "h" : "0"}]
+    set sign [expr {$mirrored ? -1 : 1}]
+    set plate0 [+ $x [* $sign [expr {-$w / 2.0 - 0.53}]]]
+    set plate1 [+ $x [* $sign [expr {$w / 2.0 - 0.93}]]]
+    set tab_y0 [expr {$y + $l / 2.0 - 0.2}]
+    rect m4 $plate0 $tab_y0 $plate1 [expr {$y + $l / 2.0 + 2.6}]
+    via via4 [/ [+ $plate0 $plate1] 2.0] [expr {$y + $l / 2.0 + 1.7}] \
+        [- [abs [- $plate1 $plate0]] 1.0] 1.2
+    return [list [+ $x [* $sign [expr {$w / 2.0 + 0.67}]]] [min $plate0 $plate1] [max $plate0 $plate1]]
+}
+
+# width and length of a sized item
+proc dims {key} {
+    global size
+    return [list [dict get $size($key) w] [dict get $size($key) l]]
+}
+
+# res_high_po of width w and length l, standing, with its heads at
+# y_bottom and y_bottom + the generator's head-to-head distance. Returns
+# the y of both heads.
+proc resistor {w l x y_bottom} {
+    set type [expr {$w < 0.5 ? "sky130_fd_pr__res_high_po_0p35" : "sky130_fd_pr__res_high_po_0p69"}]
+    lassign [generate $type [list w $w l $l guard 0]] def - height
+    set head [- [/ $height 2.0] 1.08]
+    place $def $x [+ $y_bottom $head]
+    return [list $y_bottom [+ $y_bottom [* 2 $head]]]
+}
+
+# =============================================================================
+# Floor plan
+# =============================================================================
+
+drc off
+snap internal
+load vco_core -quiet
+
+# x of the vertical lines beside the centre column, on the tankp side
+set column(tank)      19.8
+set column(b)         {34.6 35.6}
+set column(bn)        {36.2 37.2}
+set column(resistor)  40.5
+set column(varactor)  49.0
+set tail_bars         {-16 -10 -4 4 10 16}
+
+# -----------------------------------------------------------------------------
+# Centre column, from the bottom up
+# -----------------------------------------------------------------------------
+
+set control [control_block 3.0 [lindex $column(bn) 1]]
+set tail [tail_block [+ [dict get $control y1] 0.5] $tail_bars]
+
+# one n-well for the control pfets and the tail
+set ring_x [dict get $control ring_x]
+rect nwell [- -$ring_x 0.5] [lindex [dict get $control p_ring] 1] [+ $ring_x 0.5] [+ [dict get $tail y0] 1.0]
+set pmos [pair_block sky130_fd_pr__pfet_01v8 $size(pair_p) $arrange(pair_p) \
+    {tail tankp tankn gatep gaten vdd} [dict get $tail y1] $column(tank) $tail_bars]
+set nmos [pair_block sky130_fd_pr__nfet_01v8_lvt $size(pair_n) $arrange(pair_n) \
+    {vss tankp tankn tankn tankp vss} [+ [dict get $pmos y1] 1.0] $column(tank)]
+set switch [switch_block [+ [dict get $nmos y1] 1.0]]
+
+# tail drains up through the pfet pair
+foreach x $tail_bars {
+    rect m3 [- $x 0.6] [dict get $tail y_low] [+ $x 0.6] [dict get $pmos y_high]
+}
+
+# n-well rings of the tail and the pfet pair joined in m1
+foreach side {-1 1} {
+    set x [* $side [- [dict get $pmos x1] 1.5]]
+    rect m1 [- $x 0.3] [- [dict get $tail y1] 0.7] [+ $x 0.3] [+ [dict get $tail y1] 0.7]
+}
+
+# -----------------------------------------------------------------------------
+# Varactors beside the centre column, headers level with the switches
+# -----------------------------------------------------------------------------
+
+lassign [varactor_shape] tallest dy
+set var_y0 [expr {[dict get $switch y1] - 3.2 - $tallest * $dy - 6.5}]
+set left [varactor_block -1 $column(varactor) $var_y0]
+set right [varactor_block 1 $column(varactor) $var_y0]
+set x_edge [dict get $right x_outer]
+
+# -----------------------------------------------------------------------------
+# Bottom: vss strap, control tracks to their bars, supplies and pins
+# -----------------------------------------------------------------------------
+
+rect m4 -$x_edge 0.5 $x_edge 2.5
+
+set inner [dict get $tail inner]
+set outer [dict get $tail outer]
+set vdd_x [dict get $tail ring_x]
+set control_top [dict get $control y1]
+set tail_low [dict get $tail y_low]
+foreach side {-1 1} {
+    rect m3 [* $side [lindex $inner 0]] 0 [* $side [lindex $inner 1]] $tail_low
+    rect m3 [* $side [lindex $outer 0]] 3.0 [* $side [lindex $outer 1]] $tail_low
+    rect m3 [* $side [- $vdd_x 0.5]] 0 [* $side [+ $vdd_x 0.5]] $tail_low
+    rect m3 [* $side [lindex $column(b) 0]] 0 [* $side [lindex $column(b) 1]] $control_top
+    rect m3 [* $side [lindex $column(bn) 0]] 3.0 [* $side [lindex $column(bn) 1]] $control_top
+}
+
+# control tracks onto the bars: {track net, bar, side}
+set bar(vbp)   [middle $inner]
+set bar(gate)  [middle $outer]
+set bar(vdd)   $vdd_x
+set bar(b)     [middle $column(b)]
+set bar(bn)    [middle $column(bn)]
+set links {
+    nfet gate0/below gate -1  nfet gate1/below gate 1
+    nfet vbp/below   vbp  -1  nfet vbp/below   vbp  1
+    nfet b0n/below   bn   -1  nfet b1n/below   bn   1
+    nfet b0/above    b    -1  nfet b1/above    b    1
+    pfet gate0/below gate -1  pfet gate1/below gate 1
+    pfet vbp/below   vbp  -1  pfet vbp/below   vbp  1
+    pfet vdd/below   vdd  -1  pfet vdd/below   vdd  1
+    pfet b0n/below   bn   -1  pfet b1n/below   bn   1
+    pfet b0n/above   bn   -1  pfet b1n/above   bn   1
+    pfet b0/above    b    -1  pfet b1/above    b    1
+}
+foreach {row track name side} $links {
+    via via2 [* $side $bar($name)] [dict get $control tracks $row $track] 0.6 0.28
+}
+
+# control p-ring down to the vss strap
+set ring_low [lindex [dict get $control n_ring] 0]
+foreach x {-10 10} {
+    stack 1 4 [- $x 0.6] [- $ring_low 0.2] [+ $x 0.6] [+ $ring_low 0.2]
+    rect m4 [- $x 0.6] 0.5 [+ $x 0.6] [+ $ring_low 0.2]
+}
+
+# varactor vss bars down to the strap
+foreach block [list $left $right] side {-1 1} {
+    foreach vss_bar [list [dict get $block vss_in] [dict get $block vss_out]] {
+        set x0 [* $side [lindex $vss_bar 0]]
+        set x1 [* $side [lindex $vss_bar 1]]
+        rect m3 $x0 0.5 $x1 $var_y0
+        via via3 [middle [list $x0 $x1]] 1.5 1.6 1.6
+    }
+}
+
+# -----------------------------------------------------------------------------
+# Band lines up the centre: b0, b1 to the switch gates, b0n, b1n to the
+# dividers
+# -----------------------------------------------------------------------------
+
+set switch_bars [dict get $switch bars]
+set jog [- [dict get $switch y_high] 0.8]
+foreach side {-1 1} {
+    set x [* $side $bar(b)]
+    set gate_x [* $side [middle [dict get $switch_bars gate]]]
+    via via3 $x [- $control_top 0.6] 0.6 0.6
+    rect m4 [- $x 0.3] [- $control_top 0.9] [+ $x 0.3] [+ $jog 0.3]
+    rect m4 $x [- $jog 0.3] $gate_x [+ $jog 0.3]
+    via via3 $gate_x $jog 0.6 0.6
+}
+
+# -----------------------------------------------------------------------------
+# Bias resistors: bank bias and dividers in a column on each side, the gate
+# resistors beside the pfet pair
+# -----------------------------------------------------------------------------
+
+set tracks [dict get $switch tracks]
+set lowest [lindex [lsort -real [dict values $tracks]] 0]
+set y_top [- $lowest 1.5]
+lassign [generate sky130_fd_pr__res_high_po_0p35 [list {*}$size(bank_bias) guard 0]] - - height
+set y_mid [- $y_top [- $height 2.16]]
+set y_mid1 [- $y_mid 3.5]
+set vss_in [lindex [dict get $left vss_in] 1]
+set vss_track [dict get $tracks vss/below]
+rect m2 [- $vss_in] [- $vss_track 0.2] $vss_in [+ $vss_track 0.2]
+foreach side {-1 1} {
+    via via2 [* $side [- $vss_in 1.0]] $vss_track 1.6 0.28
+}
+
+# Columns, inside out: bank bias of bit 0 and of bit 1, then the divider of
+# bit 0 (tankp side) or bit 1 (tankn side). The dividers' own mid node is
+# joined in m2 at the foot of the column; mid0 and mid1 cross the centre in
+# m5, mid1 a little lower.
+foreach side {-1 1} half {p n} own {0 1} {
+    set x0 [* $side $column(resistor)]
+    set pitch [* $side 2.0]
+    lassign [list $x0 [+ $x0 $pitch] [+ $x0 [* 2 $pitch]] [+ $x0 [* 3 $pitch]]] \
+        x_bit0 x_bit1 x_upper x_lower
+
+    # bank bias: fed from the pull-down tracks above
+    foreach bit {0 1} x [list $x_bit0 $x_bit1] {
+        set track [dict get $tracks bank$bit$half/below]
+        lassign [resistor {*}[dims bank_bias] $x $y_mid] - top
+        rect m2 [* $side [lindex [dict get $switch bars gate] 1]] [- $track 0.2] \
+            [+ $x [* $side 0.3]] [+ $track 0.2]
+        via via1 $x $track 0 0 v h
+        rect m1 [- $x 0.13] $top [+ $x 0.13] $track
+    }
+
+    # divider legs stand on the mid node
+    lassign [resistor {*}[dims divider] $x_upper $y_mid] - upper_top
+    lassign [resistor {*}[dims divider] $x_lower $y_mid] - lower_top
+    set x_own [expr {$own == 0 ? $x_bit0 : $x_bit1}]
+    rect m2 $x_own [- $y_mid 0.2] $x_lower [+ $y_mid 0.2]
+    foreach x [list $x_own $x_upper $x_lower] {
+        via via1 $x $y_mid 0 0 v h
+    }
+
+    # mid crossings
+    stack 1 5 [- $x_bit0 0.3] [- $y_mid 0.3] [+ $x_bit0 0.3] [+ $y_mid 0.3]
+    rect m1 [- $x_bit1 0.13] [- $y_mid1 0.2] [+ $x_bit1 0.13] $y_mid
+    stack 1 5 [- $x_bit1 0.3] [- $y_mid1 0.3] [+ $x_bit1 0.3] [+ $y_mid1 0.3]
+
+    # lower leg to the varactor block's vss bar
+    set vss_x [* $side [middle [dict get $left vss_in]]]
+    via via1 $x_lower $lower_top 0 0 v h
+    rect m2 $x_lower [- $lower_top 0.2] $vss_x [+ $lower_top 0.2]
+    via via2 $vss_x $lower_top 1.6 0.28
+
+    # upper leg from the bNn line up the centre
+    set line_x [* $side $bar(bn)]
+    via via3 $line_x [- $control_top 0.6] 0.6 0.6
+    rect m4 [- $line_x 0.3] [- $control_top 0.9] [+ $line_x 0.3] [+ $upper_top 0.3]
+    rect m4 $line_x [- $upper_top 0.3] $x_upper [+ $upper_top 0.3]
+    stack 1 4 [- $x_upper 0.3] [- $upper_top 0.3] [+ $x_upper 0.3] [+ $upper_top 0.3]
+}
+set x_mid [+ $column(resistor) 0.9]
+rect m5 -$x_mid [- $y_mid 0.8] $x_mid [+ $y_mid 0.8]
+set x_mid1 [+ $column(resistor) 2.9]
+rect m5 -$x_mid1 [- $y_mid1 0.8] $x_mid1 [+ $y_mid1 0.8]
+
+# gate resistors beside the pfet pair: gate bar above, vss below
+set pfet_centre [middle [list [dict get $pmos y_low] [dict get $pmos y_high]]]
+set gate_outer [dict get $pmos outer]
+foreach side {-1 1} {
+    set x [* $side 27.5]
+    lassign [generate sky130_fd_pr__res_high_po_0p69 [list {*}$size(gate_res) guard 0]] - - height
+    lassign [resistor {*}[dims gate_res] $x [- $pfet_centre [/ [- $height 2.16] 2.0]]] bottom top
+    stack 1 3 [- $x 0.3] [- $top 0.3] [+ $x 0.3] [+ $top 0.3]
+    rect m3 $x [- $top 0.3] [* $side [lindex $gate_outer 0]] [+ $top 0.3]
+    stack 1 3 [- $x 0.3] [- $bottom 0.3] [+ $x 0.3] [+ $bottom 0.3]
+    rect m3 $x [- $bottom 0.3] [* $side [lindex [dict get $left vss_in] 1]] [+ $bottom 0.3]
+}
+
+# nfet pair sources: outer bars across to the varactor blocks' vss bars
+set nmos_row [lindex [dict get $nmos rows] 0]
+foreach side {-1 1} {
+    set x0 [* $side [lindex [dict get $nmos outer] 0]]
+    set x1 [* $side [lindex [dict get $left vss_in] 1]]
+    rect m3 $x0 [- $nmos_row 0.6] $x1 [+ $nmos_row 0.6]
+}
+
+# -----------------------------------------------------------------------------
+# MIM row over a routing channel: coupling, bank units and fixed capacitor,
+# mirrored about the axis, each bottom plate dropping in m4 to a channel
+# track (inner units on upper tracks, so that no drop crosses a track)
+# -----------------------------------------------------------------------------
+
+set channel [+ [max [dict get $switch y1] [dict get $left y1]] 0.5]
+set track_y [dict create gate [+ $channel 2.8] bank0 [+ $channel 1.8] bank1 [+ $channel 0.8] \
+    vss [+ $channel 0.8]]
+set mim_y0 [+ $channel 4.0]
+set units [list coupling gate]
+for {set i 0} {$i < $size(bank_lsb)} {incr i} { lappend units bank bank0 }
+for {set i 0} {$i < $size(bank_msb)} {incr i} { lappend units bank bank1 }
+lappend units fixed vss
+
+set mim_top 0
+foreach side {-1 1} {
+    set x 2.0
+    set drops {}
+    foreach {kind net} $units {
+        dict with size($kind) {}
+        set half_x [+ [/ $w 2.0] 0.93]
+        set xc [* $side [+ $x $half_x]]
+        set yc [+ $mim_y0 [/ $l 2.0] 0.2]
+        lassign [mim $w $l $xc $yc [expr {$side > 0}]] drop
+        set mim_top [max $mim_top [+ $yc [/ $l 2.0] 2.6]]
+        set y_track [dict get $track_y $net]
+        rect m4 [- $drop 0.24] [- $y_track 0.25] [+ $drop 0.24] [- $yc [/ $l 2.0] 0.1]
+        lappend drops $net $drop
+        set x [+ $x [* 2 $half_x] 2.0]
+    }
+    set mim_extent $x
+
+    # tracks: gate to the pfet gate line, banks to the switch bars, vss out
+    # to the varactor block's outer vss bar
+    set gate_line [* $side [middle [dict get $pmos outer]]]
+    set bank0_bar [* $side [middle [dict get $switch_bars bank0]]]
+    set bank1_bar [* $side [middle [dict get $switch_bars bank1]]]
+    set vss_bar [* $side [middle [dict get $left vss_out]]]
+    set ends [dict create gate $gate_line bank0 $bank0_bar bank1 $bank1_bar vss $vss_bar]
+    foreach net {gate bank0 bank1 vss} {
+        set xs [list [dict get $ends $net]]
+        foreach {name drop} $drops {
+            if {$name eq $net} { lappend xs $drop }
+        }
+        set xs [lsort -real $xs]
+        set y [dict get $track_y $net]
+        rect m4 [- [lindex $xs 0] 0.3] [- $y 0.25] [+ [lindex $xs end] 0.3] [+ $y 0.25]
+    }
+
+    # switch bars up into the channel
+    foreach {name net} {bank0 bank0 bank1 bank1} {
+        set bar_x [dict get $switch_bars $name]
+        set y [dict get $track_y $net]
+        rect m3 [* $side [lindex $bar_x 0]] [dict get $switch y_high] [* $side [lindex $bar_x 1]] [+ $y 0.3]
+        via via3 [* $side [middle $bar_x]] $y 0.6 0.32
+    }
+
+    # pfet gate line down to the pfet pair's outer bar
+    set line [dict get $pmos outer]
+    set y [dict get $track_y gate]
+    rect m4 [* $side [lindex $line 0]] [dict get $pmos y_low] [* $side [lindex $line 1]] [+ $y 0.25]
+    via via3 $gate_line [middle [list [dict get $pmos y_low] [dict get $pmos y_high]]] 0.6 \
+        [- [dict get $pmos y_high] [dict get $pmos y_low] 1.0]
+
+    # outer vss bar up to the vss track
+    set y [dict get $track_y vss]
+    rect m3 [* $side [lindex [dict get $left vss_out] 0]] [dict get $left ring_high] \
+        [* $side [lindex [dict get $left vss_out] 1]] [+ $y 0.3]
+    via via3 $vss_bar $y 1.6 0.32
+}
+
+# -----------------------------------------------------------------------------
+# Tank: m5 plate over each half's MIM row, the spine down to the pairs and
+# the varactor header, leaving at the top edge toward the spiral
+# -----------------------------------------------------------------------------
+
+set top_edge [+ $mim_top 1.0]
+foreach side {-1 1} block [list $left $right] {
+    rect m5 [* $side 1.0] $mim_y0 [* $side $mim_extent] $top_edge
+
+    # spine over the pairs' tank bars
+    set spine [list [- $column(tank) 0.3] [+ $column(tank) 2.3]]
+    rect m5 [* $side [lindex $spine 0]] [dict get $pmos y_low] [* $side [lindex $spine 1]] [+ $mim_y0 1.0]
+    foreach pair [list $pmos $nmos] {
+        stack 3 5 [* $side [+ $column(tank) 0.1]] [+ [dict get $pair y_low] 0.3] \
+            [* $side [+ $column(tank) 1.9]] [- [dict get $pair y_high] 0.3]
+    }
+
+    # varactor header up to the plate
+    lassign [dict get $block header] y0 y1
+    lassign [dict get $block header_x] x0 x1
+    stack 3 5 [+ $x0 [* $side 0.2]] [+ $y0 0.2] [- $x1 [* $side 0.2]] [- $y1 0.2]
+    rect m5 $x0 $y0 $x1 [+ $mim_y0 1.0]
+}
+
+# -----------------------------------------------------------------------------
+# vtune: both wells' taps joined across the bottom in m5
+# -----------------------------------------------------------------------------
+
+foreach side {-1 1} block [list $left $right] {
+    set x [* $side [lindex [dict get $block taps] 0]]
+    set y [dict get $block y_vtune]
+    stack 2 5 [- $x 0.3] [- $y 0.3] [+ $x 0.3] [+ $y 0.3]
+}
+set vtune_x [lindex [dict get $right taps] 0]
+set vtune_y [dict get $right y_vtune]
+rect m5 [- -$vtune_x 0.8] [- $vtune_y 0.8] [+ $vtune_x 0.8] [+ $vtune_y 0.8]
+
+# =============================================================================
+# Ports
+# =============================================================================
+
+set bottom_pins [list \
+    b0  m3 [- [lindex $column(b) 1]] [- [lindex $column(b) 0]] \
+    b1  m3 [lindex $column(b) 0] [lindex $column(b) 1] \
+    vbp m3 [- [lindex $inner 1]] [- [lindex $inner 0]] \
+    vdd m3 [- [+ $vdd_x 0.5]] [- [- $vdd_x 0.5]]]
+label_port tankp  m5 [- [+ $column(tank) 2.3]] [- $top_edge 1.6] [- 1.0] $top_edge 1
+label_port tankn  m5 1.0 [- $top_edge 1.6] [+ $column(tank) 2.3] $top_edge 2
+label_port vtune  m5 -2.0 [- $vtune_y 0.8] 2.0 [+ $vtune_y 0.8] 3
+set index 4
+foreach {name layer x0 x1} $bottom_pins {
+    label_port $name $layer $x0 0 $x1 0.5 $index
+    incr index
+}
+label_port vss    m4 -4.0 0.5 4.0 2.5 8
+
+# =============================================================================
+# Output
+# =============================================================================
+
+select top cell
+file mkdir build/layout
+gds write build/layout/vco_core.gds
+puts "vco_core: [format %.1f [* 2 $x_edge]] x [format %.1f $top_edge] um"
+quit -noprompt
