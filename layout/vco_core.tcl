@@ -51,9 +51,11 @@ set arrange(pair_p)    6
 # tail segments a row, fingers a segment
 set arrange(tail_cols) 6
 set arrange(tail_nf)   10
-# varactor fingers a row
-set arrange(var_cols)  21
-set arrange(var_tiles) 4
+# varactor fingers a row, tiles a side, and source and drain contact length
+# in percent of the finger: short contacts couple less to the gates
+set arrange(var_cols)    21
+set arrange(var_tiles)   4
+set arrange(var_contact) 15
 # bank switch segments, each mirrored about the axis
 set arrange(switch_b0) 2
 set arrange(switch_b1) 4
@@ -583,7 +585,8 @@ proc varactor_block {side x_inner y0} {
     set tallest [lindex $rows 0]
 
     # row pitch from the generator, as for the finger pitch
-    set shape [list w $finger l $l nf $columns poverlap 1 guard 0]
+    set contact [list diffcov $arrange(var_contact) viasrc $arrange(var_contact) viadrn $arrange(var_contact)]
+    set shape [list w $finger l $l nf $columns poverlap 1 guard 0 {*}$contact]
     lassign [generate sky130_fd_pr__pfet_01v8 [concat $shape m 2]] - - two
     lassign [generate sky130_fd_pr__pfet_01v8 [concat $shape m 3]] - - three
     set dy [- $three $two]
@@ -596,7 +599,7 @@ proc varactor_block {side x_inner y0} {
     set centres {}
     set tank_bars {}
     foreach count_rows $rows {
-        set tile [mos sky130_fd_pr__pfet_01v8 $finger $l $columns [list m $count_rows poverlap 1]]
+        set tile [mos sky130_fd_pr__pfet_01v8 $finger $l $columns [list m $count_rows poverlap 1 {*}$contact]]
         set span [- [lindex [dict get $tile strips] end] [lindex [dict get $tile strips] 0]]
         set xc [+ [lindex $taps end] 1.2 [/ $span 2.0]]
         lappend centres $xc
@@ -630,13 +633,10 @@ proc varactor_block {side x_inner y0} {
         set half [dict get $tile pad_half]
         set span_gates [expr {abs([lindex $gates end] - [lindex $gates 0]) / 2.0 + $half}]
 
-        # shared gate rows: m1 over the contacts, via1 every third finger
+        # shared gate rows: m1 over the contacts
         for {set g 0} {$g <= $count_rows} {incr g} {
             set y [+ $y_bottom [* $g $dy]]
             rect m1 [- $x $span_gates] [- $y 0.13] [+ $x $span_gates] [+ $y 0.13]
-            for {set k 1} {$k < $columns} {incr k 3} {
-                via via1 [+ $x [lindex $gates $k]] $y 0 0 h h
-            }
         }
 
         # sources and drains: every strip to the vss strap of its row
@@ -648,30 +648,27 @@ proc varactor_block {side x_inner y0} {
         }
     }
 
-    # m2 straps: gate rows across the tiles, source and drain rows out to
-    # the vss bars
-    set first_gate [- [lindex $centres 0] [/ [- [lindex $taps 1] [lindex $taps 0]] 2.0] -1.0]
-    set last_gate [+ [lindex $centres end] [/ [- [lindex $taps end] [lindex $taps end-1]] 2.0] -1.0]
-    for {set g 0} {$g <= $tallest} {incr g} {
-        set y [+ $y_bottom [* $g $dy]]
-        rect m2 [* $side $first_gate] [- $y 0.2] [* $side $last_gate] [+ $y 0.2]
-    }
+    # m2 straps of the source and drain rows out to the vss bars, no wider
+    # than their vias, since they cross every gate
     for {set r 0} {$r < $tallest} {incr r} {
         set y [expr {$y_bottom + ($r + 0.5) * $dy}]
-        rect m2 [* $side [lindex $vss_in 0]] [- $y 0.6] [* $side [lindex $vss_out 1]] [+ $y 0.6]
+        rect m2 [* $side [lindex $vss_in 0]] [- $y 0.2] [* $side [lindex $vss_out 1]] [+ $y 0.2]
         foreach bar [list $vss_in $vss_out] {
-            via via2 [* $side [/ [+ {*}$bar] 2.0]] $y 1.6 1.0
+            via via2 [* $side [/ [+ {*}$bar] 2.0]] $y 1.6 0.28
         }
-        via via1 [* $side $ring_in] $y 0.26 1.0
-        via via1 [* $side $ring_out] $y 0.26 1.0
+        via via1 [* $side $ring_in] $y 0.26 0.26
+        via via1 [* $side $ring_out] $y 0.26 0.26
     }
 
-    # tank bars from the lowest gate row up into the header
+    # tank bars from the lowest gate row up into the header, landing on
+    # each gate row through an m2 pad
     foreach bar $tank_bars {
         set x [* $side $bar]
         rect m3 [- $x 0.3] [- $y_bottom 0.3] [+ $x 0.3] [lindex $header 1]
         for {set g 0} {$g <= $tallest} {incr g} {
-            via via2 $x [+ $y_bottom [* $g $dy]] 0.28 0.28
+            set y [+ $y_bottom [* $g $dy]]
+            via via1 $x $y 0 0 h hv
+            via via2 $x $y 0.28 0.28
         }
     }
     set header_x0 [* $side [- [lindex $tank_bars 0] 1.0]]
