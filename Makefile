@@ -15,6 +15,7 @@ TYPICAL := testmode bands power startup
 all: typical
 
 include rtl/freq_counter.mk
+include layout/layout.mk
 
 # =============================================================================
 # Logic for co-simulation

@@ -12,7 +12,7 @@
 # split into equal instances. Every other line is copied as it stands.
 
 namespace eval fold {
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?}
+    variable number {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]*)$}
     variable scales {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
 }
 
@@ -25,7 +25,7 @@ proc fold::value {text} {
     variable number
     variable scales
     set text [string tolower $text]
-    if {![regexp "${number}(\[a-z\]*)\$" $text -> mantissa - - suffix]} {
+    if {![regexp $number $text -> mantissa suffix]} {
         fail "\"$text\" is not a number"
     }
     set scale 1.0
