@@ -14,7 +14,7 @@
 # MOSFETs: total width, length and fingers of one schematic instance
 set size(pair_n)    {w 240  l 0.15 nf 48}
 set size(pair_p)    {w 300  l 0.15 nf 60}
-set size(tail)      {w 700  l 0.5  nf 140}
+set size(tail)      {w 750  l 0.5  nf 150}
 set size(tail_b0)   {w 100  l 0.5  nf 20}
 set size(tail_b1)   {w 300  l 0.5  nf 60}
 set size(switch_b0) {w 140  l 0.15 nf 28}
@@ -31,8 +31,8 @@ set size(varactor)  {count 7 w 1000 l 0.5 nf 333}
 
 # MIM capacitors (w x l in um, each at most 30 x 30) and units a side
 set size(coupling)  {w 28   l 28}
-set size(fixed)     {w 14   l 14}
-set size(bank)      {w 18.5 l 18.5}
+set size(fixed)     {w 11.5 l 11.5}
+set size(bank)      {w 19   l 19}
 set size(bank_lsb)  1
 set size(bank_msb)  2
 
@@ -426,32 +426,50 @@ proc tail_block {y0 tail_bars} {
         gate0 [expr {[dict get $size(tail_b0) nf] / $per_segment}] \
         gate1 [expr {[dict get $size(tail_b1) nf] / $per_segment}]]
     set total [+ {*}[dict values $counts]]
-    if {$total % $columns != 0 || $columns % 2 != 0} {
-        error "tail: $total segments do not fill rows of $columns"
+    dict for {net count} $counts {
+        if {$count % 2 != 0 || $columns % 2 != 0} {
+            error "tail: $count $net segments cannot be mirrored in rows of $columns"
+        }
     }
-    set rows [/ $total $columns]
+    set rows [expr {($total + $columns - 1) / $columns}]
     set half [/ $columns 2]
 
-    # band segments first, one mirrored pair at a time, spread over the rows
+    # Slots left over in a full array are dummies, at the outer ends of the
+    # top row. The band segments go first, one mirrored pair at a time,
+    # spread over the rows.
     array set slot {}
+    set spare [expr {($rows * $columns - $total) / 2}]
+    for {set c 0} {$c < $spare} {incr c} {
+        set slot([- $rows 1],$c) dummy
+    }
     foreach net {gate1 gate0} {
         set pairs [/ [dict get $counts $net] 2]
         for {set i 0} {$i < $pairs} {incr i} {
-            set r [expr {int(($i + 0.5) * $rows / $pairs)}]
-            foreach c [list 1 [- $half 1] 0] {
-                if {![info exists slot($r,$c)]} {
-                    set slot($r,$c) $net
-                    break
+            set first [expr {int(($i + 0.5) * $rows / $pairs)}]
+            set placed 0
+            for {set j 0} {$j < $rows && !$placed} {incr j} {
+                set r [expr {($first + $j) % $rows}]
+                foreach c [lsort -unique [list 1 [- $half 1] 0]] {
+                    if {![info exists slot($r,$c)]} {
+                        set slot($r,$c) $net
+                        set placed 1
+                        break
+                    }
                 }
             }
         }
     }
+    set main 0
     for {set r 0} {$r < $rows} {incr r} {
         for {set c 0} {$c < $half} {incr c} {
             if {![info exists slot($r,$c)]} {
                 set slot($r,$c) vbp
+                incr main 2
             }
         }
+    }
+    if {$main != [dict get $counts vbp]} {
+        error "tail: $main vbp segments placed for [dict get $counts vbp]"
     }
 
     set seg [mos sky130_fd_pr__pfet_01v8 $finger $l $per_segment]
@@ -487,6 +505,16 @@ proc tail_block {y0 tail_bars} {
             set x [expr {($c - ($columns - 1) / 2.0) * $step}]
             set net $slot($r,[min $c [- $columns 1 $c]])
             place [dict get $seg def] $x $y
+            if {$net eq "dummy"} {
+                # every strip on vdd, the gate strap joined to the first one
+                for {set k 0} {$k <= $per_segment} {incr k} {
+                    strip_via $seg $x $k $vdd_bus
+                }
+                set first [+ $x [lindex [dict get $seg strips] 0]]
+                set top [gate_strap $seg $x $y top [list [- $first 0.13] $first]]
+                rect m1 [- $first 0.13] $y [+ $first 0.13] $top
+                continue
+            }
             for {set k 0} {$k <= $per_segment} {incr k} {
                 strip_via $seg $x $k [expr {$k % 2 == 0 ? $vdd_bus : $tail_bus}]
             }

@@ -10,14 +10,14 @@
 * Tail, scaled with the band against the bias diode (50/0.5, nf 10)
 * -----------------------------------------------------------------------------
 
-* 28 units (5.6 mA) always on, 2 more with B0 and 6 more with B1, so band 3
-* gets 7.2 mA where its Rp is lowest and band 0 keeps its swing, its oxide
+* 30 units (6.0 mA) always on, 2 more with B0 and 6 more with B1, so band 3
+* gets 7.6 mA where its Rp is lowest and band 0 keeps its swing, its oxide
 * stress and the varactor's swing-dependent C down. L 0.5 for output
 * resistance against pushing; 5 um fingers as the diode.
-Xtaila  tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=700 l=0.5 nf=140
-+       ad=101.5 as=102.95 pd=740.6 ps=751.18
-Xtailb  tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=700 l=0.5 nf=140
-+       ad=101.5 as=102.95 pd=740.6 ps=751.18
+Xtaila  tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=750 l=0.5 nf=150
++       ad=108.75 as=110.2 pd=793.5 ps=804.08
+Xtailb  tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=750 l=0.5 nf=150
++       ad=108.75 as=110.2 pd=793.5 ps=804.08
 Xtail0  tail gate0 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20
 +       ad=14.5 as=15.95 pd=105.8 ps=116.38
 Xtail1  tail gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=60
@@ -102,21 +102,21 @@ Xvarng  vss tankn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 * Fixed capacitance
 * -----------------------------------------------------------------------------
 
-* trims the bands onto the specification's range at the fast, hot corner
-Xcfp    tankp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-Xcfn    tankn vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* trims the bands onto the specification's range
+Xcfp    tankp vss sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+Xcfn    tankn vss sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
 
 * -----------------------------------------------------------------------------
 * Band bank
 * -----------------------------------------------------------------------------
 
-* 18.5 x 18.5 um units, 0.68 pF each; LSB one unit a side, MSB two
-Xc0p    tankp bank0p sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
-Xc0n    tankn bank0n sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
-Xc1pa   tankp bank1p sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
-Xc1pb   tankp bank1p sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
-Xc1na   tankn bank1n sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
-Xc1nb   tankn bank1n sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+* 19 x 19 um units, 0.72 pF each; LSB one unit a side, MSB two
+Xc0p    tankp bank0p sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+Xc0n    tankn bank0n sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+Xc1pa   tankp bank1p sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+Xc1pb   tankp bank1p sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+Xc1na   tankn bank1n sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+Xc1nb   tankn bank1n sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 
 * series switches, Q above 40 at 1.62 V and 125 C
 Xsw0    bank0p b0 bank0n vss sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=28
