@@ -1309,16 +1309,17 @@ foreach side {-1 1} block [list $left $right] {
 }
 
 # -----------------------------------------------------------------------------
-# vtune: both wells' taps joined across the bottom in m5
+# vtune: both wells' taps joined in m5 across the bottom, under the spines
 # -----------------------------------------------------------------------------
 
+set vtune_x [lindex [dict get $right taps] 0]
+set vtune_y 4.5
 foreach side {-1 1} block [list $left $right] {
-    set x [* $side [lindex [dict get $block taps] 0]]
+    set x [* $side $vtune_x]
     set y [dict get $block y_vtune]
     stack 2 5 [- $x 0.3] [- $y 0.3] [+ $x 0.3] [+ $y 0.3]
+    rect m5 [- $x 0.8] $vtune_y [+ $x 0.8] [+ $y 0.8]
 }
-set vtune_x [lindex [dict get $right taps] 0]
-set vtune_y [dict get $right y_vtune]
 rect m5 [- -$vtune_x 0.8] [- $vtune_y 0.8] [+ $vtune_x 0.8] [+ $vtune_y 0.8]
 
 # =============================================================================
