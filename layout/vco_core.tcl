@@ -78,7 +78,6 @@ proc rect {layer x0 y0 x1 y1} {
 
 # cut: smallest square, lower metal and its margin, upper metal and its margin
 array set cut {
-    mcon {0.17 li 0     m1 0.06}
     via1 {0.26 m1 0.03  m2 0.03}
     via2 {0.28 m2 0.045 m3 0.025}
     via3 {0.32 m3 0.03  m4 0.005}
@@ -288,7 +287,7 @@ proc pair_block {type sizes segments nets y0 inner_min {tail_bars {}}} {
     set dummy_x [+ [lindex $centres end] [/ $span 2.0] 1.0 [/ $dummy_span 2.0]]
     set edge [+ $dummy_x [/ [dict get $dummy width] 2.0]]
 
-    # bars: tank inside, gate outside
+    # bar columns beyond the dummies
     set inner0 [max [+ $edge 0.6] $inner_min]
     set inner1 [+ $inner0 2.0]
     set outer0 [+ $inner1 0.6]
@@ -328,11 +327,10 @@ proc pair_block {type sizes segments nets y0 inner_min {tail_bars {}}} {
 
             # risers into the channel buses: the lower bus of a channel takes
             # the gate of A, the upper one the gate of B
-            set net [expr {$device eq "a" ? "a" : "b"}]
             set up_x [- $x 1.0]
             set down_x [+ $x 1.0]
-            set above [expr {$net eq "a" ? $top + 0.63 : $top + 1.33}]
-            set below [expr {$net eq "a" ? $bottom - 1.33 : $bottom - 0.63}]
+            set above [expr {$device eq "a" ? $top + 0.63 : $top + 1.33}]
+            set below [expr {$device eq "a" ? $bottom - 1.33 : $bottom - 0.63}]
             rect m1 [- $up_x 0.13] $top [+ $up_x 0.13] [+ $above 0.16]
             via via1 $up_x $above 0 0 v h
             rect m1 [- $down_x 0.13] [- $below 0.16] [+ $down_x 0.13] $bottom
@@ -365,7 +363,7 @@ proc pair_block {type sizes segments nets y0 inner_min {tail_bars {}}} {
     set y_low [- $bottom0 1.33 0.2 0.6]
     set y_high [+ $top1 1.33 0.2 0.6]
 
-    # bars: the tank inside; gates outside unless they are the tank nodes
+    # bars: the tank inside, then the gates or the sources
     rect m3 -$inner1 $y_low -$inner0 $y_high
     rect m3 $inner0 $y_low $inner1 $y_high
     set middle [/ [+ $inner0 $inner1] 2.0]
@@ -577,6 +575,22 @@ proc tail_block {y0 tail_bars} {
 # Varactors
 # =============================================================================
 
+# Rows of the tallest tile and the row pitch, which comes from the
+# generator as the finger pitch does; varactor fingers have short source and
+# drain contacts.
+proc varactor_shape {} {
+    global size arrange
+    dict with size(varactor) {}
+    set total_rows [expr {$count * $nf / $arrange(var_cols)}]
+    set tallest [expr {($total_rows + $arrange(var_tiles) - 1) / $arrange(var_tiles)}]
+    set cover $arrange(var_contact)
+    set shape [list w [expr {double($w) / $nf}] l $l nf $arrange(var_cols) poverlap 1 \
+        guard 0 diffcov $cover viasrc $cover viadrn $cover]
+    lassign [generate sky130_fd_pr__pfet_01v8 [concat $shape m 2]] - - two
+    lassign [generate sky130_fd_pr__pfet_01v8 [concat $shape m 3]] - - three
+    return [list $tallest [- $three $two]]
+}
+
 # Every varactor finger of one side, as tiles of var_cols fingers by some rows
 # whose poly contact rows are shared, with an n-tap column on each side of a
 # tile so that no p+ diffusion is more than 15 um from a well tap. side is -1
@@ -584,17 +598,6 @@ proc tail_block {y0 tail_bars} {
 # edge. The gates go up through m3 bars to a header under the tank's top
 # metal, the sources and drains out through m2 straps to vss bars at both
 # ends, and the well taps down to an m2 vtune bar.
-proc varactor_shape {} {
-    global size arrange
-    dict with size(varactor) {}
-    set total_rows [expr {$count * $nf / $arrange(var_cols)}]
-    set tallest [expr {($total_rows + $arrange(var_tiles) - 1) / $arrange(var_tiles)}]
-    set shape [list w [expr {double($w) / $nf}] l $l nf $arrange(var_cols) poverlap 1 guard 0]
-    lassign [generate sky130_fd_pr__pfet_01v8 [concat $shape m 2]] - - two
-    lassign [generate sky130_fd_pr__pfet_01v8 [concat $shape m 3]] - - three
-    return [list $tallest [- $three $two]]
-}
-
 proc varactor_block {side x_inner y0} {
     global size arrange
     dict with size(varactor) {}
@@ -610,14 +613,9 @@ proc varactor_block {side x_inner y0} {
     for {set t 0} {$t < $tiles} {incr t} {
         lappend rows [expr {$total_rows / $tiles + ($t < $total_rows % $tiles ? 1 : 0)}]
     }
-    set tallest [lindex $rows 0]
-
-    # row pitch from the generator, as for the finger pitch
-    set contact [list diffcov $arrange(var_contact) viasrc $arrange(var_contact) viadrn $arrange(var_contact)]
-    set shape [list w $finger l $l nf $columns poverlap 1 guard 0 {*}$contact]
-    lassign [generate sky130_fd_pr__pfet_01v8 [concat $shape m 2]] - - two
-    lassign [generate sky130_fd_pr__pfet_01v8 [concat $shape m 3]] - - three
-    set dy [- $three $two]
+    lassign [varactor_shape] tallest dy
+    set cover $arrange(var_contact)
+    set contact [list diffcov $cover viasrc $cover viadrn $cover]
 
     # across, from the inner edge out: vss bar, ring, well, taps and tiles
     set vss_in [list $x_inner [+ $x_inner 2.0]]
@@ -626,6 +624,7 @@ proc varactor_block {side x_inner y0} {
     set taps [list [+ $well_in 0.6]]
     set centres {}
     set tank_bars {}
+    set tiles_drawn {}
     foreach count_rows $rows {
         set tile [mos sky130_fd_pr__pfet_01v8 $finger $l $columns [list m $count_rows poverlap 1 {*}$contact]]
         set span [- [lindex [dict get $tile strips] end] [lindex [dict get $tile strips] 0]]
