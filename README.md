@@ -79,6 +79,13 @@ apt-get update && apt-get install -y tcl tcllib make patch util-linux
 make rtl
 ```
 
+`make layout` draws the core in Magic (layout/vco_core.tcl, into
+build/layout/vco_core.gds), extracts it with `signoff extract` and folds
+Magic's one device a gate stripe back into nf instances
+(build/extracted/vco_core_folded.spice), the core's extracted view in
+signoff/irivco_core.toml. `make layout-image` redraws doc/vco_core_layout.png
+from the built GDS.
+
 `make` builds the counter for co-simulation and runs the typical whole-circuit
 benches (test mode with the counter co-simulated, bands, power and start-up) at
 tt, 1.8 V, 27 C, printing their figures. `make check` runs the Tcl tests and
@@ -102,6 +109,7 @@ The project needs these tools on the machine:
 | `tclsh tools/inductance.tcl -turns 3.5 -dout 200 -width 19 -spacing 1` | modified Wheeler, current-sheet and monomial inductance; for this spiral it prints 1.927, 1.920 and 1.937 nH |
 | `tclsh tools/spiral_check.tcl` | ngspice .ac of ind_spiral against 2.06 nH, Q 7.11 and 9.99 GHz; `-process ss -res high -temp 125 -rp 1.72,1.85` prints Rp |
 | tools/waveform.tcl | frequency, amplitude and start-up time from ngspice wrdata files |
+| `tclsh tools/fold_fingers.tcl IN OUT ?-wmax 1000?` | merges the parallel fingers of a flat Magic netlist into nf instances, keeping every capacitor; groups wider than -wmax um are split, since the kit's models are binned on total width |
 | `tclsh tools/figures.tcl BENCH FOLDER` | the figures of a bench, run by signoff after each deck |
 | `signoff sim signoff/irivco.toml sweep --corner NAME --at temp=T` | VTUNE in 0.1 V steps in every band (the design review's fine sweep, run outside CI; no row reads it) |
 
