@@ -25,21 +25,29 @@ set size(tg_p)      {w 2    l 0.15 nf 1}
 set size(tail_off)  {w 1    l 0.15 nf 1}
 set size(inv_p)     {w 1    l 0.15 nf 1}
 set size(inv_n)     {w 0.42 l 0.15 nf 1}
+set size(replica)   {w 50   l 0.5  nf 10}
+set size(rep_diode) {w 7    l 0.15 nf 2}
 
-# Varactors: instances a side, each gate on its tank node
+# Varactors: instances a side, each behind its block MIM units
 set size(varactor)  {count 7 w 1000 l 0.5 nf 333}
 
 # MIM capacitors (w x l in um, each at most 30 x 30) and units a side
-set size(coupling)  {w 28   l 28}
-set size(fixed)     {w 11.5 l 11.5}
-set size(bank)      {w 19   l 19}
-set size(bank_lsb)  1
-set size(bank_msb)  2
+set size(coupling)    {w 28   l 28}
+set size(block)       {w 30   l 30}
+set size(block_units) 4
+set size(fixed)       {w 11.5 l 11.5}
+set size(bank)        {w 19   l 19}
+set size(bank_lsb)    1
+set size(bank_msb)    2
+set size(bias_cap)    {w 20   l 20}
 
 # res_high_po: width and length in um
-set size(gate_res)  {w 0.69 l 8}
-set size(divider)   {w 0.35 l 50}
-set size(bank_bias) {w 0.35 l 60}
+set size(gate_res)    {w 0.69 l 8}
+set size(divider)     {w 0.35 l 50}
+set size(bank_bias)   {w 0.35 l 60}
+set size(var_feed)    {w 1.41 l 3}
+set size(bias_top)    {w 1.41 l 8.6}
+set size(bias_bottom) {w 1.41 l 9.4}
 
 # =============================================================================
 # Arrangement
@@ -593,11 +601,13 @@ proc varactor_shape {} {
 
 # Every varactor finger of one side, as tiles of var_cols fingers by some rows
 # whose poly contact rows are shared, with an n-tap column on each side of a
-# tile so that no p+ diffusion is more than 15 um from a well tap. side is -1
-# for the tankp half, 1 for tankn; x_inner is the |x| of the block's inner
-# edge. The gates go up through m3 bars to a header under the tank's top
-# metal, the sources and drains out through m2 straps to vss bars at both
-# ends, and the well taps down to an m2 vtune bar.
+# tile so that no p+ diffusion is more than 15 um from a well tap, and the
+# block MIM units in two rows over them. side is -1 for the tankp half, 1 for
+# tankn; x_inner is the |x| of the block's inner edge. The gate rows run out
+# in m2 to three m3 bars of the gate node (both ends and the gap between the
+# MIM columns), which also carry the MIMs' bottom plates; via2 keeps clear of
+# the MIMs themselves. Sources and drains leave in m2 to vss bars at both
+# ends, the well taps down to an m2 vtune bar.
 proc varactor_block {side x_inner y0} {
     global size arrange
     dict with size(varactor) {}
@@ -622,26 +632,19 @@ proc varactor_block {side x_inner y0} {
     set ring_in [+ $x_inner 3.0]
     set well_in [+ $x_inner 4.0]
     set taps [list [+ $well_in 0.6]]
-    set centres {}
-    set tank_bars {}
     set tiles_drawn {}
     foreach count_rows $rows {
         set tile [mos sky130_fd_pr__pfet_01v8 $finger $l $columns [list m $count_rows poverlap 1 {*}$contact]]
         set span [- [lindex [dict get $tile strips] end] [lindex [dict get $tile strips] 0]]
         set xc [+ [lindex $taps end] 1.2 [/ $span 2.0]]
-        lappend centres $xc
         lappend taps [+ $xc [/ $span 2.0] 1.2]
         lappend tiles_drawn [list $tile $count_rows $xc]
-        set bars [expr {max(2, int(ceil($span / 5.0)))}]
-        for {set b 0} {$b < $bars} {incr b} {
-            lappend tank_bars [expr {$xc + ($b - ($bars - 1) / 2.0) * $span / $bars}]
-        }
     }
     set well_out [+ [lindex $taps end] 0.6]
     set ring_out [+ $well_out 1.0]
     set vss_out [list [+ $ring_out 1.0] [+ $ring_out 3.0]]
 
-    # up, from the bottom: ring, well, vtune bar, tiles, well, ring, header
+    # up, from the bottom: ring, well, vtune bar, tiles, well, ring
     set ring_low [+ $y0 0.5]
     set well_low [+ $y0 1.5]
     set y_vtune [+ $y0 2.3]
@@ -649,9 +652,10 @@ proc varactor_block {side x_inner y0} {
     set y_top [+ $y_bottom [* $tallest $dy]]
     set well_high [+ $y_top 1.0]
     set ring_high [+ $y_top 2.0]
-    set header [list [+ $y_top 3.0] [+ $y_top 6.0]]
 
     # tiles, bottom-aligned so that their rows line up
+    set first_gate {}
+    set last_gate {}
     foreach item $tiles_drawn {
         lassign $item tile count_rows xc
         set x [* $side $xc]
@@ -659,11 +663,18 @@ proc varactor_block {side x_inner y0} {
         set gates [dict get $tile gates]
         set half [dict get $tile pad_half]
         set span_gates [expr {abs([lindex $gates end] - [lindex $gates 0]) / 2.0 + $half}]
+        if {$first_gate eq ""} {
+            set first_gate [- $xc $span_gates]
+        }
+        set last_gate [+ $xc $span_gates]
 
-        # shared gate rows: m1 over the contacts
+        # shared gate rows: m1 over the contacts, via1 every third finger
         for {set g 0} {$g <= $count_rows} {incr g} {
             set y [+ $y_bottom [* $g $dy]]
             rect m1 [- $x $span_gates] [- $y 0.13] [+ $x $span_gates] [+ $y 0.13]
+            for {set k 1} {$k < $columns} {incr k 3} {
+                via via1 [+ $x [lindex $gates $k]] $y 0 0 h h
+            }
         }
 
         # sources and drains: every strip to the vss strap of its row
@@ -675,8 +686,12 @@ proc varactor_block {side x_inner y0} {
         }
     }
 
-    # m2 straps of the source and drain rows out to the vss bars, no wider
-    # than their vias, since they cross every gate
+    # m2 straps: gate rows across the tiles; source and drain rows, no
+    # wider than their vias since they cross every gate, out to the vss bars
+    for {set g 0} {$g <= $tallest} {incr g} {
+        set y [+ $y_bottom [* $g $dy]]
+        rect m2 [* $side $first_gate] [- $y 0.2] [* $side $last_gate] [+ $y 0.2]
+    }
     for {set r 0} {$r < $tallest} {incr r} {
         set y [expr {$y_bottom + ($r + 0.5) * $dy}]
         rect m2 [* $side [lindex $vss_in 0]] [- $y 0.2] [* $side [lindex $vss_out 1]] [+ $y 0.2]
@@ -687,20 +702,50 @@ proc varactor_block {side x_inner y0} {
         via via1 [* $side $ring_out] $y 0.26 0.26
     }
 
-    # tank bars from the lowest gate row up into the header, landing on
-    # each gate row through an m2 pad
-    foreach bar $tank_bars {
-        set x [* $side $bar]
-        rect m3 [- $x 0.3] [- $y_bottom 0.3] [+ $x 0.3] [lindex $header 1]
-        for {set g 0} {$g <= $tallest} {incr g} {
-            set y [+ $y_bottom [* $g $dy]]
-            via via1 $x $y 0 0 h hv
-            via via2 $x $y 0.28 0.28
+    # block MIM units, two columns by two rows over the middle of the tiles
+    dict with size(block) {}
+    set units $size(block_units)
+    set plate_x [+ $w 1.86]
+    set plate_y [+ $l 0.4]
+    set pitch_x [+ $plate_x 2.0]
+    set pitch_y [+ $plate_y 4.0]
+    set mid_x [expr {($first_gate + $last_gate) / 2.0}]
+    set mid_y [expr {($y_bottom + $y_top) / 2.0 - 1.2}]
+    set mim_x0 [- $mid_x $pitch_x]
+    set mim_x1 [+ $mid_x $pitch_x]
+    set mim_y0 [expr {$mid_y - $pitch_y + 2.0}]
+    set mim_y1 [expr {$mid_y + $pitch_y - 2.0}]
+    set n 0
+    foreach j {0 1} {
+        foreach i {0 1} {
+            if {$n == $units} {
+                break
+            }
+            set xc [expr {$mid_x + ($i - 0.5) * $pitch_x}]
+            set yc [expr {$mid_y + ($j - 0.5) * $pitch_y}]
+            mim $w $l [* $side $xc] $yc [expr {$side > 0}]
+            incr n
         }
     }
-    set header_x0 [* $side [- [lindex $tank_bars 0] 1.0]]
-    set header_x1 [* $side [+ [lindex $tank_bars end] 1.0]]
-    rect m3 $header_x0 [lindex $header 0] $header_x1 [lindex $header 1]
+    if {$n != $units} {
+        error "varactors: $units block units do not fit two by two"
+    }
+
+    # gate node bars: both ends of the tiles and the gap between the MIM
+    # columns, joined to the plates in m3; the via2 are all clear of the MIMs
+    set bars [list [+ $first_gate 0.6] $mid_x [- $last_gate 0.6]]
+    rect m3 [* $side [- $mid_x 1.0]] $mim_y0 [* $side [+ $mid_x 1.0]] $mim_y1
+    foreach bar $bars {
+        set x [* $side $bar]
+        rect m3 [- $x 0.3] [- $y_bottom 0.3] [+ $x 0.3] [+ $y_top 0.3]
+        for {set g 0} {$g <= $tallest} {incr g} {
+            via via2 $x [+ $y_bottom [* $g $dy]] 0.28 0.28
+        }
+    }
+    foreach yc [list [- $mid_y [/ $pitch_y 2.0]] [+ $mid_y [/ $pitch_y 2.0]]] {
+        rect m3 [* $side [lindex $bars 0]] [- $yc 1.0] [* $side [+ $mim_x0 1.5]] [+ $yc 1.0]
+        rect m3 [* $side [- $mim_x1 1.5]] [- $yc 1.0] [* $side [lindex $bars 2]] [+ $yc 1.0]
+    }
 
     # vss bars
     foreach bar [list $vss_in $vss_out] {
@@ -718,9 +763,9 @@ proc varactor_block {side x_inner y0} {
     ring p [* $side $ring_in] $ring_low [* $side $ring_out] $ring_high
 
     return [dict create x_inner $x_inner x_outer [+ [lindex $vss_out 1] 0.5] \
-        y0 $y0 y1 [+ [lindex $header 1] 0.5] header $header \
-        header_x [list $header_x0 $header_x1] vss_in $vss_in vss_out $vss_out \
-        y_vtune $y_vtune taps $taps tank_bars $tank_bars ring_high $ring_high]
+        y0 $y0 y1 [+ $ring_high 0.8] vss_in $vss_in vss_out $vss_out \
+        y_vtune $y_vtune taps $taps ring_high $ring_high gate_bars $bars \
+        mim [list $mim_x0 $mim_y0 $mim_x1 [+ $mim_y1 2.4]] y_bottom $y_bottom]
 }
 
 # =============================================================================
@@ -730,10 +775,20 @@ proc varactor_block {side x_inner y0} {
 # A row of single-finger devices with the gate contact on top only, so that
 # both strips leave downwards in m1 to m2 tracks under the row and the gate
 # upwards to m2 tracks over it. devices: {type size drain gate source}, all
-# of the row's well kind. The tracks run from x_left to x_right. Returns a
-# dict NET/below or NET/above -> y of the track.
-proc small_row {devices x_left x_right y} {
+# of the row's well kind; a size of nf fingers becomes nf devices side by
+# side. The lowest track is at y_base and all run from x_left to x_right.
+# Returns a dict NET/below or NET/above -> y of the track, and the row's own
+# width and its top track.
+proc small_row {devices x_left x_right y_base} {
     global size
+    set single {}
+    foreach device $devices {
+        lassign $device type key drain gate source
+        for {set k 0} {$k < [dict get $size($key) nf]} {incr k} {
+            lappend single $device
+        }
+    }
+    set devices $single
     set below {}
     set above {}
     foreach device $devices {
@@ -749,7 +804,7 @@ proc small_row {devices x_left x_right y} {
     foreach device $devices {
         lassign $device type key
         dict with size($key) {}
-        set cell [mos $type $w $l 1 {topc 1 botc 0}]
+        set cell [mos $type [expr {double($w) / $nf}] $l 1 {topc 1 botc 0}]
         lappend cells $cell
         set width [+ $width [dict get $cell width] 2.0]
     }
@@ -760,6 +815,7 @@ proc small_row {devices x_left x_right y} {
         set tallest [max $tallest [dict get $cell w]]
         set top [max $top [dict get $cell pad_y]]
     }
+    set y [expr {$y_base + 0.7 * ([llength $below] - 1) + 1.0 + $tallest / 2.0}]
     set tracks {}
     foreach net $below {
         dict set tracks $net/below [expr {$y - $tallest / 2.0 - 1.0 - 0.7 * [lsearch $below $net]}]
@@ -789,6 +845,8 @@ proc small_row {devices x_left x_right y} {
         via via1 $x $track 0 0 v h
         set x [+ $x [/ [dict get $cell width] 2.0] 2.0]
     }
+    dict set tracks top [dict get $tracks [lindex $above end]/above]
+    dict set tracks width $width
     return $tracks
 }
 
@@ -831,8 +889,15 @@ proc switch_block {y0} {
     set bus_end [- $x 0.6]
     set ring_x [+ $bus_end 1.2]
 
-    set y_pulldown [+ $y0 7.5]
-    set y [+ $y_pulldown 9.0]
+    set tracks [small_row [list \
+        {sky130_fd_pr__nfet_01v8 pulldown bank1p b1 vss} \
+        {sky130_fd_pr__nfet_01v8 pulldown bank0p b0 vss} \
+        {sky130_fd_pr__nfet_01v8 pulldown bank0n b0 vss} \
+        {sky130_fd_pr__nfet_01v8 pulldown bank1n b1 vss}] \
+        -$bus_end $bus_end [+ $y0 1.7]]
+    set y [+ [dict get $tracks top] 5.025]
+    dict unset tracks width
+    dict unset tracks top
     set buses [dict create bank1p 1.8 bank0p 0.6 bank0n -0.6 bank1n -1.8]
     dict for {net offset} $buses {
         rect m2 -$bus_end [+ $y $offset -0.4] $bus_end [+ $y $offset 0.4]
@@ -871,13 +936,7 @@ proc switch_block {y0} {
         rect m1 [* $side $ring_x] [- $y 0.3] $x [+ $y 0.3]
     }
 
-    # pull-downs hold both plates of an open bank unit at VSS
-    set tracks [small_row [list \
-        {sky130_fd_pr__nfet_01v8 pulldown bank1p b1 vss} \
-        {sky130_fd_pr__nfet_01v8 pulldown bank0p b0 vss} \
-        {sky130_fd_pr__nfet_01v8 pulldown bank0n b0 vss} \
-        {sky130_fd_pr__nfet_01v8 pulldown bank1n b1 vss}] \
-        -$bus_end $bus_end $y_pulldown]
+    # the pull-downs under the row hold both plates of an open unit at VSS
     via via1 -$ring_x [dict get $tracks vss/below] 0.26 0.26 v h
     via via1 $ring_x [dict get $tracks vss/below] 0.26 0.26 v h
     rect m2 [- -$ring_x 0.3] [- [dict get $tracks vss/below] 0.2] [+ $ring_x 0.3] [+ [dict get $tracks vss/below] 0.2]
@@ -915,43 +974,48 @@ proc switch_block {y0} {
 # =============================================================================
 
 # nfet row under pfet row, each in its ring, with m2 tracks out to the bars
-# at x_bars (a dict net -> {x0 x1}, for x < 0 or x > 0 as the net's side).
-# Returns the outline and the y of every track.
+# at x_extent on either side. The replica of a tail unit and its diode sit in
+# the rows as single fingers. Returns the outline and the y of every track.
 proc control_block {y0 x_extent} {
     set nfets {
-        {sky130_fd_pr__nfet_01v8 tg_n  gate0 b0 vbp}
-        {sky130_fd_pr__nfet_01v8 inv_n b0n   b0 vss}
-        {sky130_fd_pr__nfet_01v8 inv_n b1n   b1 vss}
-        {sky130_fd_pr__nfet_01v8 tg_n  gate1 b1 vbp}
+        {sky130_fd_pr__nfet_01v8     tg_n      gate0 b0   vbp}
+        {sky130_fd_pr__nfet_01v8     inv_n     b0n   b0   vss}
+        {sky130_fd_pr__nfet_01v8_lvt rep_diode vrep  vrep vss}
+        {sky130_fd_pr__nfet_01v8     inv_n     b1n   b1   vss}
+        {sky130_fd_pr__nfet_01v8     tg_n      gate1 b1   vbp}
     }
     set pfets {
         {sky130_fd_pr__pfet_01v8 tail_off gate0 b0  vdd}
         {sky130_fd_pr__pfet_01v8 tg_p     gate0 b0n vbp}
         {sky130_fd_pr__pfet_01v8 inv_p    b0n   b0  vdd}
+        {sky130_fd_pr__pfet_01v8 replica  vrep  vbp vdd}
         {sky130_fd_pr__pfet_01v8 inv_p    b1n   b1  vdd}
         {sky130_fd_pr__pfet_01v8 tg_p     gate1 b1n vbp}
         {sky130_fd_pr__pfet_01v8 tail_off gate1 b1  vdd}
     }
-    set ring_x 14.0
-    set y_n [+ $y0 6.5]
-    set tracks [dict create nfet [small_row $nfets -$x_extent $x_extent $y_n]]
+    set tracks [dict create nfet [small_row $nfets -$x_extent $x_extent [+ $y0 1.2]]]
+    set n_ring [max 14.0 [+ [/ [dict get $tracks nfet width] 2.0] 1.5]]
+    dict unset tracks nfet width
+    dict unset tracks nfet top
     set n_low [- [lindex [lsort -real [dict values [dict get $tracks nfet]]] 0] 0.6]
     set n_high [+ [lindex [lsort -real -decreasing [dict values [dict get $tracks nfet]]] 0] 0.6]
-    ring p -$ring_x $n_low $ring_x $n_high
+    ring p -$n_ring $n_low $n_ring $n_high
 
-    set y_p [+ $n_high 7.8]
-    dict set tracks pfet [small_row $pfets -$x_extent $x_extent $y_p]
+    dict set tracks pfet [small_row $pfets -$x_extent $x_extent [+ $n_high 2.0]]
+    set p_ring [max 14.0 [+ [/ [dict get $tracks pfet width] 2.0] 1.5]]
+    dict unset tracks pfet width
+    dict unset tracks pfet top
     set p_low [- [lindex [lsort -real [dict values [dict get $tracks pfet]]] 0] 0.6]
     set p_high [+ [lindex [lsort -real -decreasing [dict values [dict get $tracks pfet]]] 0] 0.6]
-    ring n -$ring_x $p_low $ring_x $p_high
+    ring n -$p_ring $p_low $p_ring $p_high
 
     # supplies into the rings
     foreach side {-1 1} {
-        via via1 [* $side $ring_x] [dict get $tracks nfet vss/below] 0.26 0.26 v h
-        via via1 [* $side $ring_x] [dict get $tracks pfet vdd/below] 0.26 0.26 v h
+        via via1 [* $side $n_ring] [dict get $tracks nfet vss/below] 0.26 0.26 v h
+        via via1 [* $side $p_ring] [dict get $tracks pfet vdd/below] 0.26 0.26 v h
     }
-    return [dict create y0 $y0 y1 [+ $p_high 1.0] tracks $tracks ring_x $ring_x \
-        n_ring [list $n_low $n_high] p_ring [list $p_low $p_high]]
+    return [dict create y0 $y0 y1 [+ $p_high 1.0] tracks $tracks n_ring_x $n_ring \
+        p_ring_x $p_ring n_ring [list $n_low $n_high] p_ring [list $p_low $p_high]]
 }
 
 # =============================================================================
@@ -976,6 +1040,16 @@ proc mim {w l x y mirrored} {
     return [list [+ $x [* $sign [expr {$w / 2.0 + 0.67}]]] [min $plate0 $plate1] [max $plate0 $plate1]]
 }
 
+# the kit's res_high_po cell of a given width
+proc resistor_type {w} {
+    foreach {name width} {0p35 0.35 0p69 0.69 1p41 1.41 2p85 2.85 5p73 5.73} {
+        if {abs($w - $width) < 0.005} {
+            return sky130_fd_pr__res_high_po_$name
+        }
+    }
+    error "resistors: no res_high_po of width $w"
+}
+
 # width and length of a sized item
 proc dims {key} {
     global size
@@ -986,7 +1060,7 @@ proc dims {key} {
 # y_bottom and y_bottom + the generator's head-to-head distance. Returns
 # the y of both heads.
 proc resistor {w l x y_bottom} {
-    set type [expr {$w < 0.5 ? "sky130_fd_pr__res_high_po_0p35" : "sky130_fd_pr__res_high_po_0p69"}]
+    set type [resistor_type $w]
     lassign [generate $type [list w $w l $l guard 0]] def - height
     set head [- [/ $height 2.0] 1.08]
     place $def $x [+ $y_bottom $head]
@@ -1005,6 +1079,8 @@ load vco_core -quiet
 set column(tank)      19.8
 set column(b)         {34.6 35.6}
 set column(bn)        {36.2 37.2}
+set column(vrep)      {37.8 38.8}
+set column(bias)      41.0
 set column(resistor)  40.5
 set column(varactor)  49.0
 set tail_bars         {-16 -10 -4 4 10 16}
@@ -1013,11 +1089,11 @@ set tail_bars         {-16 -10 -4 4 10 16}
 # Centre column, from the bottom up
 # -----------------------------------------------------------------------------
 
-set control [control_block 3.0 [lindex $column(bn) 1]]
+set control [control_block 3.0 [lindex $column(vrep) 1]]
 set tail [tail_block [+ [dict get $control y1] 0.5] $tail_bars]
 
 # one n-well for the control pfets and the tail
-set ring_x [dict get $control ring_x]
+set ring_x [dict get $control p_ring_x]
 rect nwell [- -$ring_x 0.5] [lindex [dict get $control p_ring] 1] [+ $ring_x 0.5] [+ [dict get $tail y0] 1.0]
 set pmos [pair_block sky130_fd_pr__pfet_01v8 $size(pair_p) $arrange(pair_p) \
     {tail tankp tankn gatep gaten vdd} [dict get $tail y1] $column(tank) $tail_bars]
@@ -1037,7 +1113,7 @@ foreach side {-1 1} {
 }
 
 # -----------------------------------------------------------------------------
-# Varactors beside the centre column, headers level with the switches
+# Varactors beside the centre column, level with the switches at the top
 # -----------------------------------------------------------------------------
 
 lassign [varactor_shape] tallest dy
@@ -1071,7 +1147,11 @@ set bar(gate)  [middle $outer]
 set bar(vdd)   $vdd_x
 set bar(b)     [middle $column(b)]
 set bar(bn)    [middle $column(bn)]
+set bar(vrep)  [middle $column(vrep)]
 set links {
+    nfet vrep/below  vrep -1  nfet vrep/above  vrep -1
+    pfet vrep/below  vrep -1  pfet vbp/above   vbp  -1
+    pfet vbp/above   vbp  1
     nfet gate0/below gate -1  nfet gate1/below gate 1
     nfet vbp/below   vbp  -1  nfet vbp/below   vbp  1
     nfet b0n/below   bn   -1  nfet b1n/below   bn   1
@@ -1087,11 +1167,12 @@ foreach {row track name side} $links {
     via via2 [* $side $bar($name)] [dict get $control tracks $row $track] 0.6 0.28
 }
 
-# control p-ring down to the vss strap
+# control p-ring down to the vss strap, clear of the bias MIM above the rows
 set ring_low [lindex [dict get $control n_ring] 0]
-foreach x {-10 10} {
-    stack 1 4 [- $x 0.6] [- $ring_low 0.2] [+ $x 0.6] [+ $ring_low 0.2]
-    rect m4 [- $x 0.6] 0.5 [+ $x 0.6] [+ $ring_low 0.2]
+foreach x [list [- 0.5 [dict get $control n_ring_x]] [- [dict get $control n_ring_x] 0.5]] {
+    stack 1 3 [- $x 0.3] [- $ring_low 0.2] [+ $x 0.3] [+ $ring_low 0.2]
+    rect m3 [- $x 0.3] 0.5 [+ $x 0.3] [+ $ring_low 0.2]
+    via via3 $x 1.5 0.32 1.2
 }
 
 # varactor vss bars down to the strap
@@ -1128,7 +1209,7 @@ foreach side {-1 1} {
 set tracks [dict get $switch tracks]
 set lowest [lindex [lsort -real [dict values $tracks]] 0]
 set y_top [- $lowest 1.5]
-lassign [generate sky130_fd_pr__res_high_po_0p35 [list {*}$size(bank_bias) guard 0]] - - height
+lassign [generate [resistor_type [dict get $size(bank_bias) w]] [list {*}$size(bank_bias) guard 0]] - - height
 set y_mid [- $y_top [- $height 2.16]]
 set y_mid1 [- $y_mid 3.5]
 set vss_in [lindex [dict get $left vss_in] 1]
@@ -1195,13 +1276,61 @@ set pfet_centre [middle [list [dict get $pmos y_low] [dict get $pmos y_high]]]
 set gate_outer [dict get $pmos outer]
 foreach side {-1 1} {
     set x [* $side 27.5]
-    lassign [generate sky130_fd_pr__res_high_po_0p69 [list {*}$size(gate_res) guard 0]] - - height
+    lassign [generate [resistor_type [dict get $size(gate_res) w]] [list {*}$size(gate_res) guard 0]] - - height
     lassign [resistor {*}[dims gate_res] $x [- $pfet_centre [/ [- $height 2.16] 2.0]]] bottom top
     stack 1 3 [- $x 0.3] [- $top 0.3] [+ $x 0.3] [+ $top 0.3]
     rect m3 $x [- $top 0.3] [* $side [lindex $gate_outer 0]] [+ $top 0.3]
     stack 1 3 [- $x 0.3] [- $bottom 0.3] [+ $x 0.3] [+ $bottom 0.3]
     rect m3 $x [- $bottom 0.3] [* $side [lindex [dict get $left vss_in] 1]] [+ $bottom 0.3]
 }
+
+# -----------------------------------------------------------------------------
+# Varactor bias: the replica diode through its divider to vvar, decoupled by
+# a MIM over the control rows, and on to each side's gate node through a
+# resistor under its varactor block. vvar runs across the bottom in m4.
+# -----------------------------------------------------------------------------
+
+set vvar_y 3.25
+set feed_x [lindex [dict get $right gate_bars] 0]
+rect m4 [- -$feed_x 0.3] [- $vvar_y 0.25] [+ $feed_x 0.3] [+ $vvar_y 0.25]
+
+foreach side {-1 1} block [list $left $right] {
+    set x [* $side $feed_x]
+    lassign [generate [resistor_type [dict get $size(var_feed) w]] [list {*}$size(var_feed) guard 0]] - - height
+    set top_y [- [dict get $block y0] 2.0]
+    lassign [resistor {*}[dims var_feed] $x [- $top_y [- $height 2.16]]] bottom top
+    stack 1 3 [- $x 0.3] [- $top 0.3] [+ $x 0.3] [+ $top 0.3]
+    rect m3 [- $x 0.3] [- $top 0.3] [+ $x 0.3] [dict get $block y_bottom]
+    stack 1 4 [- $x 0.3] [- $bottom 0.3] [+ $x 0.3] [+ $bottom 0.3]
+    rect m4 [- $x 0.3] $vvar_y [+ $x 0.3] [+ $bottom 0.3]
+}
+
+# decoupling MIM, bottom plate to the control p-ring's vss drop
+dict with size(bias_cap) {}
+lassign [generate sky130_fd_pr__cap_mim_m3_1 [list w $w l $l]] def
+set plate_y0 4.0
+place $def 0 [expr {$plate_y0 + $l / 2.0 + 0.2}]
+rect m4 -1.0 [- $vvar_y 0.25] 1.0 [+ $plate_y0 0.6]
+set drop_x [- 0.5 [dict get $control n_ring_x]]
+rect m3 [- $drop_x 0.3] [- $ring_low 0.2] [expr {-$w / 2.0 - 0.43}] [+ $plate_y0 0.6]
+
+# divider from the replica: upper leg from vrep, lower leg to the vss strap
+set x_upper [- $column(bias)]
+set x_lower [- $x_upper 2.0]
+lassign [generate [resistor_type [dict get $size(bias_bottom) w]] [list {*}$size(bias_bottom) guard 0]] - - height
+set y_var [+ 1.6 [- $height 2.16]]
+lassign [resistor {*}[dims bias_top] $x_upper $y_var] - vrep_y
+resistor {*}[dims bias_bottom] $x_lower 1.6
+foreach x [list $x_upper $x_lower] {
+    stack 1 4 [- $x 0.3] [- $y_var 0.3] [+ $x 0.3] [+ $y_var 0.3]
+}
+rect m4 $x_lower [- $y_var 0.3] $x_upper [+ $y_var 0.3]
+rect m4 [- $x_upper 0.3] $vvar_y [+ $x_upper 0.3] $y_var
+stack 1 4 [- $x_lower 0.3] 1.3 [+ $x_lower 0.3] 1.9
+stack 1 3 [- $x_upper 0.3] [- $vrep_y 0.3] [+ $x_upper 0.3] [+ $vrep_y 0.3]
+set vrep_bar $column(vrep)
+rect m3 [- [lindex $vrep_bar 1]] 3.0 [- [lindex $vrep_bar 0]] [+ $vrep_y 0.3]
+rect m3 [- [lindex $vrep_bar 0]] [- $vrep_y 0.3] $x_upper [+ $vrep_y 0.3]
 
 # nfet pair sources: outer bars across to the varactor blocks' vss bars
 set nmos_row [lindex [dict get $nmos rows] 0]
@@ -1300,11 +1429,9 @@ foreach side {-1 1} block [list $left $right] {
             [* $side [+ $column(tank) 1.9]] [- [dict get $pair y_high] 0.3]
     }
 
-    # varactor header up to the plate
-    lassign [dict get $block header] y0 y1
-    lassign [dict get $block header_x] x0 x1
-    stack 3 5 [+ $x0 [* $side 0.2]] [+ $y0 0.2] [- $x1 [* $side 0.2]] [- $y1 0.2]
-    rect m5 $x0 $y0 $x1 [+ $mim_y0 1.0]
+    # block MIM units over the varactors, up to the plate
+    lassign [dict get $block mim] x0 y0 x1 y1
+    rect m5 [* $side $x0] $y0 [* $side $x1] [+ $mim_y0 1.0]
 }
 
 # -----------------------------------------------------------------------------

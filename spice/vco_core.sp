@@ -67,36 +67,65 @@ Xrgn    gaten vss vss sky130_fd_pr__res_high_po w=0.69 l=8
 * -----------------------------------------------------------------------------
 
 * Well on VTUNE, source and drain on VSS, so the channel never inverts and C
-* falls monotonically as VTUNE rises. Gates on the tank nodes.
+* falls monotonically as VTUNE rises. In accumulation the model's loss grows
+* with the square of L (Q near 9 at L 0.5), so the gates take only part of
+* the swing through the blocks below.
 * 3 um fingers; seven instances a side because of the kit's width bins.
-Xvarpa  vss tankp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
+Xvarpa  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 +       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarpb  vss tankp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
+Xvarpb  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 +       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarpc  vss tankp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
+Xvarpc  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 +       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarpd  vss tankp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
+Xvarpd  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 +       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarpe  vss tankp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
+Xvarpe  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 +       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarpf  vss tankp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
+Xvarpf  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 +       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarpg  vss tankp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
+Xvarpg  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 +       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarna  vss tankn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
+Xvarna  vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 +       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarnb  vss tankn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
+Xvarnb  vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 +       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarnc  vss tankn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
+Xvarnc  vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 +       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarnd  vss tankn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
+Xvarnd  vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 +       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarne  vss tankn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
+Xvarne  vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 +       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarnf  vss tankn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
+Xvarnf  vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 +       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarng  vss tankn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
+Xvarng  vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 +       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
+
+* four 30 um units a side, about 7.5 pF, pass 0.7 of the swing
+Xblkpa  tankp vgp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xblkpb  tankp vgp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xblkpc  tankp vgp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xblkpd  tankp vgp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xblkna  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xblknb  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xblknc  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xblknd  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* 1 kOhm a side keeps the gate time constant near 60 ns and the
+* resistor noise under -120 dBc/Hz at 1 MHz
+Xrvp    vgp vvar vss sky130_fd_pr__res_high_po w=1.41 l=3
+Xrvn    vgn vvar vss sky130_fd_pr__res_high_po w=1.41 l=3
+
+* Varactor bias at half the VGS of an lvt replica of the pair at the pair's
+* current density, about 0.36 V. It follows the tank common mode over process
+* and temperature and not the supply, so the bands hold at both supply ends.
+* The divider's 1.4 kOhm keeps the node stiff after a VTUNE step.
+* one tail unit, 200 uA, of which some 80 uA reach the 7 um replica
+Xrep    vrep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10
++       ad=7.25 as=8.7 pd=52.9 ps=63.48
+Xrepd   vrep vrep vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=2
++       ad=1.015 as=2.03 pd=8.58 ps=17.16
+Xdiva   vrep vvar vss sky130_fd_pr__res_high_po w=1.41 l=8.6
+Xdivb   vvar vss vss sky130_fd_pr__res_high_po w=1.41 l=9.4
+Xcvb    vvar vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * -----------------------------------------------------------------------------
 * Fixed capacitance
