@@ -1414,7 +1414,7 @@ foreach side {-1 1} {
 
 # -----------------------------------------------------------------------------
 # Tank: m5 plate over each half's MIM row, the spine down to the pairs and
-# the varactor header, leaving at the top edge toward the spiral
+# the plate over the block units, leaving at the top edge toward the spiral
 # -----------------------------------------------------------------------------
 
 set top_edge [+ $mim_top 1.0]
