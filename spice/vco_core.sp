@@ -10,18 +10,18 @@
 * Tail, scaled with the band against the bias diode (50/0.5, nf 10)
 * -----------------------------------------------------------------------------
 
-* 30 units (6.0 mA) always on, 2 more with B0 and 6 more with B1, so band 3
+* 32 units (6.4 mA) always on, 2 more with B0 and 4 more with B1, so band 3
 * gets 7.6 mA where its Rp is lowest and band 0 keeps its swing, its oxide
 * stress and the varactor's swing-dependent C down. L 0.5 for output
 * resistance against pushing; 5 um fingers as the diode.
-Xtaila  tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=750 l=0.5 nf=150
-+       ad=108.75 as=110.2 pd=793.5 ps=804.08
-Xtailb  tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=750 l=0.5 nf=150
-+       ad=108.75 as=110.2 pd=793.5 ps=804.08
+Xtaila  tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=0.5 nf=160
++       ad=116 as=117.45 pd=846.4 ps=856.98
+Xtailb  tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=0.5 nf=160
++       ad=116 as=117.45 pd=846.4 ps=856.98
 Xtail0  tail gate0 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20
 +       ad=14.5 as=15.95 pd=105.8 ps=116.38
-Xtail1  tail gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 nf=60
-+       ad=43.5 as=44.95 pd=317.4 ps=327.98
+Xtail1  tail gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=40
++       ad=29 as=30.45 pd=211.6 ps=222.18
 
 * segment gates follow vbp through a transmission gate, else sit at VDD
 Xtg0n   gate0 b0 vbp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
@@ -70,7 +70,7 @@ Xrgn    gaten vss vss sky130_fd_pr__res_high_po w=0.69 l=8
 * falls monotonically as VTUNE rises. In accumulation the model's loss grows
 * with the square of L (Q near 9 at L 0.5), so the gates take only part of
 * the swing through the blocks below.
-* 3 um fingers; seven instances a side because of the kit's width bins.
+* 3 um fingers; four instances a side because of the kit's width bins.
 Xvarpa  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 +       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
 Xvarpb  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
@@ -78,12 +78,6 @@ Xvarpb  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 Xvarpc  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 +       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
 Xvarpd  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
-+       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarpe  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
-+       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarpf  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
-+       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarpg  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 +       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
 Xvarna  vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 +       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
@@ -93,38 +87,34 @@ Xvarnc  vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 +       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
 Xvarnd  vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
 +       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarne  vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
-+       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarnf  vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
-+       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarng  vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
-+       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
 
-* four 30 um units a side, about 7.5 pF, pass 0.7 of the swing
+* five 30 um units a side, about 9.4 pF
 Xblkpa  tankp vgp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xblkpb  tankp vgp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xblkpc  tankp vgp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xblkpd  tankp vgp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xblkpe  tankp vgp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xblkna  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xblknb  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xblknc  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xblknd  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xblkne  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * 1 kOhm a side keeps the gate time constant near 60 ns and the
 * resistor noise under -120 dBc/Hz at 1 MHz
 Xrvp    vgp vvar vss sky130_fd_pr__res_high_po w=1.41 l=3
 Xrvn    vgn vvar vss sky130_fd_pr__res_high_po w=1.41 l=3
 
-* Varactor bias at half the VGS of an lvt replica of the pair at the pair's
-* current density, about 0.36 V. It follows the tank common mode over process
+* Varactor bias at 0.55 of the VGS of an lvt replica of the pair at the pair's
+* current density, about 0.38 V. It follows the tank common mode over process
 * and temperature and not the supply, so the bands hold at both supply ends.
 * The divider's 1.4 kOhm keeps the node stiff after a VTUNE step.
-* one tail unit, 200 uA, of which some 80 uA reach the 7 um replica
+* one tail unit, 200 uA, of which some 90 uA reach the 7 um replica
 Xrep    vrep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10
 +       ad=7.25 as=8.7 pd=52.9 ps=63.48
 Xrepd   vrep vrep vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=2
 +       ad=1.015 as=2.03 pd=8.58 ps=17.16
 Xdiva   vrep vvar vss sky130_fd_pr__res_high_po w=1.41 l=8.6
-Xdivb   vvar vss vss sky130_fd_pr__res_high_po w=1.41 l=9.4
+Xdivb   vvar vss vss sky130_fd_pr__res_high_po w=1.41 l=10.5
 Xcvb    vvar vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * -----------------------------------------------------------------------------
@@ -132,26 +122,26 @@ Xcvb    vvar vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * -----------------------------------------------------------------------------
 
 * trims the bands onto the specification's range
-Xcfp    tankp vss sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
-Xcfn    tankn vss sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+Xcfp    tankp vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+Xcfn    tankn vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * -----------------------------------------------------------------------------
 * Band bank
 * -----------------------------------------------------------------------------
 
-* 19 x 19 um units, 0.72 pF each; LSB one unit a side, MSB two
-Xc0p    tankp bank0p sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-Xc0n    tankn bank0n sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-Xc1pa   tankp bank1p sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-Xc1pb   tankp bank1p sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-Xc1na   tankn bank1n sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-Xc1nb   tankn bank1n sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+* 19.25 x 19.25 um units, 0.74 pF each; LSB one unit a side, MSB two
+Xc0p    tankp bank0p sky130_fd_pr__cap_mim_m3_1 w=19.25 l=19.25
+Xc0n    tankn bank0n sky130_fd_pr__cap_mim_m3_1 w=19.25 l=19.25
+Xc1pa   tankp bank1p sky130_fd_pr__cap_mim_m3_1 w=19.25 l=19.25
+Xc1pb   tankp bank1p sky130_fd_pr__cap_mim_m3_1 w=19.25 l=19.25
+Xc1na   tankn bank1n sky130_fd_pr__cap_mim_m3_1 w=19.25 l=19.25
+Xc1nb   tankn bank1n sky130_fd_pr__cap_mim_m3_1 w=19.25 l=19.25
 
 * series switches, Q above 40 at 1.62 V and 125 C
-Xsw0    bank0p b0 bank0n vss sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=28
-+       ad=20.3 as=21.75 pd=148.12 ps=158.7
-Xsw1    bank1p b1 bank1n vss sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=56
-+       ad=40.6 as=42.05 pd=296.24 ps=306.82
+Xsw0    bank0p b0 bank0n vss sky130_fd_pr__nfet_01v8 w=175 l=0.15 nf=35
++       ad=26.1 as=26.1 pd=190.44 ps=190.44
+Xsw1    bank1p b1 bank1n vss sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=70
++       ad=50.75 as=52.2 pd=370.3 ps=380.88
 
 * pull-downs hold both plates at VSS when on
 Xpd0p   bank0p b0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
