@@ -169,98 +169,3 @@ band 0 and band 3 amplitude at ss, 1.62 V, 125 C (0.54 V or more without
 mismatch, whole analog macro on the schematic outside CI). The replica and
 the two tail units raise the power at tt, 1.8 V, 27 C in band 3 from 14.4 to
 15.4 mW.
-
-8. Crossings of the specification's ranges
-==========================================
-
-The locked corners pair the fast process with 1.98 V and low passives, and
-the slow process with 1.62 V and high passives, but the bands must cover the
-range at every supply at every corner. Each block's shortest bench was
-therefore run outside CI at the crossings, on the core of note 7, on the
-schematic and without mismatch. A crossing pairs a process with res and cap
-both high or both low and with one supply end, and is named after them
-(ff_low_1v62 is ff, res and cap low, 1.62 V). The commands were:
-
-::
-
-    make crossings
-    tclsh tools/crossings.tcl -processes "sf fs" -workers 2 -folder build/crossings/sf_fs
-
-The script adds the crossings as corners to a configuration that includes the
-sign-off configuration, runs `signoff sim` for one bench at one crossing and
-one temperature at a time, at most three at once, and writes every printed
-figure with the rows' verdicts to crossings.md in its folder. The amplitude
-row has mismatch samples, which `--samples 0` leaves out, so the
-configuration adds a row amplitude_nominal with the same figure and limit.
-The first command made 74 runs in 44 minutes and the second 20 runs in 29
-minutes, and every run gave its figures.
-
-The runs are listed below.
-
-=========  ===============================================  =============
-Bench      Crossings                                        Temperature
-=========  ===============================================  =============
-bands      tt, ss, ff, sf and fs, passives high and low,    -40 and 125 C
-           1.62 and 1.98 V
-amplitude  tt, ss and ff, passives high and low, 1.62 and   -40 and 125 C
-           1.98 V
-testmode   ff, passives high and low, 1.62 V                125 C
-tuneport   ff, passives high and low, 1.62 V                125 C
-startup    ff, passives high and low, 1.62 V                125 C
-prescaler  ff, passives high and low, 1.62 V, input 1.7,    125 C
-           2.0 and 2.3 GHz
-peakdet    ff, passives high and low, 1.62 V                125 C
-stress     ff, passives high and low, 1.62 V                125 C
-dcop       ff, passives high and low, 1.62 V                125 C
-cv         ff, passives high and low, 1.62 V                125 C
-pushing    tt, ss, ff, sf and fs, passives high and low     27 C
-           (the bench sweeps its own supply)
-=========  ===============================================  =============
-
-The worst figure of each row over these runs is given below.
-
-=================  ======================  ===========  ====================  ======
-Row                Limit                   Worst        Crossing              Status
-=================  ======================  ===========  ====================  ======
-band_low           at most 1.85 GHz        1.8539 GHz   ff_low_1v62, 125 C    missed
-band_high          at least 2.15 GHz       2.1637 GHz   ff_high_1v98, -40 C   met
-band_overlap       at least 1 MHz          7.55 MHz     sf_low_1v98, 125 C    met
-output_swing       at least 0.9 of VDD     0.964        ss_low_1v62, -40 C    met
-amplitude_nominal  at least 0.5 V          0.4938 V     ff_high_1v62, 125 C   missed
-function           at most 1 count         0.294        ff_low_1v62, 125 C    met
-tune_settle        at least 95%            97.7%        ff_high_1v62, 125 C   met
-vtune_cin          at most 25 pF           17.35 pF     ff_high_1v62, 125 C   met
-bias_noise         at most -120 dBc/Hz     -122.96      ff_high_1v62, 125 C   met
-startup            at most 150 ns          19.08 ns     ff_high_1v62, 125 C   met
-startup_seed       at most 10 ns           0.008 ns     ff_low_1v62, 125 C    met
-prescaler          15.95 to 16.05          16           every run             met
-peak_detector      at most 10% (stretch)   11.35%       ff_low_1v62, 125 C    missed
-oxide_stress       at most 1.98 V          1.298 V      ff_low_1v62, 125 C    met
-tail_headroom      at least 0.1 V          0.475 V      ff_low_1v62, 125 C    met
-cv_monotonic       no rising step          0 steps      every run             met
-pushing            at most 150 MHz/V       20.16 MHz/V  ff_low, 27 C          met
-=================  ======================  ===========  ====================  ======
-
-The misses are these, and none of them is mended yet:
-
-- band_low at ff, passives low, 125 C: 1.8539 GHz at 1.62 V and 1.8508 GHz at
-  1.98 V (band 3, VTUNE 0.3 V), and 1.8500 GHz at fs, passives low, 1.62 V,
-  125 C, 0.05 MHz over. The ff case at 1.98 V is the locked corner
-  ff_125C_1v98 itself: `signoff sim signoff/irivco.toml bands --corner
-  ff_125C_1v98 --at temp=125` reads 1.85077 GHz there, so the row fails in
-  the sign-off run as well. The supply moves this edge by 3.1 MHz only, so
-  the miss comes from the re-centring of note 7, which left the bottom of
-  band 3 too high there, where attempt 3 of note 2 had 16 MHz to spare.
-- amplitude_nominal at ff, passives high, 1.62 V, 125 C: 0.4938 V in band 3
-  at VTUNE 0.3 V (0.5068 V in band 0). The specification states the
-  amplitude at the slow corner only, where the least figure is 0.5574 V
-  (ss_high_1v62, 125 C). With high passives at 1.62 V and 125 C the least
-  amplitude falls from ss (0.5574 V) to tt (0.5433 V) to ff (0.4938 V).
-- peak_detector (stretch) at ff, passives low, 1.62 V, 125 C: 11.35%. The
-  tank swings 0.835 V and the detector reads 0.740 V, so its fixed transfer
-  reads low at the largest amplitude.
-
-Between 1.62 and 1.98 V the band edges move by 9.3 MHz at most (the top at
-ff_low, -40 C) and the least overlap by 6.7 MHz at most, and at -40 C the
-higher supply lowers the top at every crossing. band_high keeps 13.7 MHz and
-band_overlap 6.5 MHz of margin.
