@@ -14,11 +14,11 @@
 # MOSFETs: total width, length and fingers of one schematic instance
 set size(pair_n)    {w 240  l 0.15 nf 48}
 set size(pair_p)    {w 300  l 0.15 nf 60}
-set size(tail)      {w 750  l 0.5  nf 150}
+set size(tail)      {w 800  l 0.5  nf 160}
 set size(tail_b0)   {w 100  l 0.5  nf 20}
-set size(tail_b1)   {w 300  l 0.5  nf 60}
-set size(switch_b0) {w 140  l 0.15 nf 28}
-set size(switch_b1) {w 280  l 0.15 nf 56}
+set size(tail_b1)   {w 200  l 0.5  nf 40}
+set size(switch_b0) {w 175  l 0.15 nf 35}
+set size(switch_b1) {w 350  l 0.15 nf 70}
 set size(pulldown)  {w 4    l 0.15 nf 1}
 set size(tg_n)      {w 2    l 0.15 nf 1}
 set size(tg_p)      {w 2    l 0.15 nf 1}
@@ -29,14 +29,14 @@ set size(replica)   {w 50   l 0.5  nf 10}
 set size(rep_diode) {w 7    l 0.15 nf 2}
 
 # Varactors: instances a side, each behind its block MIM units
-set size(varactor)  {count 7 w 1000 l 0.5 nf 333}
+set size(varactor)  {count 4 w 1000 l 0.5 nf 333}
 
 # MIM capacitors (w x l in um, each at most 30 x 30) and units a side
 set size(coupling)    {w 28   l 28}
 set size(block)       {w 30   l 30}
-set size(block_units) 4
-set size(fixed)       {w 11.5 l 11.5}
-set size(bank)        {w 19   l 19}
+set size(block_units) 5
+set size(fixed)       {w 6    l 6}
+set size(bank)        {w 19.25 l 19.25}
 set size(bank_lsb)    1
 set size(bank_msb)    2
 set size(bias_cap)    {w 20   l 20}
@@ -47,7 +47,7 @@ set size(divider)     {w 0.35 l 50}
 set size(bank_bias)   {w 0.35 l 60}
 set size(var_feed)    {w 1.41 l 3}
 set size(bias_top)    {w 1.41 l 8.6}
-set size(bias_bottom) {w 1.41 l 9.4}
+set size(bias_bottom) {w 1.41 l 10.5}
 
 # =============================================================================
 # Arrangement
@@ -61,12 +61,13 @@ set arrange(tail_cols) 6
 set arrange(tail_nf)   10
 # varactor fingers a row, tiles a side, and source and drain contact length
 # in percent of the finger: short contacts couple less to the gates
-set arrange(var_cols)    21
+set arrange(var_cols)    18
 set arrange(var_tiles)   4
 set arrange(var_contact) 15
-# bank switch segments, each mirrored about the axis
-set arrange(switch_b0) 2
-set arrange(switch_b1) 4
+# bank switch segments, mirrored about the axis; an odd band 0 count puts
+# one segment on the axis
+set arrange(switch_b0) 1
+set arrange(switch_b1) 2
 
 # =============================================================================
 # Drawing helpers
@@ -627,6 +628,20 @@ proc varactor_block {side x_inner y0} {
     set cover $arrange(var_contact)
     set contact [list diffcov $cover viasrc $cover viadrn $cover]
 
+    # The gate bars at both ends must stay 2.3 um outside the two MIM
+    # columns, so narrow tiles are spread apart at the tap columns.
+    set plate_x [+ [dict get $size(block) w] 1.86]
+    set pitch_x [+ $plate_x 2.0]
+    set spans {}
+    foreach count_rows $rows {
+        set tile [mos sky130_fd_pr__pfet_01v8 $finger $l $columns [list m $count_rows poverlap 1 {*}$contact]]
+        lappend spans [- [lindex [dict get $tile strips] end] [lindex [dict get $tile strips] 0]]
+    }
+    set needed [* 2 [+ $pitch_x 2.0]]
+    set drawn [+ [+ {*}$spans] [* 2.4 [- $tiles 1]]]
+    set spread [expr {$tiles > 1 ? max(0.0, ($needed - $drawn) / ($tiles - 1)) : 0.0}]
+    set spread [expr {ceil($spread / 0.01) * 0.01}]
+
     # across, from the inner edge out: vss bar, ring, well, taps and tiles
     set vss_in [list $x_inner [+ $x_inner 2.0]]
     set ring_in [+ $x_inner 3.0]
@@ -636,8 +651,10 @@ proc varactor_block {side x_inner y0} {
     foreach count_rows $rows {
         set tile [mos sky130_fd_pr__pfet_01v8 $finger $l $columns [list m $count_rows poverlap 1 {*}$contact]]
         set span [- [lindex [dict get $tile strips] end] [lindex [dict get $tile strips] 0]]
-        set xc [+ [lindex $taps end] 1.2 [/ $span 2.0]]
-        lappend taps [+ $xc [/ $span 2.0] 1.2]
+        set gap [expr {[llength $tiles_drawn] == 0 ? 0.0 : $spread / 2.0}]
+        set xc [+ [lindex $taps end] 1.2 $gap [/ $span 2.0]]
+        set gap [expr {[llength $tiles_drawn] == $tiles - 1 ? 0.0 : $spread / 2.0}]
+        lappend taps [+ $xc [/ $span 2.0] 1.2 $gap]
         lappend tiles_drawn [list $tile $count_rows $xc]
     }
     set well_out [+ [lindex $taps end] 0.6]
@@ -702,39 +719,42 @@ proc varactor_block {side x_inner y0} {
         via via1 [* $side $ring_out] $y 0.26 0.26
     }
 
-    # block MIM units, two columns by two rows over the middle of the tiles
+    # Block MIM units in two columns, the first two rows over the middle of
+    # the tiles and any further rows stacked above them, past the well. An
+    # odd last unit sits alone on the centre line of the block.
     dict with size(block) {}
     set units $size(block_units)
-    set plate_x [+ $w 1.86]
     set plate_y [+ $l 0.4]
-    set pitch_x [+ $plate_x 2.0]
     set pitch_y [+ $plate_y 4.0]
     set mid_x [expr {($first_gate + $last_gate) / 2.0}]
     set mid_y [expr {($y_bottom + $y_top) / 2.0 - 1.2}]
     set mim_x0 [- $mid_x $pitch_x]
     set mim_x1 [+ $mid_x $pitch_x]
     set mim_y0 [expr {$mid_y - $pitch_y + 2.0}]
-    set mim_y1 [expr {$mid_y + $pitch_y - 2.0}]
-    set n 0
-    foreach j {0 1} {
+    set full_rows {}
+    set single {}
+    for {set n 0; set j 0} {$n < $units} {incr j} {
+        set yc [expr {$mid_y + ($j - 0.5) * $pitch_y}]
+        if {$units - $n == 1} {
+            set single $yc
+            mim $w $l [* $side $mid_x] $yc [expr {$side > 0}]
+            incr n
+            continue
+        }
+        lappend full_rows $yc
         foreach i {0 1} {
-            if {$n == $units} {
-                break
-            }
             set xc [expr {$mid_x + ($i - 0.5) * $pitch_x}]
-            set yc [expr {$mid_y + ($j - 0.5) * $pitch_y}]
             mim $w $l [* $side $xc] $yc [expr {$side > 0}]
             incr n
         }
     }
-    if {$n != $units} {
-        error "varactors: $units block units do not fit two by two"
-    }
+    set mim_y1 [expr {$mid_y + ($j - 1) * $pitch_y - 2.0}]
 
     # gate node bars: both ends of the tiles and the gap between the MIM
     # columns, joined to the plates in m3; the via2 are all clear of the MIMs
     set bars [list [+ $first_gate 0.6] $mid_x [- $last_gate 0.6]]
-    rect m3 [* $side [- $mid_x 1.0]] $mim_y0 [* $side [+ $mid_x 1.0]] $mim_y1
+    set gap_top [expr {$single ne "" ? $single : $mid_y + ([llength $full_rows] - 1) * $pitch_y - 2.0}]
+    rect m3 [* $side [- $mid_x 1.0]] $mim_y0 [* $side [+ $mid_x 1.0]] $gap_top
     foreach bar $bars {
         set x [* $side $bar]
         rect m3 [- $x 0.3] [- $y_bottom 0.3] [+ $x 0.3] [+ $y_top 0.3]
@@ -742,14 +762,17 @@ proc varactor_block {side x_inner y0} {
             via via2 $x [+ $y_bottom [* $g $dy]] 0.28 0.28
         }
     }
-    foreach yc [list [- $mid_y [/ $pitch_y 2.0]] [+ $mid_y [/ $pitch_y 2.0]]] {
+    foreach yc $full_rows {
+        if {$yc > $y_top} {
+            continue
+        }
         rect m3 [* $side [lindex $bars 0]] [- $yc 1.0] [* $side [+ $mim_x0 1.5]] [+ $yc 1.0]
         rect m3 [* $side [- $mim_x1 1.5]] [- $yc 1.0] [* $side [lindex $bars 2]] [+ $yc 1.0]
     }
 
-    # vss bars
+    # vss bars, up past the well beside any stacked MIM row
     foreach bar [list $vss_in $vss_out] {
-        rect m3 [* $side [lindex $bar 0]] $y0 [* $side [lindex $bar 1]] [+ $ring_high 0.2]
+        rect m3 [* $side [lindex $bar 0]] $y0 [* $side [lindex $bar 1]] [max [+ $ring_high 0.2] $mim_y1]
     }
 
     # well, taps and the vtune bar
@@ -763,7 +786,7 @@ proc varactor_block {side x_inner y0} {
     ring p [* $side $ring_in] $ring_low [* $side $ring_out] $ring_high
 
     return [dict create x_inner $x_inner x_outer [+ [lindex $vss_out 1] 0.5] \
-        y0 $y0 y1 [+ $ring_high 0.8] vss_in $vss_in vss_out $vss_out \
+        y0 $y0 y1 [max [+ $ring_high 0.8] [+ $mim_y1 3.4]] vss_in $vss_in vss_out $vss_out \
         y_vtune $y_vtune taps $taps ring_high $ring_high gate_bars $bars \
         mim [list $mim_x0 $mim_y0 $mim_x1 [+ $mim_y1 2.4]] y_bottom $y_bottom]
 }
@@ -856,14 +879,17 @@ proc small_row {devices x_left x_right y_base} {
 
 # One row of switch segments mirrored about the axis (band 0 nearest), each
 # strip alternating between the bank nodes of its bit, with the pull-downs in
-# a row underneath. Bars: bank?p and b0 on the tankp side, bank?n and b1 on
-# the tankn side.
+# a row underneath. An odd band 0 count puts one segment on the axis. Bars:
+# bank?p and b0 on the tankp side, bank?n and b1 on the tankn side.
 proc switch_block {y0} {
     global size arrange
     set segments {}
     foreach bit {0 1} {
         dict with size(switch_b$bit) {}
         set count $arrange(switch_b$bit)
+        if {$nf % $count != 0} {
+            error "switches: band $bit has $nf fingers for $count segments"
+        }
         lappend segments $bit [expr {$nf / $count}] [/ $count 2] \
             [expr {double($w) / $nf}] $l
     }
@@ -871,14 +897,22 @@ proc switch_block {y0} {
     if {$per_0 != $per_1} {
         error "switches: band 0 and band 1 segments differ ($per_0, $per_1 fingers)"
     }
+    if {$arrange(switch_b1) % 2 != 0} {
+        error "switches: band 1 segments cannot be mirrored"
+    }
+    set centred [expr {$arrange(switch_b0) % 2}]
+    if {$centred && $per_0 % 2 == 0} {
+        error "switches: a segment on the axis needs an odd finger count"
+    }
     set seg [mos sky130_fd_pr__nfet_01v8 $finger $l $per_0]
     set dummy [mos sky130_fd_pr__nfet_01v8 $finger $l 2]
     set pad [dict get $seg pad_y]
     set span [- [lindex [dict get $seg strips] end] [lindex [dict get $seg strips] 0]]
     set step [+ $span 1.0]
     set order [concat [lrepeat $side_0 0] [lrepeat $side_1 1]]
+    set first [expr {$centred ? 1.0 : 0.5}]
     set dummy_span [- [lindex [dict get $dummy strips] end] [lindex [dict get $dummy strips] 0]]
-    set dummy_x [expr {([llength $order] - 0.5) * $step + $span / 2.0 + 1.0 + $dummy_span / 2.0}]
+    set dummy_x [expr {([llength $order] - 1 + $first) * $step + $span / 2.0 + 1.0 + $dummy_span / 2.0}]
     set edge [+ $dummy_x [/ [dict get $dummy width] 2.0]]
     set bars {}
     set x [+ $edge 0.6]
@@ -909,26 +943,36 @@ proc switch_block {y0} {
         rect m2 -$bus_end [- $bottom $offset 0.2] $bus_end [- $bottom $offset -0.2]
     }
 
+    # With an odd finger count a mirrored segment ends on the other bank
+    # node, so every segment starts on the p node to keep the mirror.
+    set placements {}
+    if {$centred} {
+        lappend placements 0 0.0 p n
+    }
     foreach side {-1 1} {
-        set near [expr {$side < 0 ? "p" : "n"}]
-        set far [expr {$side < 0 ? "n" : "p"}]
+        set near [expr {$side < 0 || $per_0 % 2 ? "p" : "n"}]
+        set far [expr {$near eq "p" ? "n" : "p"}]
         foreach bit $order j [lsearch -all $order *] {
-            set x [expr {$side * ($j + 0.5) * $step}]
-            place [dict get $seg def] $x $y
-            for {set k 0} {$k <= $per_0} {incr k} {
-                set net bank$bit[expr {$k % 2 == 0 ? $near : $far}]
-                strip_via $seg $x $k [+ $y [dict get $buses $net]]
-            }
-            gate_strap $seg $x $y top
-            gate_strap $seg $x $y bottom
-            set offset [expr {$bit == 0 ? 0.63 : 1.33}]
-            set up_x [- $x 1.0]
-            set down_x [+ $x 1.0]
-            rect m1 [- $up_x 0.13] $top [+ $up_x 0.13] [+ $top $offset 0.16]
-            via via1 $up_x [+ $top $offset] 0 0 v h
-            rect m1 [- $down_x 0.13] [- $bottom $offset 0.16] [+ $down_x 0.13] $bottom
-            via via1 $down_x [- $bottom $offset] 0 0 v h
+            lappend placements $bit [expr {$side * ($j + $first) * $step}] $near $far
         }
+    }
+    foreach {bit x near far} $placements {
+        place [dict get $seg def] $x $y
+        for {set k 0} {$k <= $per_0} {incr k} {
+            set net bank$bit[expr {$k % 2 == 0 ? $near : $far}]
+            strip_via $seg $x $k [+ $y [dict get $buses $net]]
+        }
+        gate_strap $seg $x $y top
+        gate_strap $seg $x $y bottom
+        set riser [expr {$bit == 0 ? 0.63 : 1.33}]
+        set up_x [- $x 1.0]
+        set down_x [+ $x 1.0]
+        rect m1 [- $up_x 0.13] $top [+ $up_x 0.13] [+ $top $riser 0.16]
+        via via1 $up_x [+ $top $riser] 0 0 v h
+        rect m1 [- $down_x 0.13] [- $bottom $riser 0.16] [+ $down_x 0.13] $bottom
+        via via1 $down_x [- $bottom $riser] 0 0 v h
+    }
+    foreach side {-1 1} {
         set x [* $side $dummy_x]
         place [dict get $dummy def] $x $y
         set half_x [/ [dict get $dummy width] 2.0]
@@ -1116,8 +1160,12 @@ foreach side {-1 1} {
 # Varactors beside the centre column, level with the switches at the top
 # -----------------------------------------------------------------------------
 
+# block MIM rows stacked above the tiles raise the block's top
 lassign [varactor_shape] tallest dy
-set var_y0 [expr {[dict get $switch y1] - 3.2 - $tallest * $dy - 6.5}]
+set mim_rows [expr {($size(block_units) + 1) / 2}]
+set pitch_y [+ [dict get $size(block) l] 4.4]
+set above [expr {max(0.0, ($mim_rows - 1) * $pitch_y - $tallest * $dy / 2.0 - 2.6)}]
+set var_y0 [expr {[dict get $switch y1] - 3.2 - $tallest * $dy - 6.5 - $above}]
 set left [varactor_block -1 $column(varactor) $var_y0]
 set right [varactor_block 1 $column(varactor) $var_y0]
 set x_edge [dict get $right x_outer]
