@@ -673,6 +673,7 @@ proc varactor_block {side x_inner y0} {
     # tiles, bottom-aligned so that their rows line up
     set first_gate {}
     set last_gate {}
+    set gate_spans {}
     foreach item $tiles_drawn {
         lassign $item tile count_rows xc
         set x [* $side $xc]
@@ -684,6 +685,7 @@ proc varactor_block {side x_inner y0} {
             set first_gate [- $xc $span_gates]
         }
         set last_gate [+ $xc $span_gates]
+        lappend gate_spans [- $xc $span_gates] [+ $xc $span_gates]
 
         # shared gate rows: m1 over the contacts, via1 every third finger
         for {set g 0} {$g <= $count_rows} {incr g} {
@@ -703,12 +705,8 @@ proc varactor_block {side x_inner y0} {
         }
     }
 
-    # m2 straps: gate rows across the tiles; source and drain rows, no
-    # wider than their vias since they cross every gate, out to the vss bars
-    for {set g 0} {$g <= $tallest} {incr g} {
-        set y [+ $y_bottom [* $g $dy]]
-        rect m2 [* $side $first_gate] [- $y 0.2] [* $side $last_gate] [+ $y 0.2]
-    }
+    # m2 straps: source and drain rows, no wider than their vias since they
+    # cross every gate, out to the vss bars
     for {set r 0} {$r < $tallest} {incr r} {
         set y [expr {$y_bottom + ($r + 0.5) * $dy}]
         rect m2 [* $side [lindex $vss_in 0]] [- $y 0.2] [* $side [lindex $vss_out 1]] [+ $y 0.2]
@@ -753,6 +751,24 @@ proc varactor_block {side x_inner y0} {
     # gate node bars: both ends of the tiles and the gap between the MIM
     # columns, joined to the plates in m3; the via2 are all clear of the MIMs
     set bars [list [+ $first_gate 0.6] $mid_x [- $last_gate 0.6]]
+
+    # Gate rows in m2 stop at the nearest bar, not across the tap gaps, to
+    # keep the gate node off the well.
+    foreach {a b} $gate_spans {
+        set centre [/ [+ $a $b] 2.0]
+        set nearest [lindex $bars 0]
+        foreach bar $bars {
+            if {abs($bar - $centre) < abs($nearest - $centre)} {
+                set nearest $bar
+            }
+        }
+        set x0 [min $a [- $nearest 0.3]]
+        set x1 [max $b [+ $nearest 0.3]]
+        for {set g 0} {$g <= $tallest} {incr g} {
+            set y [+ $y_bottom [* $g $dy]]
+            rect m2 [* $side $x0] [- $y 0.2] [* $side $x1] [+ $y 0.2]
+        }
+    }
     set gap_top [expr {$single ne "" ? $single : $mid_y + ([llength $full_rows] - 1) * $pitch_y - 2.0}]
     rect m3 [* $side [- $mid_x 1.0]] $mim_y0 [* $side [+ $mid_x 1.0]] $gap_top
     foreach bar $bars {
