@@ -603,11 +603,11 @@ proc varactor_shape {} {
 # Every varactor finger of one side, as tiles of var_cols fingers by some rows
 # whose poly contact rows are shared, with an n-tap column on each side of a
 # tile so that no p+ diffusion is more than 15 um from a well tap, and the
-# block MIM units in two rows over them. side is -1 for the tankp half, 1 for
-# tankn; x_inner is the |x| of the block's inner edge. The gate rows run out
-# in m2 to three m3 bars of the gate node (both ends and the gap between the
-# MIM columns), which also carry the MIMs' bottom plates; via2 keeps clear of
-# the MIMs themselves. Sources and drains leave in m2 to vss bars at both
+# block MIM units in two columns over them. side is -1 for the tankp half, 1
+# for tankn; x_inner is the |x| of the block's inner edge. The gate rows run
+# out in m2 to the nearest of three m3 bars of the gate node (both ends and
+# the gap between the MIM columns), which also carry the MIMs' bottom plates;
+# via2 keeps clear of the MIMs themselves. Sources and drains leave in m2 to vss bars at both
 # ends, the well taps down to an m2 vtune bar.
 proc varactor_block {side x_inner y0} {
     global size arrange
