@@ -35,8 +35,8 @@ set size(varactor)  {count 4 w 1000 l 0.5 nf 333}
 set size(coupling)    {w 28   l 28}
 set size(block)       {w 30   l 30}
 set size(block_units) 5
-set size(fixed)       {w 6    l 6}
-set size(bank)        {w 19.25 l 19.25}
+set size(fixed)       {w 7    l 7}
+set size(bank)        {w 19.5 l 19.5}
 set size(bank_lsb)    1
 set size(bank_msb)    2
 set size(bias_cap)    {w 20   l 20}

@@ -122,20 +122,20 @@ Xcvb    vvar vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * -----------------------------------------------------------------------------
 
 * trims the bands onto the specification's range
-Xcfp    tankp vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-Xcfn    tankn vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+Xcfp    tankp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+Xcfn    tankn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * -----------------------------------------------------------------------------
 * Band bank
 * -----------------------------------------------------------------------------
 
-* 19.25 x 19.25 um units, 0.74 pF each; LSB one unit a side, MSB two
-Xc0p    tankp bank0p sky130_fd_pr__cap_mim_m3_1 w=19.25 l=19.25
-Xc0n    tankn bank0n sky130_fd_pr__cap_mim_m3_1 w=19.25 l=19.25
-Xc1pa   tankp bank1p sky130_fd_pr__cap_mim_m3_1 w=19.25 l=19.25
-Xc1pb   tankp bank1p sky130_fd_pr__cap_mim_m3_1 w=19.25 l=19.25
-Xc1na   tankn bank1n sky130_fd_pr__cap_mim_m3_1 w=19.25 l=19.25
-Xc1nb   tankn bank1n sky130_fd_pr__cap_mim_m3_1 w=19.25 l=19.25
+* 19.5 x 19.5 um units, 0.76 pF each; LSB one unit a side, MSB two
+Xc0p    tankp bank0p sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+Xc0n    tankn bank0n sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+Xc1pa   tankp bank1p sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+Xc1pb   tankp bank1p sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+Xc1na   tankn bank1n sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+Xc1nb   tankn bank1n sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
 
 * series switches, Q above 40 at 1.62 V and 125 C
 Xsw0    bank0p b0 bank0n vss sky130_fd_pr__nfet_01v8 w=175 l=0.15 nf=35
