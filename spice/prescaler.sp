@@ -8,8 +8,10 @@
 
 * Positive edge, three inverting stages, so qb is the complement of d at the
 * rising edge of clk. The logic runs from the gated rail vgated with its
-* n-wells on the always-on vdd.
-.subckt prescaler_dff d clk qb vgated vdd vss
+* n-wells on the always-on vdd. While clear is high the rail is down, and the
+* three nodes that drive gates are held at vss, so every device has VGS = 0
+* and no node is left without a DC path.
+.subckt prescaler_dff d clk qb clear vgated vdd vss
 
 * precharged p latch
 Xp1  x1  d    vgated vdd sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1       $ 1.5x the nfet for the two-high stack
@@ -26,6 +28,11 @@ Xp4  qb  b    vgated vdd sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 nf=1 ad=0.365
 Xn4  qb  clk  x3     vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xn5  x3  b    vss    vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
+* clear
+Xca  a   clear vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size; regular vt leaks under 0.1 nA with TM high
+Xcb  b   clear vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcq  qb  clear vss   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 .ends prescaler_dff
 
 * =============================================================================
@@ -34,27 +41,29 @@ Xn5  x3  b    vss    vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.243
 
 .subckt prescaler psin tm pclk vdd vss
 
-* Rail header
+* Rail header and clamp
 Xhdn  tmb    tm    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xhdp  tmb    tm    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xhd   vgated tmb   vdd  vdd  sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16            $ 33 mV mean drop at 2.4 GHz, ss, 1.62 V
+Xhdc  vgated tmb   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ rail under 10% within 1 ns of TM falling
 
 * The two flip-flops of each stage form a 2-bit Johnson ring. Its four states
 * are all on the counting cycle, so the ring starts from any power-up state.
 * Stage 1 divides psin by 4.
-Xff1a  q2   psin  q1  vgated vdd vss prescaler_dff
-Xff1b  q1b  psin  q2  vgated vdd vss prescaler_dff
+Xff1a  q2   psin  q1  tmb  vgated vdd vss prescaler_dff
+Xff1b  q1b  psin  q2  tmb  vgated vdd vss prescaler_dff
 Xi1n   q1b  q1    vss    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xi1p   q1b  q1    vgated vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xi1c   q1b  tmb   vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Stage 2 divides q2 by 4
-Xff2a  r2   q2    r1  vgated vdd vss prescaler_dff
-Xff2b  r1b  q2    r2  vgated vdd vss prescaler_dff
+Xff2a  r2   q2    r1  tmb  vgated vdd vss prescaler_dff
+Xff2b  r1b  q2    r2  tmb  vgated vdd vss prescaler_dff
 Xi2n   r1b  r1    vss    vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xi2p   r1b  r1    vgated vdd sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xi2c   r1b  tmb   vss    vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Output gate on the always-on rail. With TM low the tm device opens the
-* n stack, so the floating r2 draws no current and pclk stays low.
+* Output gate on the always-on rail, so pclk stays low while TM is low
 Xgna  gate   r2    gx   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xgnb  gx     tm    vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xgpa  gate   r2    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
