@@ -13,7 +13,9 @@ XCcp   ap    tankp  sky130_fd_pr__cap_mim_m3_1 w=8 l=8                          
 XRfp   bp    ap     vss sky130_fd_pr__res_high_po w=0.35 l=30                                                    $ 30 kOhm, high-pass corner near 0.3 GHz
 Xn1p   bp    ap     sp    vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ lvt, gain at ss, 1.62 V, -40 C
 Xp1p   bp    ap     vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xe1p   sp    en     vss   vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58       $ 2x the nfet, little loss of gain
+* The enable footer has L 0.18 because at L 0.15 Newton's method cycles on
+* its small VDS below about -36 C, and the operating point needs gmin stepping.
+Xe1p   sp    en     vss   vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.18 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78   $ 2x the nfet, little loss of gain
 Xe2p   bp    en     vdd   vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Drivers, fan-out about 3
@@ -41,7 +43,7 @@ XCcn   an    tankn  sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XRfn   bn    an     vss sky130_fd_pr__res_high_po w=0.35 l=30
 Xn1n   bn    an     sn    vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xp1n   bn    an     vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xe1n   sn    en     vss   vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xe1n   sn    en     vss   vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.18 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
 Xe2n   bn    en     vdd   vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Drivers
