@@ -8,8 +8,9 @@
 * Tester
 * -----------------------------------------------------------------------------
 
-* VCO on in band 1 at mid-tune with the test mode raised; the prescaler rail
-* settles in nanoseconds, far inside the 1 us that the tester waits.
+* VCO on in band 1 at mid-tune. TM rises at t = 0 as the tester raises it,
+* so the operating point has the prescaler held clear on its empty rail. The
+* rail charges in nanoseconds, far inside the 1 us that the tester waits.
 Ven     enx       0  {vdd}
 Vrefclk refclk_x  0  pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 Rrefclk refclk_x  refclk 1k
@@ -52,11 +53,8 @@ Apin_out [count15_d count14_d count13_d count12_d count11_d count10_d count9_d c
 .model pin_out dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
 +                          t_rise=100p t_fall=100p)
 
-* The gated prescaler rail is held at the supply for the operating point,
-* where the header holds it with TM high. Without it Newton's method, gmin and
-* source stepping all fail on the dynamic TSPC nodes at tt, and the transient
-* fallback did not finish in 20 minutes.
-.ic v(xdut.tankp)=0.6 v(xdut.tankn)=0.5 v(xdut.xdiv.vgated)={vdd}
+* settled start
+.ic v(xdut.tankp)=0.6 v(xdut.tankn)=0.5
 
 .control
 set num_threads=1
@@ -64,7 +62,7 @@ save xdut.tankp xdut.tankn vdd done count0 count1 count2 count3 count4 count5 co
 +    count7 count8 count9 count10 count11 count12 count13 count14 count15
 let vsupply = @vdd[dc]
 set vsup = $&vsupply
-alter vtm dc = $vsup
+alter @vtm[pulse] = [ 0 $vsup 0 100p 100p 1 2 ]
 alter vb0 dc = $vsup
 alter vb1 dc = 0
 alter vtune dc = 0.8
