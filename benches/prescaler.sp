@@ -64,10 +64,10 @@ set num_threads=1
 save v(pclk) v(outp) v(outn) i(vbuf)
 
 * EN and TM rise at t = 0. The buffer bias and the gated rail settle within
-* 10 ns, and the window is long enough for a ratio of up to 22.
+* 10 ns, and the window is long enough for a ratio of up to 32.
 let settle = 10n
 let t8nom  = 8*16/frequency
-let tstop  = settle + 1.6*t8nom + 3n
+let tstop  = settle + 2.4*t8nom + 3n
 let half   = supply/2
 tran 2p $&tstop 0 5p
 
