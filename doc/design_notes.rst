@@ -108,14 +108,55 @@ file. The decks use `gt`, `ge`, `lt` and `le`.
 6. Operating points found by gmin stepping
 ==========================================
 
-In every whole-macro bench, ngspice's dynamic gmin stepping fails and the
-operating point is found by true gmin stepping or source stepping. In one
-amplitude sample of the sign-off run it was found only by the transient
-fallback, which signoff notes. After the third core sizing, the test-mode
-bench at tt failed all three and its transient fallback had not finished after
-20 minutes. The cause is the prescaler's dynamic TSPC nodes, which have no DC
-path with the clock static. Holding the gated rail at the supply for the
-operating point of the test-mode bench, where TM is high and the header holds
-it there, lets it converge at once, and the run gives COUNT 40 in three
-minutes. The other benches keep gmin stepping, and the item stays in
-signoff/pending until the prescaler's nodes have DC paths.
+In every whole-macro bench Newton's method failed on the operating point,
+which ngspice then found by gmin or source stepping, and in one amplitude
+sample of the sign-off run only by its transient fallback. The test-mode bench
+at tt failed all three and converged only with the prescaler's gated rail held
+at the supply by .ic. The causes were found by running the operating point of
+the whole macro with gmin stepping, source stepping and the transient fallback
+turned off (optran 1 0 0 0 0 0), so that ngspice lists the nodes that did not
+settle, and by replacing one block at a time with a stub. There were three.
+
+Cause 1, prescaler. With TM low the header is off, so the gated rail floated
+(0.55 V at tt, 27 C, set by leakage), and with the clock static the TSPC nodes
+had no DC path. Newton's iterates on them reached 138 V at tt, 27 C. With TM
+high the header holds the rail, but the clock is still static at the operating
+point, so in each flip-flop some node floats whichever level the clock has.
+
+Cause 2, buffer. Each enable footer (lvt, 3/0.15) is a switch that carries the
+input stage's current at a VDS of about 16 mV. Below about -36 C Newton's
+method cycles on such a switch between two iterates. At tt, -40 C the buffer's
+input node alternated between 1.13 and 0.24 V and the footer's drain between
+0.38 and -0.91 V. A single nfet_01v8 of 3/0.15 with its gate at 1.8 V, fed from
+1.8 V through 30 kOhm, does the same at tt below -36 C, and converges at -35 C
+or at L 0.18. This alone made every whole-macro operating point at -40 C need
+gmin stepping.
+
+Cause 3, core. In bands 1 to 3 the bank switches and their pull-downs (L 0.15)
+are on at VDS = 0, and at tt and ff, -40 C Newton's method cycles on them in
+the same way. In the core alone at tt, -40 C, band 3, bank0p alternated between
+0.42 and -1.69 V. This is why the cv bench needs source stepping there.
+
+Fix. While TM is low a minimum nfet empties the gated rail, and minimum nfets
+hold at VSS the three nodes of each flip-flop that drive gates (a, b and qb)
+and both inverter outputs, so that every prescaler device has VGS = 0. They
+leak under 0.1 nA each with TM high. The prescaler bench still reads 16 at
+1.7, 2.0, 2.3 and 2.4 GHz at ss, 1.62 V, -40 C, and fails between 3.0 and
+3.3 GHz as before. The buffer's footers are 3.6/0.18. The test-mode bench
+raises TM at t = 0, as the tester does, so its operating point is the cleared
+prescaler, from which the rings start once the rail is up. It gives COUNT 41
+against 40.3 at tt, 39 against 39.4 at ss and 42 against 41.8 at ff. No
+operating point is taken with TM high and a static clock, since a dynamic
+divider has no defined state there. Weak keepers on the TSPC nodes made
+Newton's method fail more often, and the leak to VSS that helps it (10 MOhm to
+1 GOhm on each node) cannot be drawn small. With the clamps the planted
+narrow-header fault reads 20 and 26 at 2.0 and 2.3 GHz at ss, -40 C (17 and 22
+before), so the prescaler bench's window now measures ratios up to 32.
+
+Every whole-macro bench now converges by Newton's method alone at tt, 27 and
+125 C, at ss at both temperature ends and at ff, 125 C, and so does the
+prescaler bench at every corner. At tt and ff, -40 C every operating point in bands 1 to 3
+still needs dynamic gmin stepping because of cause 3 (9 of 12 in the bands
+bench, band 3 in dcop, 33 of 44 in the sweep at ff), and the core alone in the
+cv bench needs source stepping in band 3. The item stays in signoff/pending
+until the core's bank switches are changed.
