@@ -8,9 +8,9 @@
 
 * Positive edge, three inverting stages, so qb is the complement of d at the
 * rising edge of clk. The logic runs from the gated rail vgated with its
-* n-wells on the always-on vdd. While clear is high the rail is down, and the
+* n-wells on the always-on vdd. While clear is high the rail is down and the
 * three nodes that drive gates are held at vss, so every device has VGS = 0
-* and no node is left without a DC path.
+* and the operating point has no floating gate.
 .subckt prescaler_dff d clk qb clear vgated vdd vss
 
 * precharged p latch
