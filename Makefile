@@ -37,7 +37,7 @@ signoff: rtl
 
 # each block's bench at the crossings of process, passives and supply,
 # outside CI, three simulations at once
-crossings: rtl
+crossings: rtl layout
 	$(TCLSH) tools/crossings.tcl -signoff $(SIGNOFF)
 
 # =============================================================================
