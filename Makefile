@@ -10,12 +10,30 @@ CORNER  ?= tt_027C_1v80
 # benches of the typical whole-circuit run
 TYPICAL := testmode bands power startup
 
-.PHONY: all rtl typical check signoff clean
+.PHONY: all packages setup rtl typical check signoff clean
 
 all: typical
 
 include rtl/freq_counter.mk
 include layout/layout.mk
+
+# =============================================================================
+# Debian packages
+# =============================================================================
+
+# The project's own scripts need these; the EDA tools and the PDK are part of
+# the machine and are only checked by .ci/run.
+packages:
+	@need=""; \
+	command -v tclsh >/dev/null || need="$$need tcl"; \
+	echo 'package require tcltest; package require json' | tclsh >/dev/null 2>&1 || need="$$need tcllib tcl"; \
+	command -v patch >/dev/null || need="$$need patch"; \
+	command -v setarch >/dev/null || need="$$need util-linux"; \
+	if [ -n "$$need" ]; then \
+	    apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$need; \
+	fi
+
+setup: packages rtl layout
 
 # =============================================================================
 # Logic for co-simulation
@@ -27,19 +45,19 @@ rtl: rtl-cosim
 # Simulation
 # =============================================================================
 
-typical: rtl
+typical: packages rtl layout
 	@for bench in $(TYPICAL); do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
 
-signoff: rtl
+signoff: packages rtl layout
 	$(SIGNOFF) run $(CONFIG)
 
 # =============================================================================
 # Tests
 # =============================================================================
 
-check:
+check: packages
 	$(TCLSH) tests/all.tcl
 
 clean: rtl-clean

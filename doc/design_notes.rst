@@ -195,18 +195,55 @@ the top of band 0).
 
 Fix. The bias is now half the VGS of an nfet_01v8_lvt replica fed with one
 tail unit, at about the pair's current density, through a 2.7 and 2.9 kOhm
-res_high_po divider, and reaches each gate through 1 kOhm. It gives 0.355 V
-at tt, 27 C, follows the tank common mode over process and temperature, and
+res_high_po divider (3.4 kOhm and a ratio of 0.55 after note 8), and
+reaches each gate through 1 kOhm. It gave 0.355 V at tt, 27 C, follows the tank common mode over process and temperature, and
 does not follow the supply. The tuneport bench measures the settling, the
 VTUNE pin capacitance and the gate noise as a phase-noise contribution.
 With this bias, the band edges at 1.62 and 1.98 V differ by under 3 MHz at
 the slow corner at -40 C and at the fast corner at 125 C, and supply pushing
 at tt fell from 29.8 to 6.5 MHz/V.
 
-The tail was raised by two units in every band (30, 32, 36 and 38 units,
-6.0 to 7.6 mA), the bank units went from 18.5 to 19 um and the fixed MIM
-from 14 to 11.5 um, which re-centre the bands for the new bias and give
-band 0 and band 3 amplitude at ss, 1.62 V, 125 C (0.54 V or more without
-mismatch, whole analog macro on the schematic outside CI). The replica and
-the two tail units raise the power at tt, 1.8 V, 27 C in band 3 from 14.4 to
-15.4 mW.
+The tail and the tank were then re-sized twice more for the drawn core
+(note 8). The replica and the larger tail raise the power at tt, 1.8 V, 27 C
+in band 3 from 14.4 to 15.4 mW.
+
+8. Bands and amplitude on the extracted core
+============================================
+
+The first drawing of the core, with the sizes of note 7 (seven varactors and
+four block units a side, 11.5 um fixed MIM, 19 um bank units), moved every
+band down by about 8%: bands at tt, -40 C read 1.6309 to 2.0135 GHz
+extracted against 1.7093 to 2.1947 GHz on the schematic. Magic's extraction
+put 0.88 pF of wiring on each tank node (155 fF to VSS, 67 fF to the tail,
+46 fF to the other tank node and 380 fF beside the block MIMs to the
+varactor gate) and 1.18 pF more on each varactor gate node (534 fF to VSS
+and 262 fF to VTUNE, from the finger array and the MIM bottom plates over
+it), against the 72 fF a side that the plan allowed. The fixed MIM alone
+could not take it back, and the parasitic C on the gate nodes cost tuning
+range, so that the bands no longer overlapped at the fast corner.
+
+Attempt 1. The first folded view was simulated with device sizes edited in
+its netlist (whole analog macro, outside CI, bands at ss, 1.62 V, -40 C and
+ff, 1.98 V, 125 C, amplitude at ss, 125 C). Fewer varactors barely change the
+tuning range, because the block in series limits it, but remove C: from
+seven to five a side raised band 0 by 98 MHz. Each further 30 um block unit
+a side bought about 19 MHz of overlap at ff, 125 C and cost about 66 mV of
+amplitude at ss, 125 C; a bias ratio of 0.6 in place of 0.55 bought 5.6 MHz
+for 17 mV; varactors of L 0.35 in place of 0.5 gave 60 mV more amplitude and
+20 MHz less overlap. So the amplitude at ss, 125 C and the overlap at the
+fast corner trade against each other at nearly the same rate whichever knob
+is turned.
+
+Attempt 2. Four varactors and five block units a side, a bias ratio of 0.55,
+a 6 um fixed MIM, 19.25 um bank units, bank switches of 175 and 350 um and a
+tail of 32, 34, 36 and 38 units were drawn and extracted (each varactor gate
+node now carries 390 fF to VSS and 168 fF to VTUNE). The bands bench on the
+extracted core gave 1.8506 GHz at the bottom at ff, 1.98 V, 125 C, 0.6 MHz
+over the band_low limit, with the top at 2.1695 GHz at ff, -40 C.
+
+Attempt 3. The bank units were widened to 19.5 um and the fixed MIM to 7 um.
+On the extracted core the bands bench gives 1.8401 GHz at the bottom (ff,
+125 C), 2.1635 GHz at the top (ff, -40 C; 2.1735 GHz at ss, -40 C) and
+8.75 MHz of overlap at the least (ff, -40 C), and the amplitude bench
+0.5122 V in the worst of its 20 runs (ss, 1.62 V, 125 C, ten mismatch
+samples). The margins are 10 MHz, 14 MHz, 8 MHz and 12 mV.
