@@ -6,9 +6,11 @@ The plan was reviewed against the specification before design work, and a
 second set of cases was worked through later. Each case below names the
 failing condition, its severity, the fix taken or the reason for none, and
 the test or run of this project that covers it. Where the covering part is not
-built yet, the case stands in signoff/pending under its own key. Every
-figure quoted here is from a schematic simulation (transistors with estimated
-wire loads; no layout is drawn yet) by the bench or tool that its cell names.
+built yet, the case stands in signoff/pending under its own key. The figures
+of sections 1 to 3 are from schematic simulations (transistors with estimated
+wire loads) of the core as it stood before the review of the first landing.
+The cases of section 4 name rows, whose figures on the extracted core are in
+the README.
 
 1. Cases of the first review
 ============================
@@ -26,13 +28,13 @@ The table lists the cases of the first review.
 | DR-2 | DC point at ss, 1.62 V, -40 C: the  | high   | pfet pair MIM-coupled with gates biased at  | Project row tail_headroom (dcop bench): tail   |
 |      | stacked VGS and VSG push the tail   |        | VSS, as planned.                            | saturation margin (VDS less VDSAT) of 0.1 V    |
 |      | into triode.                        |        |                                             | or more at every corner and temperature end;   |
-|      |                                     |        |                                             | the bench prints the tail current and each     |
-|      |                                     |        |                                             | pair device's margin. Row amplitude at -40 C.  |
+|      |                                     |        |                                             | the bench prints the supply current. Row       |
+|      |                                     |        |                                             | amplitude at -40 C.                            |
 +------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
 | DR-3 | Varactor with source and drain on   | high   | Source and drain on VSS. The gates are      | Project row cv_monotonic (cv bench): the tank  |
-|      | the well inverts inside the VTUNE   |        | AC-coupled and biased at VDD/5, because     | C of bands 0 and 3 in 0.05 V steps at every    |
-|      | window, so Kvco changes sign.       |        | the kit's pfet conducts from gate to source | corner and temperature end, with no rising     |
-|      |                                     |        | above 0.7 V (design note 1).                | step. With source and drain moved to VTUNE it  |
+|      | the well inverts inside the VTUNE   |        | AC-coupled, because the varactor's channel  | C of bands 0 and 3 in 0.05 V steps at every    |
+|      | window, so Kvco changes sign.       |        | loss in accumulation is too high with the   | corner and temperature end, with no rising     |
+|      |                                     |        | whole swing on it (design note 1).          | step. With source and drain moved to VTUNE it  |
 |      |                                     |        |                                             | reads 14 to 30 rising steps. The sweep bench   |
 |      |                                     |        |                                             | (0.1 V steps, every band, ss and ff, -40 and   |
 |      |                                     |        |                                             | 125 C) was run once outside CI: no reversal,   |
@@ -87,7 +89,9 @@ The table lists the cases worked through after the first circuits existed.
 3. Fine VTUNE sweep
 ===================
 
-The sweep bench (benches/sweep.sp) steps VTUNE from 0.3 to 1.3 V in 0.1 V
+The figures of this section are from the core before the review of the first
+landing (VDD/5 varactor bias, seven varactors a side) and were not run again
+on the current core. The sweep bench (benches/sweep.sp) steps VTUNE from 0.3 to 1.3 V in 0.1 V
 steps in every band and measures the tank frequency by transient. It was run
 once, outside CI, on the schematic (estimated wire loads, no layout), on
 2026-12-25, with ``signoff sim signoff/irivco.toml sweep --corner NAME --at
@@ -136,3 +140,67 @@ ff, 1.98 V, 125 C: step slope 64.80 to 273.39 MHz/V, reversals 0.
    band 1 2.0025 2.0264 2.0465 2.0637 2.0787 2.0920 2.1040 2.1148 2.1247 2.1338 2.1422
    band 2 1.9119 1.9327 1.9502 1.9652 1.9783 1.9899 2.0002 2.0096 2.0182 2.0261 2.0334
    band 3 1.8343 1.8529 1.8686 1.8820 1.8937 1.9041 1.9134 1.9217 1.9294 1.9364 1.9429
+
+4. Cases of the review of the first landing
+===========================================
+
+The table lists the cases found by the review of the first landing, with the
+rows and runs that now cover them.
+
++-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
+| ID    | Failing case                        | Sev.   | Fix                                         | Test or run                                    |
++=======+=====================================+========+=============================================+================================================+
+| R3-1  | VDD/5 varactor bias of 73 kOhm      | high   | Bias from an lvt replica of the pair        | Project rows tune_settle (95% or more of the   |
+|       | Thevenin and 19 kOhm gate           |        | through a 2.7 and 3.4 kOhm divider (ratio   | final step 200 ns after a 0.1 V VTUNE step),   |
+|       | resistors: the frequency creeps for |        | 0.55), 1 kOhm to each gate; the gate nodes  | vtune_cin (25 pF at most) and bias_noise (-120 |
+|       | microseconds after a VTUNE step,    |        | settle in some 60 ns (design note 7).       | dBc/Hz at most, an estimate from .noise),      |
+|       | and the resistors' noise nears the  |        |                                             | tuneport bench at every corner and temperature |
+|       | phase-noise row.                    |        |                                             | end, extracted core.                           |
++-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
+| R3-2  | Band 0 top edge against the drawn   | high   | Re-centred on the extracted core in three   | Rows band_low, band_high and band_overlap on   |
+|       | core: only 72 fF a side of          |        | recorded attempts (design note 8): four     | the folded extracted view at every corner and  |
+|       | extracted C is allowed.             |        | varactors and five block units a side, 7 um | temperature end; margins in the README.        |
+|       |                                     |        | fixed MIM, 19.5 um bank units. Only the 24  |                                                |
+|       |                                     |        | fF feed to the spiral stays in              |                                                |
+|       |                                     |        | irivco_analog.                              |                                                |
++-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
+| R3-3  | Magic writes one device a finger,   | high   | tools/fold_fingers.tcl folds the fingers of | tests/fold_fingers.test; one bands run at tt   |
+|       | so the extracted core would         |        | Magic's netlist back into nf instances of   | on the first drawing's folded view took 6 min  |
+|       | simulate some fifty times slower    |        | at most 1000 um and keeps every capacitor;  | 47 s of CPU against 5 min 42 s on the          |
+|       | than the schematic.                 |        | make layout builds the view in CI.          | schematic; CI wall time in the README.         |
++-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
+| R3-4  | tail_headroom reads device probes   | medium | The dcop bench reads VDD less the tail node | Row tail_headroom on the extracted core.       |
+|       | inside vco_core, which vanish on    |        | against the VDSAT of the bias diode in      |                                                |
+|       | the flat extracted netlist.         |        | vco_bias, which stays schematic.            |                                                |
++-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
+| R3-5  | The model's varactor term reads the | high   | Belongs to the real-number model, not built | Row model_agreement and item model in          |
+|       | C-V about 0.19 V off in VTUNE.      |        | yet.                                        | signoff/pending.                               |
++-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
+| R3-6  | Kvco from two counts at 150 MHz and | medium | Tester's procedure at WSEL 6 and REFCLK 2.4 | Row logic_bench and items logic and datasheet  |
+|       | N = 16 is off by 27% or more.       |        | to 9 MHz; belongs to the logic bench and    | in signoff/pending.                            |
+|       |                                     |        | the datasheet, not built yet.               |                                                |
++-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
+| R3-7  | Operating points need gmin or       | medium | Prescaler rail and TSPC nodes cleared while | Every whole-macro bench converges by Newton's  |
+|       | source stepping, and the test-mode  |        | TM is low, buffer footers at L 0.18, test-  | method at tt and ss and at ff, 125 C. At tt    |
+|       | bench a held prescaler rail.        |        | mode bench raises TM at t = 0 (design note  | and ff, -40 C bands 1 to 3 still need gmin     |
+|       |                                     |        | 6).                                         | stepping on the core's bank switches: item     |
+|       |                                     |        |                                             | operating_point in signoff/pending.            |
++-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
+| R3-8  | Kvco changes eightfold across VTUNE | medium | No change for the specification; the        | Item datasheet in signoff/pending; the fine    |
+|       | within a band.                      |        | datasheet gives Kvco against VTUNE per      | sweep of section 3 was run on the previous     |
+|       |                                     |        | band, not written yet.                      | core and must be run again for it.             |
++-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
+| R3-9  | The cause given for the AC-coupled  | medium | Checked again in the netlist's order: no    | Rows amplitude and core_amplitude, and the     |
+|       | varactor rests on a device check    |        | gate current; the loss is the model's       | tuneport bench, on the extracted core.         |
+|       | with swapped terminals.             |        | channel loss in accumulation, Q near 9 at L |                                                |
+|       |                                     |        | 0.5 and scaling as 1/L squared. A           |                                                |
+|       |                                     |        | connection straight to the tank gave 0.14   |                                                |
+|       |                                     |        | to 0.62 V at ss, 125 C or too narrow a      |                                                |
+|       |                                     |        | band, so the AC coupling stays (design note |                                                |
+|       |                                     |        | 1, with the deck).                          |                                                |
++-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
+| R3-10 | The VDD/5 bias makes the bands      | high   | The bias no longer follows the supply (band | make crossings, run once outside CI on the     |
+|       | follow the supply, and crossings of |        | edges at 1.62 and 1.98 V within 3 MHz,      | extracted core (design note 9); each miss a    |
+|       | the locked corners miss band_high.  |        | pushing 6.5 MHz/V at tt).                   | project row in signoff/pending.                |
++-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
+
