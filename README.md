@@ -25,7 +25,7 @@ pin.
 | Block | File | Contents |
 |---|---|---|
 | ind_spiral | spice/ind_spiral.sp | 2.06 nH, Q 7.11 at 2 GHz, 9.99 GHz self-resonance, loss in the top metal |
-| vco_core | spice/vco_core.sp | lvt nfet pair, MIM-coupled pfet pair, 5.6 to 7.2 mA tail set by the band, AC-coupled varactors, 2-bit bank |
+| vco_core | spice/vco_core.sp, layout/vco_core.tcl | lvt nfet pair, MIM-coupled pfet pair, 6.4 to 7.6 mA tail set by the band, AC-coupled varactors biased from an lvt replica, 2-bit bank; drawn in Magic, 265.7 x 191.8 um |
 | vco_bias | spice/vco_bias.sp | tail mirror diode, IREF steering, tail parking |
 | vco_buffer | spice/vco_buffer.sp | AC-coupled inverter buffers, test-mode tap |
 | prescaler | spice/prescaler.sp | two TSPC divide-by-4 stages on a TM-gated rail |
@@ -35,34 +35,47 @@ pin.
 
 ## 2 Results
 
-The table below gives the rows of the specification and of the project. Every
-figure is from a schematic simulation (transistors, with estimated wire
-loads; no layout is drawn yet) in the run `signoff run signoff/irivco.toml`
-of .ci/run on 2026-12-25, taking the worst case over the corners, the two
-temperature ends and the mismatch samples that each row names. The core is
-not yet drawn, so the rows that the specification states on the extracted
-core are shown on the schematic.
+The table below gives the rows of the specification and of the project, each
+with its worst figure over the corners, the two temperature ends and the
+mismatch samples that the row names, from the run `signoff run
+signoff/irivco.toml` of .ci/run on 2026-12-25 (commit 57bc9c8) and, for
+core_amplitude, `signoff run signoff/irivco_core.toml` of the same run. The
+column Source says what was simulated: extracted means that vco_core is its
+folded extracted view (layout/vco_core.tcl, Magic's capacitance to substrate
+and between nets), with the other blocks on the schematic and the feed to the
+spiral as an estimated wire load; schematic means that the row's bench does
+not include the core (the prescaler row, driven through the buffer).
 
-| Row | Limit | Worst figure | Status |
-|---|---|---|---|
-| band_low | at most 1.85 GHz | 1.834 GHz (ff, 1.98 V, 125 C) | met |
-| band_high | at least 2.15 GHz | 2.165 GHz (ss, 1.62 V, -40 C) | met |
-| band_overlap | at least 1 MHz | 26.8 MHz (ff, 1.98 V, -40 C) | met |
-| amplitude | at least 0.5 V | 0.521 V (ss, 1.62 V, 125 C, worst of 10 mismatch samples) | met |
-| startup | at most 150 ns | 15.6 ns (ff, 1.98 V, 125 C) | met |
-| pushing | at most 150 MHz/V | 29.8 MHz/V (tt) | met |
-| power | at most 16 mW | 14.42 mW (tt, 1.8 V, 27 C) | met |
-| prescaler | 15.95 to 16.05 | 16 at 1.7, 2.0 and 2.3 GHz, every corner | met |
-| function_tt, function | at most 1 count | 0.67 count (tt); COUNT 41 against 40.3 | met |
-| model_agreement | at most 1.5% | not built | pending |
-| peak_detector (stretch) | at most 10% | 6.3% (ff, 1.98 V, 125 C) | met |
-| phase_noise (stretch) | at most -110 dBc/Hz | not built | pending |
-| logic and flow rows | | not built | pending |
-| oxide_stress (project) | at most 1.98 V | 1.63 V (ff, 1.98 V, -40 C) | met |
-| output_swing (project) | at least 0.9 of VDD | 0.984 of VDD (ss, 1.62 V, -40 C) | met |
-| startup_seed (project) | at most 10 ns | 0.11 ns (ss, 1.62 V, -40 C) | met |
-| tail_headroom (project) | at least 0.1 V | 0.197 V (ss, 1.62 V, -40 C) | met |
-| cv_monotonic (project) | no rising step | 0 steps (every corner, -40 and 125 C) | met |
+| Row | Limit | Worst figure | Source | Status |
+|---|---|---|---|---|
+| band_low | at most 1.85 GHz | 1.8401 GHz (ff, 1.98 V, 125 C) | extracted | met |
+| band_high | at least 2.15 GHz | 2.1635 GHz (ff, 1.98 V, -40 C) | extracted | met |
+| band_overlap | at least 1 MHz | 8.75 MHz (ff, 1.98 V, -40 C) | extracted | met |
+| amplitude | at least 0.5 V | 0.5122 V (ss, 1.62 V, 125 C, worst of 10 mismatch samples) | extracted | met |
+| core_amplitude | at least 0.5 V | 0.5253 V (ss, 1.62 V, 125 C, core with the spiral and bias only) | extracted | met |
+| startup | at most 150 ns | 16.0 ns (ff, 1.98 V, 125 C) | extracted | met |
+| pushing | at most 150 MHz/V | 9.9 MHz/V (tt) | extracted | met |
+| power | at most 16 mW | 15.45 mW (tt, 1.8 V, 27 C) | extracted | met |
+| prescaler | 15.95 to 16.05 | 16 at 1.7, 2.0 and 2.3 GHz, every corner | schematic | met |
+| function_tt, function | at most 1 count | 0.606 count (tt) | extracted | met |
+| model_agreement | at most 1.5% | not built | | pending |
+| peak_detector (stretch) | at most 10% | 6.76% (ff, 1.98 V, 125 C) | extracted | met |
+| phase_noise (stretch) | at most -110 dBc/Hz | not built | | pending |
+| logic and flow rows | | not built | | pending |
+| oxide_stress (project) | at most 1.98 V | 1.649 V (ff, 1.98 V, -40 C) | extracted | met |
+| output_swing (project) | at least 0.9 of VDD | 0.983 of VDD (ss, 1.62 V, -40 C) | extracted | met |
+| startup_seed (project) | at most 10 ns | 0.066 ns (ss, 1.62 V) | extracted | met |
+| tail_headroom (project) | at least 0.1 V | 0.190 V (ss, 1.62 V, -40 C) | extracted | met |
+| cv_monotonic (project) | no rising step | 0 steps (every corner, -40 and 125 C) | extracted | met |
+| tune_settle (project) | at least 95% | 98.19% (ss, 1.62 V, -40 C) | extracted | met |
+| vtune_cin (project) | at most 25 pF | 16.12 pF (ss, 1.62 V, -40 C) | extracted | met |
+| bias_noise (project) | at most -120 dBc/Hz | -122.61 dBc/Hz (ss, 1.62 V, 125 C), an estimate from .noise | extracted | met |
+
+The drawn core is shown below, as `make layout-image` draws it from
+build/layout/vco_core.gds of the same commit. It measures 265.7 x 191.8 um,
+and the tank leaves on met5 at the top edge toward the spiral.
+
+![vco_core layout](doc/vco_core_layout.png)
 
 Every row not yet met, and every part not built yet, is listed in
 signoff/pending with its reason and best figure. The design failures met so far
@@ -72,11 +85,13 @@ doc/design_review.rst.
 ## 3 Use
 
 Two commands set up a fresh Debian machine that already carries the EDA tools
-listed below:
+listed below. The first installs make, and the second installs the Debian
+packages that the project's scripts use (tcl, tcllib, patch, util-linux),
+builds the counter for co-simulation and draws and extracts the core:
 
 ```
-apt-get update && apt-get install -y tcl tcllib make patch util-linux
-make rtl
+apt-get update && apt-get install -y make
+make setup
 ```
 
 `make layout` draws the core in Magic (layout/vco_core.tcl, into
@@ -86,11 +101,12 @@ Magic's one device a gate stripe back into nf instances
 signoff/irivco_core.toml. `make layout-image` redraws doc/vco_core_layout.png
 from the built GDS.
 
-`make` builds the counter for co-simulation and runs the typical whole-circuit
-benches (test mode with the counter co-simulated, bands, power and start-up) at
+`make` installs what is missing in the same way, builds the counter and the
+core's extracted view, and runs the typical whole-circuit benches (test mode with the counter co-simulated, bands, power and start-up) at
 tt, 1.8 V, 27 C, printing their figures. `make check` runs the Tcl tests and
-ends with a line `N passed, N failed`. `make signoff` runs the whole sign-off,
-as CI does.
+ends with a line `N passed, N failed`. `make signoff` runs the sign-off of
+signoff/irivco.toml, and `make crossings` runs each block's bench at the
+crossings of process, passives and supply outside CI (section 4).
 
 The project needs these tools on the machine:
 
@@ -100,7 +116,8 @@ The project needs these tools on the machine:
 | ngspice 45 with XSPICE and d_cosim (ivlng) | every bench |
 | Icarus Verilog 13 | the counter, co-simulated in ngspice |
 | tclsh 8.6 with tcllib | the sizing and measurement tools and their tests |
-| sky130A under $PDK_ROOT | device models |
+| Magic 8.3 | the core's layout and extraction |
+| sky130A under $PDK_ROOT | device models, Magic's technology |
 
 ## 4 Tools
 
@@ -112,6 +129,7 @@ The project needs these tools on the machine:
 | `tclsh tools/fold_fingers.tcl IN OUT ?-wmax 1000?` | merges the parallel fingers of a flat Magic netlist into nf instances, keeping every capacitor; groups wider than -wmax um are split, since the kit's models are binned on total width |
 | `tclsh tools/figures.tcl BENCH FOLDER` | the figures of a bench, run by signoff after each deck |
 | `signoff sim signoff/irivco.toml sweep --corner NAME --at temp=T` | VTUNE in 0.1 V steps in every band (the design review's fine sweep, run outside CI; no row reads it) |
+| `make crossings` (tools/crossings.tcl) | each block's shortest bench at every process with both passive corners and both supply ends, at -40 and 125 C, into build/crossings/crossings.md; outside CI |
 
 ## 5 Continuous integration
 
