@@ -247,3 +247,98 @@ On the extracted core the bands bench gives 1.8401 GHz at the bottom (ff,
 8.75 MHz of overlap at the least (ff, -40 C), and the amplitude bench
 0.5122 V in the worst of its 20 runs (ss, 1.62 V, 125 C, ten mismatch
 samples). The margins are 10 MHz, 14 MHz, 8 MHz and 12 mV.
+
+9. Crossings of the specification's ranges
+==========================================
+
+The locked corners pair the fast process with 1.98 V and low passives, and
+the slow process with 1.62 V and high passives, but the bands must cover the
+range at every supply at every corner. Each block's shortest bench was
+therefore run outside CI at the crossings, with the drawn core of note 8
+(attempt 3, its folded extracted view) and the other blocks on the
+schematic, without mismatch. A crossing pairs a process with res and cap
+both high or both low and with one supply end, and is named after them
+(ff_low_1v62 is ff, res and cap low, 1.62 V). The commands were:
+
+::
+
+    make crossings
+    tclsh tools/crossings.tcl -processes "sf fs" -folder build/crossings/sf_fs
+
+The script adds the crossings as corners to a configuration that includes the
+sign-off configuration, runs `signoff sim` for one bench at one crossing and
+one temperature at a time, at most three at once, and writes every printed
+figure with the rows' verdicts to crossings.md in its folder. The amplitude
+row has mismatch samples, which `--samples 0` leaves out, so the
+configuration adds a row amplitude_nominal with the same figure and limit.
+The first command made 74 runs in 50 minutes and the second 20 runs in 16
+minutes, and every run gave its figures.
+
+The runs are listed below.
+
+=========  ===============================================  =============
+Bench      Crossings                                        Temperature
+=========  ===============================================  =============
+bands      tt, ss, ff, sf and fs, passives high and low,    -40 and 125 C
+           1.62 and 1.98 V
+amplitude  tt, ss and ff, passives high and low, 1.62 and   -40 and 125 C
+           1.98 V
+testmode   ff, passives high and low, 1.62 V                125 C
+tuneport   ff, passives high and low, 1.62 V                125 C
+startup    ff, passives high and low, 1.62 V                125 C
+prescaler  ff, passives high and low, 1.62 V, input 1.7,    125 C
+           2.0 and 2.3 GHz
+peakdet    ff, passives high and low, 1.62 V                125 C
+stress     ff, passives high and low, 1.62 V                125 C
+dcop       ff, passives high and low, 1.62 V                125 C
+cv         ff, passives high and low, 1.62 V                125 C
+pushing    tt, ss, ff, sf and fs, passives high and low     27 C
+           (the bench sweeps its own supply)
+=========  ===============================================  =============
+
+The worst figure of each row over these runs is given below.
+
+=================  ======================  ===========  ====================  ======
+Row                Limit                   Worst        Crossing              Status
+=================  ======================  ===========  ====================  ======
+band_low           at most 1.85 GHz        1.8425 GHz   ff_low_1v62, 125 C    met
+band_high          at least 2.15 GHz       2.1564 GHz   ff_high_1v98, -40 C   met
+band_overlap       at least 1 MHz          8.75 MHz     ff_low_1v98, -40 C    met
+output_swing       at least 0.9 of VDD     0.974        ss_low_1v62, -40 C    met
+amplitude_nominal  at least 0.5 V          0.4689 V     ff_high_1v62, 125 C   missed
+function           at most 1 count         0.097        ff_high_1v62, 125 C   met
+tune_settle        at least 95%            98.6%        ff_high_1v62, 125 C   met
+vtune_cin          at most 25 pF           13.84 pF     ff_high_1v62, 125 C   met
+bias_noise         at most -120 dBc/Hz     -123.67      ff_high_1v62, 125 C   met
+startup            at most 150 ns          20.77 ns     ff_high_1v62, 125 C   met
+startup_seed       at most 10 ns           0.003 ns     ff_low_1v62, 125 C    met
+prescaler          15.95 to 16.05          16           every run             met
+peak_detector      at most 10% (stretch)   11.67%       ff_low_1v62, 125 C    missed
+oxide_stress       at most 1.98 V          1.343 V      ff_low_1v62, 125 C    met
+tail_headroom      at least 0.1 V          0.475 V      ff_low_1v62, 125 C    met
+cv_monotonic       no rising step          0 steps      every run             met
+pushing            at most 150 MHz/V       21.55 MHz/V  ff_low, 27 C          met
+=================  ======================  ===========  ====================  ======
+
+Two figures miss, and neither is mended yet:
+
+- amplitude_nominal at ff, passives high, 1.62 V, 125 C: 0.4689 V in band 3
+  at VTUNE 0.3 V (0.5140 V in band 0). The specification states the
+  amplitude at the slow corner and 1.62 V, where the least nominal figure of
+  the crossings is 0.5222 V (ss_high_1v62, 125 C), so no row of the
+  specification is missed. With high passives at 1.62 V and 125 C the least
+  amplitude falls from ss (0.5222 V) to tt (0.5123 V) to ff (0.4689 V), and
+  ff gives 0.5218 V at 1.98 V. The oscillator still starts there in 20.8 ns
+  and the outputs swing 1.02 of VDD.
+- peak_detector (stretch) at ff, passives low, 1.62 V, 125 C: 11.67%. The
+  tank swings 0.804 V and the detector reads 0.710 V, so its fixed transfer
+  reads low at the largest amplitude.
+
+The crossings narrow two band margins against the locked corners of note 8.
+The least top is 2.1564 GHz at ff with high passives at 1.98 V, -40 C, which
+is 6.4 MHz over the limit against 13.5 MHz at the locked corners, and the
+highest bottom is 1.8425 GHz at ff with low passives at 1.62 V, 125 C, which
+is 7.5 MHz under against 9.9 MHz. The least overlap stays at the locked fast
+corner at -40 C (bands 1 and 2). Between 1.62 and 1.98 V the band edges move
+by 10.1 MHz at most (the top at ff_low, -40 C) and the overlaps by 8.8 MHz
+at most, and at -40 C the higher supply lowers the top at every crossing.
