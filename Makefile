@@ -10,7 +10,7 @@ CORNER  ?= tt_027C_1v80
 # benches of the typical whole-circuit run
 TYPICAL := testmode bands power startup
 
-.PHONY: all packages setup rtl typical check signoff clean
+.PHONY: all packages setup rtl typical crossings check signoff clean
 
 all: typical
 
@@ -52,6 +52,11 @@ typical: packages rtl layout
 
 signoff: packages rtl layout
 	$(SIGNOFF) run $(CONFIG)
+
+# each block's bench at the crossings of process, passives and supply,
+# outside CI, three simulations at once
+crossings: rtl layout
+	$(TCLSH) tools/crossings.tcl -signoff $(SIGNOFF)
 
 # =============================================================================
 # Tests

@@ -247,3 +247,66 @@ On the extracted core the bands bench gives 1.8401 GHz at the bottom (ff,
 8.75 MHz of overlap at the least (ff, -40 C), and the amplitude bench
 0.5122 V in the worst of its 20 runs (ss, 1.62 V, 125 C, ten mismatch
 samples). The margins are 10 MHz, 14 MHz, 8 MHz and 12 mV.
+
+9. Crossings of the specification's ranges
+==========================================
+
+The specification's ranges allow every process with either passive corner
+and either supply end, while the locked corners pair the slow process with
+res and cap high at 1.62 V and the fast one with res and cap low at 1.98 V.
+``make crossings`` (tools/crossings.tcl) runs each block's bench at tt, ss and
+ff, each with res and cap high and with res and cap low, at 1.62 and 1.98 V
+and at -40 and 125 C, and writes every figure and every row's verdict into
+build/crossings/crossings.md. It was run once, outside CI, on the core of
+attempt 3 of note 8 (extracted view), as 74 runs of ``signoff sim``: bands at
+all 24 crossings and both temperature ends, amplitude (no mismatch samples)
+at tt and ss with both passive corners and at ff with res and cap high, and
+at ff, 1.62 V, 125 C with both passive corners the prescaler, peakdet,
+startup, dcop, cv, stress, tuneport and testmode benches, with pushing at
+27 C. Every run gave its figures. The sf and fs processes were not recorded.
+
+The table gives the worst figure of each row over the crossings.
+
++----------------+---------------------+---------------------------------------+--------+
+| Row            | Limit               | Worst figure and crossing             | Result |
++================+=====================+=======================================+========+
+| band_low       | at most 1.85 GHz    | 1.8425 GHz, ff, low, 1.62 V, 125 C    | met    |
++----------------+---------------------+---------------------------------------+--------+
+| band_high      | at least 2.15 GHz   | 2.1564 GHz, ff, high, 1.98 V, -40 C   | met    |
++----------------+---------------------+---------------------------------------+--------+
+| band_overlap   | at least 1 MHz      | 8.75 MHz, ff, low, 1.98 V, -40 C      | met    |
++----------------+---------------------+---------------------------------------+--------+
+| output_swing   | at least 0.9 of VDD | 0.974, ss, low, 1.62 V, -40 C         | met    |
++----------------+---------------------+---------------------------------------+--------+
+| amplitude      | at least 0.5 V      | 0.4689 V, ff, high, 1.62 V, 125 C     | missed |
++----------------+---------------------+---------------------------------------+--------+
+| prescaler      | 15.95 to 16.05      | 16 at every fin                       | met    |
++----------------+---------------------+---------------------------------------+--------+
+| function       | at most 1 count     | 0.097 count                           | met    |
++----------------+---------------------+---------------------------------------+--------+
+| startup        | at most 150 ns      | 20.8 ns                               | met    |
++----------------+---------------------+---------------------------------------+--------+
+| pushing        | at most 150 MHz/V   | 21.5 MHz/V, ff, low                   | met    |
++----------------+---------------------+---------------------------------------+--------+
+| peak_detector  | at most 10%         | 11.67%, ff, low, 1.62 V, 125 C        | missed |
+| (stretch)      |                     |                                       |        |
++----------------+---------------------+---------------------------------------+--------+
+| tune_settle,   | 95%, 25 pF,         | 98.6%, 13.84 pF, -123.67 dBc/Hz       | met    |
+| vtune_cin,     | -120 dBc/Hz         |                                       |        |
+| bias_noise     |                     |                                       |        |
++----------------+---------------------+---------------------------------------+--------+
+| oxide_stress,  | 1.98 V, 0.1 V,      | 1.343 V, 0.475 V, 0 steps             | met    |
+| tail_headroom, | 0 steps             |                                       |        |
+| cv_monotonic   |                     |                                       |        |
++----------------+---------------------+---------------------------------------+--------+
+
+The bands cover 1.85 to 2.15 GHz at both supply ends of every process and
+passive corner that was run, with 7.5 MHz to spare at the bottom, 6.4 MHz at
+the top and 8.75 MHz of overlap. The amplitude falls under 0.5 V at the fast
+process with res and cap high at 1.62 V and 125 C, in band 3 at VTUNE 0.3 V
+(0.5218 V at 1.98 V). The specification states the amplitude at the slow
+corner, where every crossing is met (0.5222 V at the least, ss, high, 1.62 V,
+125 C), so no locked row fails, but the case is listed in signoff/pending as
+crossing_amplitude. The peak detector's stretch row is missed at the fast
+process with res and cap low at 1.62 V, 125 C, and is listed as
+crossing_peak_detector.

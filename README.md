@@ -129,7 +129,8 @@ The project needs these tools on the machine:
 | `tclsh tools/fold_fingers.tcl IN OUT ?-wmax 1000?` | merges the parallel fingers of a flat Magic netlist into nf instances, keeping every capacitor; groups wider than -wmax um are split, since the kit's models are binned on total width |
 | `tclsh tools/figures.tcl BENCH FOLDER` | the figures of a bench, run by signoff after each deck |
 | `signoff sim signoff/irivco.toml sweep --corner NAME --at temp=T` | VTUNE in 0.1 V steps in every band (the design review's fine sweep, run outside CI; no row reads it) |
-| `make crossings` (tools/crossings.tcl) | each block's shortest bench at every process with both passive corners and both supply ends, at -40 and 125 C, into build/crossings/crossings.md; outside CI |
+| `make crossings` | each block's shortest bench at tt, ss and ff with res and cap high and low at 1.62 and 1.98 V, outside CI, three simulations at once; figures and rows' verdicts in build/crossings/crossings.md |
+| `tclsh tools/crossings.tcl -processes "sf fs" -folder DIR` | the same for sf and fs, in DIR |
 
 ## 5 Continuous integration
 
