@@ -201,7 +201,7 @@ does not follow the supply. The tuneport bench measures the settling, the
 VTUNE pin capacitance and the gate noise as a phase-noise contribution.
 With this bias, the band edges at 1.62 and 1.98 V differ by under 3 MHz at
 the slow corner at -40 C and at the fast corner at 125 C, and supply pushing
-at tt fell from 29.8 to 6.5 MHz/V.
+at tt fell from 29.8 to 6.5 MHz/V (pushing bench on the schematic).
 
 The tail and the tank were then re-sized twice more for the drawn core
 (note 8). The replica and the larger tail raise the power at tt, 1.8 V, 27 C

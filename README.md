@@ -71,6 +71,13 @@ not include the core (the prescaler row, driven through the buffer).
 | vtune_cin (project) | at most 25 pF | 16.12 pF (ss, 1.62 V, -40 C) | extracted | met |
 | bias_noise (project) | at most -120 dBc/Hz | -122.61 dBc/Hz (ss, 1.62 V, 125 C), an estimate from .noise | extracted | met |
 
+On the extracted core the band edges clear the specification by 9.9 MHz at
+the bottom (ff, 125 C) and 13.5 MHz at the top (ff, -40 C), the least overlap
+is 7.75 MHz above its limit, and the amplitude 12 mV above its limit with
+mismatch. The crossings of every process with the other passive corner and
+the other supply end were run outside CI (design note 9): the bands hold at
+every one, and the two misses there are listed in signoff/pending.
+
 The drawn core is shown below, as `make layout-image` draws it from
 build/layout/vco_core.gds of the same commit. It measures 265.7 x 191.8 um,
 and the tank leaves on met5 at the top edge toward the spiral.
