@@ -71,6 +71,13 @@ not include the core (the prescaler row, driven through the buffer).
 | vtune_cin (project) | at most 25 pF | 16.12 pF (ss, 1.62 V, -40 C) | extracted | met |
 | bias_noise (project) | at most -120 dBc/Hz | -122.61 dBc/Hz (ss, 1.62 V, 125 C), an estimate from .noise | extracted | met |
 
+On the extracted core the band edges clear the specification by 9.9 MHz at
+the bottom (ff, 125 C) and 13.5 MHz at the top (ff, -40 C), the least overlap
+is 7.75 MHz above its limit, and the amplitude 12 mV above its limit with
+mismatch. The crossings of every process with the other passive corner and
+the other supply end were run outside CI (design note 9): the bands hold at
+every one, and the two misses there are listed in signoff/pending.
+
 The drawn core is shown below, as `make layout-image` draws it from
 build/layout/vco_core.gds of the same commit. It measures 265.7 x 191.8 um,
 and the tank leaves on met5 at the top edge toward the spiral.
@@ -129,8 +136,8 @@ The project needs these tools on the machine:
 | `tclsh tools/fold_fingers.tcl IN OUT ?-wmax 1000?` | merges the parallel fingers of a flat Magic netlist into nf instances, keeping every capacitor; groups wider than -wmax um are split, since the kit's models are binned on total width |
 | `tclsh tools/figures.tcl BENCH FOLDER` | the figures of a bench, run by signoff after each deck |
 | `signoff sim signoff/irivco.toml sweep --corner NAME --at temp=T` | VTUNE in 0.1 V steps in every band (the design review's fine sweep, run outside CI; no row reads it) |
-| `make crossings` (tools/crossings.tcl) | each block's shortest bench at tt, ss and ff with both passive corners and both supply ends, at -40 and 125 C, into build/crossings/crossings.md; outside CI |
-| `tclsh tools/crossings.tcl -processes "sf fs" -folder DIR` | the same for sf and fs, into DIR |
+| `make crossings` | each block's shortest bench at tt, ss and ff with res and cap high and low at 1.62 and 1.98 V, outside CI, three simulations at once; figures and rows' verdicts in build/crossings/crossings.md |
+| `tclsh tools/crossings.tcl -processes "sf fs" -folder DIR` | the same for sf and fs, in DIR |
 
 ## 5 Continuous integration
 
