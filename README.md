@@ -38,7 +38,7 @@ pin.
 The table below gives the rows of the specification and of the project, each
 with its worst figure over the corners, the two temperature ends and the
 mismatch samples that the row names, from the run `signoff run
-signoff/irivco.toml` of .ci/run on 2026-12-25 (commit 57bc9c8) and, for
+signoff/irivco.toml` of .ci/run on 2026-12-25 (commit cb06e87) and, for
 core_amplitude, `signoff run signoff/irivco_core.toml` of the same run. The
 column Source says what was simulated: extracted means that vco_core is its
 folded extracted view (layout/vco_core.tcl, Magic's capacitance to substrate
@@ -141,14 +141,16 @@ The project needs these tools on the machine:
 
 ## 5 Continuous integration
 
-`.ci/run` installs the Debian packages it uses, checks the EDA tools and the
-PDK, builds the counter, runs `make check`, runs `signoff run` whole on every
-configuration in signoff/ (so far signoff/irivco.toml), prints signoff/pending
-and ends with
-`N passed, N failed`. Its wall time on this machine (8 cores) was 5 minutes
-27 seconds on 2026-12-25 (the sign-off 5 minutes 3 seconds for the rows and
-20 seconds for the planted fault). Pinned to two cores (`taskset -c 0,1`, the
-size of machine that the design review's DR-8 budgets for), the same .ci/run
-took 16 minutes 18 seconds on 2026-12-25 (the sign-off 15 minutes 24 seconds
-for the rows and 50 seconds for the planted fault), so it uses at most about
-33 CPU minutes, against the 180 allowed.
+`.ci/run` installs make and the Debian packages that the project's scripts
+use, checks the EDA tools and the PDK, builds the counter, draws and extracts
+the core (`make layout`), runs `make check`, runs `signoff run` whole on every
+configuration in signoff/ (signoff/irivco.toml and signoff/irivco_core.toml),
+prints signoff/pending and ends with `N passed, N failed`. On a clean clone of
+commit cb06e87 on 2026-12-25 its wall time on this machine (8 cores) was
+19 minutes 32 seconds: 17 minutes 20 seconds for the rows of
+signoff/irivco.toml and 54 seconds for its planted fault, and 1 minute 40
+seconds for signoff/irivco_core.toml (DRC, LVS, extraction, the core row and
+the layout fault). For its first seven minutes another run of three
+simulations shared the machine. The two-core timing that the design review's
+DR-8 asks for was last measured before the core was drawn (16 minutes 18
+seconds) and was not repeated for this version.
