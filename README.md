@@ -104,13 +104,14 @@ make setup
 `make layout` draws the core in Magic (layout/vco_core.tcl, into
 build/layout/vco_core.gds), extracts it with `signoff extract` and folds
 Magic's one device a gate stripe back into nf instances
-(build/extracted/vco_core_folded.spice), the core's extracted view in
-signoff/irivco_core.toml. `make layout-image` redraws doc/vco_core_layout.png
-from the built GDS.
+(build/extracted/vco_core_folded.spice), the core's extracted view in both
+configurations. `make layout-image` redraws doc/vco_core_layout.png from the
+built GDS.
 
 `make` installs what is missing in the same way, builds the counter and the
-core's extracted view, and runs the typical whole-circuit benches (test mode with the counter co-simulated, bands, power and start-up) at
-tt, 1.8 V, 27 C, printing their figures. `make check` runs the Tcl tests and
+core's extracted view, and runs the typical whole-circuit benches (test mode
+with the counter co-simulated, bands, power and start-up) at tt, 1.8 V, 27 C,
+printing their figures. `make check` runs the Tcl tests and
 ends with a line `N passed, N failed`. `make signoff` runs the sign-off of
 signoff/irivco.toml, and `make crossings` runs each block's bench at the
 crossings of process, passives and supply outside CI (section 4).
