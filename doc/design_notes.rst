@@ -200,8 +200,10 @@ reaches each gate through 1 kOhm. It gave 0.355 V at tt, 27 C, follows the tank 
 does not follow the supply. The tuneport bench measures the settling, the
 VTUNE pin capacitance and the gate noise as a phase-noise contribution.
 With this bias, the band edges at 1.62 and 1.98 V differ by under 3 MHz at
-the slow corner at -40 C and at the fast corner at 125 C, and supply pushing
-at tt fell from 29.8 to 6.5 MHz/V (pushing bench on the schematic).
+the slow corner at -40 C and at the fast corner at 125 C (whole analog macro
+on the schematic, bands 0 to 3 at VTUNE 0.3 and 1.3 V, outside CI), and
+supply pushing at tt fell from 29.8 to 6.5 MHz/V (pushing bench on the
+schematic).
 
 The tail and the tank were then re-sized twice more for the drawn core
 (note 8). The replica and the larger tail raise the power at tt, 1.8 V, 27 C
@@ -316,3 +318,22 @@ corner, where every crossing is met (0.5222 V at the least, ss, high, 1.62 V,
 crossing_amplitude. The peak detector's stretch row is missed at the fast
 process with res and cap low at 1.62 V, 125 C, and is listed as
 crossing_peak_detector.
+
+10. Tune-port settling read from unsettled runs
+===============================================
+
+The first tuneport bench took the frequencies before and long after the VTUNE
+step from two short runs (to 18 ns, then to 116 ns, each from the operating
+point) and the frequency 200 ns after the step from a third, longer run. At
+tt, 27 C on the schematic it read 88% and then 9% of the final step.
+
+Cause. Once the core oscillates, the varactor bias node settles some 10 mV
+above its operating point over the first 200 ns (0.3426 to 0.355 V at tt in
+band 0), and the frequency drifts with it, by 1.8 MHz in band 0 and some
+12 MHz in band 1, where the 0.1 V step itself moves it by 12 MHz. The short
+runs measured the drift, not the step.
+
+Fix. One run holds VTUNE at 0.8 V for 250 ns, steps it, and reads the
+frequency over the 16 ns before the step, 200 ns after it and 500 ns after
+it. The same core then read 98.05% at tt, 27 C (schematic), and the rows on
+the extracted core read 98.19% at the least (sign-off run of .ci/run).

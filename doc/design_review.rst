@@ -199,8 +199,10 @@ rows and runs that now cover them.
 |       |                                     |        | band, so the AC coupling stays (design note |                                                |
 |       |                                     |        | 1, with the deck).                          |                                                |
 +-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
-| R3-10 | The VDD/5 bias makes the bands      | high   | The bias no longer follows the supply (band | make crossings, run once outside CI on the     |
-|       | follow the supply, and crossings of |        | edges at 1.62 and 1.98 V within 3 MHz,      | extracted core (design note 9); each miss a    |
-|       | the locked corners miss band_high.  |        | pushing 6.5 MHz/V at tt).                   | project row in signoff/pending.                |
+| R3-10 | The VDD/5 bias makes the bands      | high   | The bias no longer follows the supply: band | make crossings, run once outside CI on the     |
+|       | follow the supply, and crossings of |        | edges at 1.62 and 1.98 V within 3 MHz and   | extracted core (design note 9); each miss a    |
+|       | the locked corners miss band_high.  |        | pushing 6.5 MHz/V at tt, on the schematic   | project row in signoff/pending.                |
+|       |                                     |        | (design note 7); 9.9 MHz/V on the extracted |                                                |
+|       |                                     |        | core.                                       |                                                |
 +-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
 

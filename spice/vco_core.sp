@@ -107,7 +107,7 @@ Xrvn    vgn vvar vss sky130_fd_pr__res_high_po w=1.41 l=3
 * Varactor bias at 0.55 of the VGS of an lvt replica of the pair at the pair's
 * current density, about 0.38 V. It follows the tank common mode over process
 * and temperature and not the supply, so the bands hold at both supply ends.
-* The divider's 1.4 kOhm keeps the node stiff after a VTUNE step.
+* The divider's 1.5 kOhm keeps the node stiff after a VTUNE step.
 * one tail unit, 200 uA, of which some 90 uA reach the 7 um replica
 Xrep    vrep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10
 +       ad=7.25 as=8.7 pd=52.9 ps=63.48
