@@ -1,0 +1,158 @@
+// =============================================================================
+// irivco_vco.sv   Real-number model of the irivco VCO
+// =============================================================================
+
+`timescale 1ns / 1fs
+
+module irivco_vco #(
+    // reference point of the characterisation
+    parameter real VDD_REF_V        = 1.8,
+    parameter real TEMP_REF_C       = 27.0,
+
+    // spiral, series branch
+    parameter real L_H              = 2.06e-9,
+    parameter real RS_OHM           = 4.6,
+    parameter real RS_PER_K         = 3.5e-3,
+
+    // capacitance a side: all but the bank and the varactor branch
+    parameter real C_REST_F         = 2.0e-12,
+    parameter real C_LSB_F          = 0.7e-12,
+    parameter real C_MSB_F          = 1.4e-12,
+
+    // varactor branch a side: MIM block in series with the gate node, whose
+    // capacitance is C_GATE_MIN + C_GATE_SPAN (1 + tanh((Vgw - V_MID) / V_WIDTH)) / 2
+    parameter real C_BLOCK_F        = 9.4e-12,
+    parameter real C_GATE_MIN_F     = 5.0e-12,
+    parameter real C_GATE_SPAN_F    = 12.0e-12,
+    parameter real V_MID_V          = -0.3,
+    parameter real V_WIDTH_V        = 0.3,
+
+    // varactor gate bias
+    parameter real V_BIAS_V         = 0.38,
+    parameter real V_BIAS_PER_V     = 0.0,
+    parameter real V_BIAS_PER_K     = -1.0e-3,
+
+    // tail current of band 0, growing by 2 units a band step over 32
+    parameter real I_TAIL_A         = 6.4e-3,
+    parameter real I_TAIL_PER_V     = 0.0,
+    parameter real I_TAIL_PER_K     = 0.0,
+    parameter real TAIL_UNITS       = 32.0,
+
+    // tank loss besides the spiral and the varactor branch, differential
+    parameter real R_OTHER_OHM      = 1.0e4,
+    // varactor branch loss a side, as a conductance per farad of gate C
+    parameter real G_GATE_PER_F     = 0.0,
+
+    // headroom: largest differential peak amplitude
+    parameter real A_MAX_V          = 1.2,
+    parameter real A_MAX_PER_V      = 1.0
+) (
+    input  real        vtune,
+    input  logic [1:0] band,
+    input  real        vdd,
+    input  real        temp,
+    input  logic       en,
+    input  logic       tm,
+    output real        freq_hz,
+    output real        amplitude_v,
+    output real        q_tank,
+    output real        rp_ohm,
+    output logic       pclk
+);
+
+    localparam real PI     = 3.14159265358979;
+    localparam int  ANGLES = 64;
+    localparam int  PASSES = 6;
+
+    // =========================================================================
+    // Varactor branch
+    // =========================================================================
+
+    function automatic real gate_capacitance(input real gate_to_well);
+        return C_GATE_MIN_F
+             + C_GATE_SPAN_F * (1.0 + $tanh((gate_to_well - V_MID_V) / V_WIDTH_V)) / 2.0;
+    endfunction
+
+    // Large-signal capacitance of the gate node for a sine of peak `swing` at
+    // the gate: the fundamental of the charge, which weights C by cos^2.
+    function automatic real gate_capacitance_large(input real bias, input real swing);
+        real sum, theta;
+        sum = 0.0;
+        for (int i = 0; i < ANGLES; i++) begin
+            theta = 2.0 * PI * (i + 0.5) / ANGLES;
+            sum += gate_capacitance(bias + swing * $sin(theta)) * 2.0 * $cos(theta) ** 2;
+        end
+        return sum / ANGLES;
+    endfunction
+
+    function automatic real series(input real a, input real b);
+        return a * b / (a + b);
+    endfunction
+
+    // =========================================================================
+    // Tank
+    // =========================================================================
+
+    real rs, l_diff, c_side, c_gate, gate_swing, bias, i_tail, omega, rp, a_max;
+    real units, amplitude, frequency, g_tank;
+
+    always @(vtune or band or vdd or temp or en) begin
+        rs     = RS_OHM * (1.0 + RS_PER_K * (temp - TEMP_REF_C));
+        bias   = V_BIAS_V + V_BIAS_PER_V * (vdd - VDD_REF_V)
+               + V_BIAS_PER_K * (temp - TEMP_REF_C);
+        units  = TAIL_UNITS + 2.0 * band[0] + 4.0 * band[1];
+        i_tail = I_TAIL_A * units / TAIL_UNITS
+               * (1.0 + I_TAIL_PER_V * (vdd - VDD_REF_V) + I_TAIL_PER_K * (temp - TEMP_REF_C));
+        a_max  = A_MAX_V + A_MAX_PER_V * (vdd - VDD_REF_V);
+
+        // frequency and amplitude depend on each other through the
+        // varactor's swing, so a few passes settle both
+        amplitude = 0.0;
+        frequency = 0.0;
+        for (int pass = 0; pass < PASSES; pass++) begin
+            c_gate     = gate_capacitance(bias - vtune);
+            gate_swing = amplitude / 2.0 * C_BLOCK_F / (C_BLOCK_F + c_gate);
+            c_gate     = gate_capacitance_large(bias - vtune, gate_swing);
+            c_side     = C_REST_F + C_LSB_F * band[0] + C_MSB_F * band[1]
+                       + series(C_BLOCK_F, c_gate);
+
+            // w^2 = 1/(L C) - (Rs/L)^2 with the two sides in series
+            omega = $sqrt(2.0 / (L_H * c_side) - (rs / L_H) ** 2);
+
+            // parallel loss, differential: spiral, gate nodes, the rest
+            g_tank = rs / (omega * L_H) ** 2
+                   + G_GATE_PER_F * c_gate / 2.0
+                   + 1.0 / R_OTHER_OHM;
+            rp = 1.0 / g_tank;
+
+            amplitude = 4.0 / PI * i_tail * rp;
+            if (amplitude > a_max) amplitude = a_max;
+        end
+
+        freq_hz     = frequency_out(omega);
+        amplitude_v = en ? amplitude : 0.0;
+        q_tank      = rp / (omega * L_H);
+        rp_ohm      = rp;
+    end
+
+    function automatic real frequency_out(input real w);
+        return en ? w / (2.0 * PI) : 0.0;
+    endfunction
+
+    // =========================================================================
+    // Prescaled clock
+    // =========================================================================
+
+    // The prescaler divides by 16 and is held low while TM is low.
+    initial pclk = 1'b0;
+
+    always begin
+        if (tm && en && freq_hz > 0.0) begin
+            #(8.0e9 / freq_hz) pclk = ~pclk;
+        end else begin
+            pclk = 1'b0;
+            @(tm or en or freq_hz);
+        end
+    end
+
+endmodule
