@@ -10,7 +10,7 @@ CORNER  ?= tt_027C_1v80
 # benches of the typical whole-circuit run
 TYPICAL := testmode bands power startup
 
-.PHONY: all packages setup rtl typical crossings check signoff clean
+.PHONY: all packages setup rtl typical crossings logic check signoff clean
 
 all: typical
 
@@ -57,6 +57,13 @@ signoff: packages rtl layout
 # outside CI, three simulations at once
 crossings: packages rtl layout
 	$(TCLSH) tools/crossings.tcl -signoff $(SIGNOFF)
+
+# =============================================================================
+# Counter benches in Icarus
+# =============================================================================
+
+logic: packages
+	$(TCLSH) tools/logic_bench.tcl
 
 # =============================================================================
 # Tests

@@ -138,6 +138,7 @@ The project needs these tools on the machine:
 | `tclsh tools/figures.tcl BENCH FOLDER` | the figures of a bench, run by signoff after each deck |
 | `signoff sim signoff/irivco.toml sweep --corner NAME --at temp=T` | VTUNE in 0.1 V steps in every band (the design review's fine sweep, run outside CI; no row reads it) |
 | `make crossings` | each block's shortest bench at tt, ss and ff with res and cap high and low at 1.62 and 1.98 V, outside CI, three simulations at once; figures and rows' verdicts in build/crossings/crossings.md |
+| `make logic` | the counter's self-checking bench on the real-number model and its reset test, in Icarus (tools/logic_bench.tcl); prints failures and unknown_outputs |
 | `tclsh tools/crossings.tcl -processes "sf fs" -folder DIR` | the same for sf and fs, in DIR |
 
 ## 5 Continuous integration
