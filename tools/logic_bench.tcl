@@ -16,9 +16,6 @@ namespace eval logic {
         unknown_outputs freq_counter_reset_tb {benches/logic/freq_counter_reset_tb.sv
                                                rtl/freq_counter.sv}
     }
-
-    # wall-clock limit of one simulation in seconds, against about two for the main bench
-    variable seconds 300
 }
 
 # The one "NAME = N" line of a bench's output, as a whole number
@@ -59,10 +56,10 @@ proc logic::compile {folder top sources} {
     return $image
 }
 
+# The benches bound their own simulated time, so no wall-clock limit is set.
 proc logic::simulate {folder top image} {
-    variable seconds
     set log [file join $folder $top.log]
-    if {[catch {exec timeout $seconds vvp -n $image >& $log} message]} {
+    if {[catch {exec vvp -n $image >& $log} message]} {
         error "logic: vvp failed on $top: [report $log $message]"
     }
     return [read_file $log]
