@@ -16,6 +16,7 @@ all: typical
 
 include rtl/freq_counter.mk
 include layout/layout.mk
+include flow/flow.mk
 
 # =============================================================================
 # Debian packages
