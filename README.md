@@ -125,6 +125,7 @@ The project needs these tools on the machine:
 | Icarus Verilog 13 | the counter, co-simulated in ngspice |
 | tclsh 8.6 with tcllib | the sizing and measurement tools and their tests |
 | Magic 8.3 | the core's layout and extraction |
+| OpenROAD-flow-scripts under $FLOW_HOME, with OpenROAD 26Q2, Yosys 0.69 and KLayout 0.30 | the counter's stock flow (`make flow`) |
 | sky130A under $PDK_ROOT | device models, Magic's technology |
 
 ## 4 Tools
@@ -139,6 +140,7 @@ The project needs these tools on the machine:
 | `signoff sim signoff/irivco.toml sweep --corner NAME --at temp=T` | VTUNE in 0.1 V steps in every band (the design review's fine sweep, run outside CI; no row reads it) |
 | `make crossings` | each block's shortest bench at tt, ss and ff with res and cap high and low at 1.62 and 1.98 V, outside CI, three simulations at once; figures and rows' verdicts in build/crossings/crossings.md |
 | `tclsh tools/crossings.tcl -processes "sf fs" -folder DIR` | the same for sf and fs, in DIR |
+| `make flow` | the stock ORFS flow of freq_counter on sky130hd at 150 MHz, into build/flow in about two minutes. It prints the worst setup and hold slack of the routed design over the slow and fast Liberty with a 5% derate, and its routing and antenna violations |
 
 ## 5 Continuous integration
 
