@@ -125,6 +125,7 @@ The project needs these tools on the machine:
 | Icarus Verilog 13 | the counter, co-simulated in ngspice |
 | tclsh 8.6 with tcllib | the sizing and measurement tools and their tests |
 | Magic 8.3 | the core's layout and extraction |
+| OpenROAD-flow-scripts under $FLOW_HOME, with OpenROAD 26Q2, Yosys 0.69 and KLayout 0.30 | the counter's stock flow (`make flow`) |
 | sky130A under $PDK_ROOT | device models, Magic's technology |
 
 ## 4 Tools
@@ -140,6 +141,7 @@ The project needs these tools on the machine:
 | `make crossings` | each block's shortest bench at tt, ss and ff with res and cap high and low at 1.62 and 1.98 V, outside CI, three simulations at once; figures and rows' verdicts in build/crossings/crossings.md |
 | `make logic` | the counter's self-checking bench on the real-number model and its reset test, in Icarus (tools/logic_bench.tcl); prints failures and unknown_outputs |
 | `tclsh tools/crossings.tcl -processes "sf fs" -folder DIR` | the same for sf and fs, in DIR |
+| `make flow` | the stock ORFS flow of freq_counter on sky130hd at 150 MHz, into build/flow in about two minutes. It prints the worst setup and hold slack of the routed design over the slow and fast Liberty with a 5% derate, and its routing and antenna violations |
 
 ## 5 Continuous integration
 
