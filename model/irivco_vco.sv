@@ -20,10 +20,12 @@ module irivco_vco #(
     parameter real C_MSB_F          = 1.4e-12,
 
     // varactor branch a side: MIM block in series with the gate node, whose
-    // capacitance is C_GATE_MIN + C_GATE_SPAN (1 + tanh((Vgw - V_MID) / V_WIDTH)) / 2
+    // capacitance against the gate-to-well voltage Vgw is
+    // C_GATE_MIN + C_GATE_SPAN (1 + tanh((Vgw - V_MID) / V_WIDTH)) / 2 + C_GATE_SLOPE Vgw
     parameter real C_BLOCK_F        = 9.4e-12,
     parameter real C_GATE_MIN_F     = 5.0e-12,
     parameter real C_GATE_SPAN_F    = 12.0e-12,
+    parameter real C_GATE_SLOPE_F   = 0.0,
     parameter real V_MID_V          = -0.3,
     parameter real V_WIDTH_V        = 0.3,
 
@@ -38,10 +40,13 @@ module irivco_vco #(
     parameter real I_TAIL_PER_K     = 0.0,
     parameter real TAIL_UNITS       = 32.0,
 
+    // gate node quality factor, a straight line in the gate-to-well voltage
+    parameter real Q_GATE           = 3.0,
+    parameter real Q_GATE_PER_V     = -2.5,
+    parameter real Q_GATE_MIN       = 0.5,
+
     // tank loss besides the spiral and the varactor branch, differential
-    parameter real R_OTHER_OHM      = 1.0e4,
-    // varactor branch loss a side, as a conductance per farad of gate C
-    parameter real G_GATE_PER_F     = 0.0,
+    parameter real R_OTHER_OHM      = 1.0e12,
 
     // headroom: largest differential peak amplitude
     parameter real A_MAX_V          = 1.2,
@@ -62,7 +67,7 @@ module irivco_vco #(
 
     localparam real PI     = 3.14159265358979;
     localparam int  ANGLES = 64;
-    localparam int  PASSES = 6;
+    localparam int  PASSES = 8;
 
     // =========================================================================
     // Varactor branch
@@ -70,31 +75,51 @@ module irivco_vco #(
 
     function automatic real gate_capacitance(input real gate_to_well);
         return C_GATE_MIN_F
-             + C_GATE_SPAN_F * (1.0 + $tanh((gate_to_well - V_MID_V) / V_WIDTH_V)) / 2.0;
+             + C_GATE_SPAN_F * (1.0 + $tanh((gate_to_well - V_MID_V) / V_WIDTH_V)) / 2.0
+             + C_GATE_SLOPE_F * gate_to_well;
     endfunction
 
-    // Large-signal capacitance of the gate node for a sine of peak `swing` at
-    // the gate: the fundamental of the charge, which weights C by cos^2.
-    function automatic real gate_capacitance_large(input real bias, input real swing);
-        real sum, theta;
-        sum = 0.0;
+    function automatic real gate_conductance(input real w, input real gate_to_well);
+        real q;
+        q = Q_GATE + Q_GATE_PER_V * gate_to_well;
+        if (q < Q_GATE_MIN) q = Q_GATE_MIN;
+        return w * gate_capacitance(gate_to_well) / q;
+    endfunction
+
+    // Large-signal gate node for a sine of peak `swing` about `bias`: the
+    // fundamental of its current, which weights C and G by 2 cos^2
+    real gate_c, gate_g;
+
+    task automatic gate_large(input real w, input real bias, input real swing);
+        real theta, weight, v;
+        gate_c = 0.0;
+        gate_g = 0.0;
         for (int i = 0; i < ANGLES; i++) begin
-            theta = 2.0 * PI * (i + 0.5) / ANGLES;
-            sum += gate_capacitance(bias + swing * $sin(theta)) * 2.0 * $cos(theta) ** 2;
+            theta  = 2.0 * PI * (i + 0.5) / ANGLES;
+            weight = 2.0 * $cos(theta) ** 2 / ANGLES;
+            v      = bias + swing * $sin(theta);
+            gate_c += weight * gate_capacitance(v);
+            gate_g += weight * gate_conductance(w, v);
         end
-        return sum / ANGLES;
-    endfunction
+    endtask
 
-    function automatic real series(input real a, input real b);
-        return a * b / (a + b);
-    endfunction
+    // Block (j w Cb) in series with the gate node (G + j w C): the branch's
+    // capacitance and conductance as seen from the tank
+    real branch_c, branch_g;
+
+    task automatic branch(input real w, input real g, input real c);
+        real denominator;
+        denominator = g * g + (w * (C_BLOCK_F + c)) ** 2;
+        branch_c = C_BLOCK_F * (g * g + w * w * c * (C_BLOCK_F + c)) / denominator;
+        branch_g = (w * C_BLOCK_F) ** 2 * g / denominator;
+    endtask
 
     // =========================================================================
     // Tank
     // =========================================================================
 
-    real rs, l_diff, c_side, c_gate, gate_swing, bias, i_tail, omega, rp, a_max;
-    real units, amplitude, frequency, g_tank;
+    real rs, bias, units, i_tail, a_max;
+    real omega, c_side, gate_swing, g_tank, rp, amplitude;
 
     always @(vtune or band or vdd or temp or en) begin
         rs     = RS_OHM * (1.0 + RS_PER_K * (temp - TEMP_REF_C));
@@ -105,39 +130,34 @@ module irivco_vco #(
                * (1.0 + I_TAIL_PER_V * (vdd - VDD_REF_V) + I_TAIL_PER_K * (temp - TEMP_REF_C));
         a_max  = A_MAX_V + A_MAX_PER_V * (vdd - VDD_REF_V);
 
-        // frequency and amplitude depend on each other through the
-        // varactor's swing, so a few passes settle both
+        // Frequency, amplitude and the varactor's swing depend on each
+        // other, so a few passes settle them from the small-signal tank.
         amplitude = 0.0;
-        frequency = 0.0;
+        omega     = 2.0 * PI * 2.0e9;
         for (int pass = 0; pass < PASSES; pass++) begin
-            c_gate     = gate_capacitance(bias - vtune);
-            gate_swing = amplitude / 2.0 * C_BLOCK_F / (C_BLOCK_F + c_gate);
-            c_gate     = gate_capacitance_large(bias - vtune, gate_swing);
-            c_side     = C_REST_F + C_LSB_F * band[0] + C_MSB_F * band[1]
-                       + series(C_BLOCK_F, c_gate);
+            gate_swing = amplitude / 2.0 * C_BLOCK_F
+                       / (C_BLOCK_F + gate_capacitance(bias - vtune));
+            gate_large(omega, bias - vtune, gate_swing);
+            branch(omega, gate_g, gate_c);
+            c_side = C_REST_F + C_LSB_F * band[0] + C_MSB_F * band[1] + branch_c;
 
             // w^2 = 1/(L C) - (Rs/L)^2 with the two sides in series
             omega = $sqrt(2.0 / (L_H * c_side) - (rs / L_H) ** 2);
 
-            // parallel loss, differential: spiral, gate nodes, the rest
-            g_tank = rs / (omega * L_H) ** 2
-                   + G_GATE_PER_F * c_gate / 2.0
-                   + 1.0 / R_OTHER_OHM;
-            rp = 1.0 / g_tank;
+            // parallel loss, differential: spiral, the two branches in
+            // series, the rest
+            g_tank = rs / (omega * L_H) ** 2 + branch_g / 2.0 + 1.0 / R_OTHER_OHM;
+            rp     = 1.0 / g_tank;
 
             amplitude = 4.0 / PI * i_tail * rp;
             if (amplitude > a_max) amplitude = a_max;
         end
 
-        freq_hz     = frequency_out(omega);
+        freq_hz     = en ? omega / (2.0 * PI) : 0.0;
         amplitude_v = en ? amplitude : 0.0;
         q_tank      = rp / (omega * L_H);
         rp_ohm      = rp;
     end
-
-    function automatic real frequency_out(input real w);
-        return en ? w / (2.0 * PI) : 0.0;
-    endfunction
 
     // =========================================================================
     // Prescaled clock

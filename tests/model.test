@@ -1,0 +1,167 @@
+# =============================================================================
+# model.test   Model bench: deck copy, parsing, fits and figures
+# =============================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools model.tcl]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# =============================================================================
+# Copy of the top level
+# =============================================================================
+
+set top {.subckt irivco_analog vdd vss iref en vtune
+Xind    tankp tankn vss ind_spiral
+Xcore   tankp tankn vtune b0 b1 vbp vdd vss vco_core
+Xbias   iref en vbp vdd vss vco_bias
+.ends irivco_analog
+}
+
+test copy-1 {the tank nodes and the core's supply become ports} -body {
+    set copy [model::tank_copy $top]
+    list [regexp -line {^\.subckt irivco_analog_tank vdd vss iref en vtune tankp tankn vddcore$} $copy] \
+         [regexp -line {^Xcore\s+tankp tankn vtune b0 b1 vbp vddcore vss vco_core$} $copy] \
+         [regexp -line {^Xbias\s+iref en vbp vdd vss vco_bias$} $copy] \
+         [regexp -line {^\.ends irivco_analog_tank$} $copy]
+} -result {1 1 1 1}
+
+test copy-2 {a top level without the core fails} -body {
+    model::tank_copy [string map {vco_core vco_other} $top]
+} -returnCodes error -match glob -result {*Xcore*}
+
+test copy-3 {a top level of another name fails} -body {
+    model::tank_copy [string map {irivco_analog other_top} $top]
+} -returnCodes error -match glob -result {*.subckt irivco_analog*}
+
+# =============================================================================
+# Parsing
+# =============================================================================
+
+# a characterisation log with every line in place
+proc sample_log {} {
+    set lines {"spiral 3.6 25.9"}
+    foreach band {0 1 2 3} {
+        foreach vt $model::tunes {
+            lappend lines "point $band $vt 0.36 1.08 0.0064 -60.0 -10.0 0.6 0.1"
+        }
+    }
+    lappend lines "supply 1.75 0.362 1.077 0.0063" "supply 1.85 0.363 1.085 0.0064"
+    lappend lines "temperature 22 0.364 1.088 0.0064 3.57" "temperature 32 0.362 1.074 0.0064 3.70"
+    foreach band {0 1 2 3} {
+        lappend lines "noise $band 2e-11 3e-9 3e-9 1e-9"
+    }
+    join $lines \n
+}
+
+test parse-1 {every group is read, bands as integers} -body {
+    set data [model::parse "ngspice banner\n[sample_log]\nTotal analysis time"]
+    list [dict get $data spiral] [llength [dict get $data point]] \
+         [lindex [dict get $data point] end 0] [lindex [dict get $data noise] 2 0]
+} -result {{3.6 25.9} 64 3 2}
+
+test parse-2 {a field that is not a number fails} -body {
+    model::parse [string map {"supply 1.85 0.363" "supply 1.85 nan"} [sample_log]]
+} -returnCodes error -match glob -result {*not a number*}
+
+test parse-3 {a missing point fails} -body {
+    set lines [split [sample_log] \n]
+    model::parse [join [lreplace $lines 5 5] \n]
+} -returnCodes error -match glob -result {*63 point lines*}
+
+test parse-4 {a line with a value short fails} -body {
+    model::parse [string map {"spiral 3.6 25.9" "spiral 3.6"} [sample_log]]
+} -returnCodes error -match glob -result {*has 1 values*}
+
+test parse-5 {a band outside 0 to 3 fails} -body {
+    model::parse [string map {"noise 2 " "noise 5 "} [sample_log]]
+} -returnCodes error -match glob -result {*band 5*}
+
+# =============================================================================
+# Fits
+# =============================================================================
+
+test squares-1 {an exact line is recovered} -body {
+    lassign [model::least_squares {{1 0 2} {1 1 5} {1 2 8} {1 3 11}}] a b
+    list [near $a 2 1e-12] [near $b 3 1e-12]
+} -result {1 1}
+
+test squares-2 {dependent columns fail} -body {
+    model::least_squares {{1 2 1} {2 4 2} {3 6 3}}
+} -returnCodes error -match glob -result {*not independent*}
+
+test gate-1 {a tanh C-V with a slope is recovered} -body {
+    set points {}
+    foreach x {-1.4 -1.2 -1.0 -0.9 -0.8 -0.7 -0.6 -0.5 -0.4 -0.3 -0.2 -0.1 0.0 0.1 0.2 0.4 0.6} {
+        lappend points [list $x [expr {4e-12 + 3e-12 * (1 + tanh(($x + 0.2) / 0.25)) / 2 + 0.5e-12 * $x}]]
+    }
+    set fit [model::fit_gate $points]
+    list [near [dict get $fit middle] -0.2 0.01] [near [dict get $fit width] 0.25 0.01] \
+         [near [dict get $fit span] 3e-12 0.05e-12] [expr {[dict get $fit rms] < 5e-15}]
+} -result {1 1 1 1}
+
+test gate-2 {too few points fail} -body {
+    model::fit_gate {{0 1e-12} {0.1 2e-12} {0.2 3e-12}}
+} -returnCodes error -match glob -result {*six points*}
+
+# =============================================================================
+# The model's output
+# =============================================================================
+
+set model_output {VCD info: nothing
+band 0 frequency_hz 2.1e+09 pclk_hz 2.1e+09 amplitude_v 0.9 q 4.2 rp_ohm 110.0 gain_hz_per_v 4.0e+08
+band 1 frequency_hz 2.0e+09 pclk_hz 2.0e+09 amplitude_v 0.9 q 4.2 rp_ohm 110.0 gain_hz_per_v 3.5e+08
+band 2 frequency_hz 1.9e+09 pclk_hz 1.9e+09 amplitude_v 0.9 q 4.2 rp_ohm 110.0 gain_hz_per_v 3.0e+08
+band 3 frequency_hz 1.8e+09 pclk_hz 1.8e+09 amplitude_v 0.9 q 4.2 rp_ohm 110.0 gain_hz_per_v 2.5e+08}
+
+test read-1 {four bands are read} -body {
+    set model [model::read_model $model_output]
+    list [dict size $model] [dict get $model 2 pclk_hz] [dict get $model 3 gain_hz_per_v]
+} -result {4 1900000000.0 250000000.0}
+
+test read-2 {a missing band fails} -body {
+    model::read_model [join [lrange [split $model_output \n] 0 3] \n]
+} -returnCodes error -match glob -result {*3 bands*}
+
+test read-3 {a value under the wrong name fails} -body {
+    model::read_model [string map {"band 1 frequency_hz" "band 1 frequency_mhz"} $model_output]
+} -returnCodes error -match glob -result {*frequency_mhz*}
+
+# =============================================================================
+# Figures
+# =============================================================================
+
+test error-1 {the worst band, in either order} -body {
+    set a [model::mid_error {0 2.02e9 1 1.97e9} {0 2.0e9 1 2.0e9}]
+    set b [model::mid_error {1 1.97e9 0 2.02e9} {1 2.0e9 0 2.0e9}]
+    list [near $a 1.5 1e-9] [near $b 1.5 1e-9]
+} -result {1 1}
+
+test error-2 {a band that the model lacks fails} -body {
+    model::mid_error {0 2.0e9} {0 2.0e9 1 1.9e9}
+} -returnCodes error -match glob -result {*no band 1*}
+
+test error-3 {a zero transistor frequency fails} -body {
+    model::mid_error {0 2.0e9} {0 0}
+} -returnCodes error -match glob -result {*0 Hz*}
+
+# 2 F k T / P (1 + (f / 2 Q df)^2) with P = A^2 / 2 Rp, typed from the formula
+test leeson-1 {a known case} -body {
+    near [model::leeson 2e9 5 100 1.0 2.0 27 1e6] -128.774 0.01
+} -result 1
+
+test leeson-2 {twice the amplitude is 6 dB lower} -body {
+    near [expr {[model::leeson 2e9 5 100 1.0 2.0 27 1e6] - [model::leeson 2e9 5 100 2.0 2.0 27 1e6]}] 6.0206 0.001
+} -result 1
+
+test leeson-3 {a zero noise factor fails} -body {
+    model::leeson 2e9 5 100 1.0 0 27 1e6
+} -returnCodes error -match glob -result {*positive*}
+
+cleanupTests
