@@ -4,53 +4,57 @@
 
 `timescale 1ns / 1fs
 
+// Defaults are the model bench's fit at tt, 1.8 V, 27 C on the extracted core.
 module irivco_vco #(
     // reference point of the characterisation
     parameter real VDD_REF_V        = 1.8,
     parameter real TEMP_REF_C       = 27.0,
 
     // spiral, series branch
-    parameter real L_H              = 2.06e-9,
-    parameter real RS_OHM           = 4.6,
-    parameter real RS_PER_K         = 3.5e-3,
+    parameter real L_H              = 2.0600e-9,
+    parameter real RS_OHM           = 3.641,
+    parameter real RS_PER_K         = 3.5000e-3,
 
     // capacitance a side: all but the bank and the varactor branch
-    parameter real C_REST_F         = 2.0e-12,
-    parameter real C_LSB_F          = 0.7e-12,
-    parameter real C_MSB_F          = 1.4e-12,
+    parameter real C_REST_F         = 1.9834e-12,
+    parameter real C_LSB_F          = 6.4194e-13,
+    parameter real C_MSB_F          = 1.3242e-12,
 
     // varactor branch a side: MIM block in series with the gate node, whose
     // capacitance against the gate-to-well voltage Vgw is
     // C_GATE_MIN + C_GATE_SPAN (1 + tanh((Vgw - V_MID) / V_WIDTH)) / 2 + C_GATE_SLOPE Vgw
-    parameter real C_BLOCK_F        = 9.4e-12,
-    parameter real C_GATE_MIN_F     = 5.0e-12,
-    parameter real C_GATE_SPAN_F    = 12.0e-12,
-    parameter real C_GATE_SLOPE_F   = 0.0,
-    parameter real V_MID_V          = -0.3,
-    parameter real V_WIDTH_V        = 0.3,
+    parameter real C_BLOCK_F        = 1.0189e-11,
+    parameter real C_GATE_MIN_F     = 4.8249e-12,
+    parameter real C_GATE_SPAN_F    = 2.0431e-12,
+    parameter real C_GATE_SLOPE_F   = 9.6100e-13,
+    parameter real V_MID_V          = -0.05674,
+    parameter real V_WIDTH_V        = 0.2429,
 
     // varactor gate bias
-    parameter real V_BIAS_V         = 0.38,
-    parameter real V_BIAS_PER_V     = 0.0,
-    parameter real V_BIAS_PER_K     = -1.0e-3,
+    parameter real V_BIAS_V         = 0.3633,
+    parameter real V_BIAS_PER_V     = 6.7600e-3,
+    parameter real V_BIAS_PER_K     = -1.7770e-4,
 
-    // tail current of band 0, growing by 2 units a band step over 32
-    parameter real I_TAIL_A         = 6.4e-3,
-    parameter real I_TAIL_PER_V     = 0.0,
-    parameter real I_TAIL_PER_K     = 0.0,
+    // tail current of band 0 (32 units; B0 adds 2 and B1 adds 4), with its
+    // relative slopes per volt and per kelvin
+    parameter real I_TAIL_A         = 6.2257e-3,
+    parameter real I_TAIL_PER_V     = 0.1037,
+    parameter real I_TAIL_PER_K     = 2.6043e-4,
     parameter real TAIL_UNITS       = 32.0,
 
     // gate node quality factor, a straight line in the gate-to-well voltage
-    parameter real Q_GATE           = 3.0,
-    parameter real Q_GATE_PER_V     = -2.5,
+    parameter real Q_GATE           = 2.568,
+    parameter real Q_GATE_PER_V     = -2.993,
     parameter real Q_GATE_MIN       = 0.5,
 
-    // tank loss besides the spiral and the varactor branch, differential
+    // Tank loss besides the spiral and the varactor branches, differential.
+    // The .ac cannot part it from the pairs' negative conductance, so the
+    // bench leaves it out and the model's Q and amplitude are upper estimates.
     parameter real R_OTHER_OHM      = 1.0e12,
 
     // headroom: largest differential peak amplitude
-    parameter real A_MAX_V          = 1.2,
-    parameter real A_MAX_PER_V      = 1.0
+    parameter real A_MAX_V          = 1.082,
+    parameter real A_MAX_PER_V      = 0.0831
 ) (
     input  real        vtune,
     input  logic [1:0] band,

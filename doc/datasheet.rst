@@ -1,0 +1,333 @@
+=================================================
+irivco 2 GHz complementary LC VCO, SKY130 macro
+=================================================
+
+1. Description
+==============
+
+irivco is a 2 GHz complementary LC VCO hard macro for the synthesizer of a
+wireless microcontroller on SKY130. A 2.06 nH spiral resonates with MIM band
+capacitors and pfet accumulation varactors, and a cross-coupled lvt nfet pair
+with a MIM-coupled pfet pair, fed by a PMOS tail, restores the tank loss. Four
+bands, selected by BAND[1:0], cover 1.85 to 2.15 GHz with VTUNE from 0.3 to
+1.3 V at every process corner, from 1.62 to 1.98 V and from -40 to 125 C,
+with no trim. The varactor gates are AC-coupled from the tank and biased from
+an lvt replica of the pair, so the bands do not follow the supply.
+
+An AC-coupled inverter buffer drives OUTP and OUTN rail to rail. In test mode
+a prescaler divides the tank frequency by 16, and a counter on
+sky130_fd_sc_hd counts its edges over a window of reference clocks, so that a
+production tester can measure the frequency and Kvco. A peak detector brings
+the tank amplitude to ATEST.
+
+The block diagram is shown below. Only vco_core is drawn. The spiral is a
+lumped model beside the core, the other analog blocks are schematics with
+estimated wire loads, and the counter is RTL that goes through the stock
+OpenROAD flow.
+
+::
+
+   IREF ─► vco_bias ──vbp──┐                 ind_spiral (beside the core)
+   EN ───►                 │                    ┌────────┐
+                        ┌──▼──────────────── tankp        tankn ─┐
+   VTUNE ─────────────► │ vco_core: PMOS tail, MIM-coupled pfet pair,      │
+   BAND[1:0] ─────────► │ lvt nfet pair, AC-coupled varactors, MIM bank    │
+                        └──┬──────────────────────────────────────────┬────┘
+                           ├──► vco_buffer ──► OUTP, OUTN (50 fF each) │
+                           │        └─ psin (TM) ─► prescaler /16 ─► pclk ─► freq_counter ─► COUNT, DONE
+                           └──► peak_detector ──► ATEST          REFCLK, START, WSEL ─┘
+
+2. Pins
+=======
+
+The macro's pins are listed below.
+
++-----------------+-----------+-------------------------------------------------------------+
+| Pin             | Direction | Function                                                    |
++=================+===========+=============================================================+
+| VDD, VSS        | supply    | 1.62 to 1.98 V                                              |
++-----------------+-----------+-------------------------------------------------------------+
+| IREF            | input     | 200 uA drawn out of the pin by the bias generator           |
++-----------------+-----------+-------------------------------------------------------------+
+| EN              | input     | VCO enable, active high                                     |
++-----------------+-----------+-------------------------------------------------------------+
+| VTUNE           | input     | tuning voltage, 0.3 to 1.3 V referred to VSS; frequency     |
+|                 |           | rises with VTUNE                                            |
++-----------------+-----------+-------------------------------------------------------------+
+| BAND[1:0]       | input     | band 0 (highest frequency) to band 3                        |
++-----------------+-----------+-------------------------------------------------------------+
+| OUTP, OUTN      | output    | rail-to-rail outputs for 50 fF each, low while EN is low    |
++-----------------+-----------+-------------------------------------------------------------+
+| TM              | input     | test mode: powers the prescaler, releases the counter       |
++-----------------+-----------+-------------------------------------------------------------+
+| REFCLK          | input     | tester reference clock, 2.4 to 150 MHz                      |
++-----------------+-----------+-------------------------------------------------------------+
+| RST_N           | input     | counter reset, asserted low, asynchronous                   |
++-----------------+-----------+-------------------------------------------------------------+
+| START           | input     | starts a count window on its rising edge                    |
++-----------------+-----------+-------------------------------------------------------------+
+| WSEL[2:0]       | input     | window N = 16 x 2^min(WSEL, 6) REFCLK periods               |
++-----------------+-----------+-------------------------------------------------------------+
+| COUNT[15:0]     | output    | prescaled edges in the window, valid while DONE is high     |
++-----------------+-----------+-------------------------------------------------------------+
+| DONE            | output    | window complete                                             |
++-----------------+-----------+-------------------------------------------------------------+
+| ATEST           | output    | peak detector voltage: differential tank peak amplitude is  |
+|                 |           | 3.2 V(ATEST) + 0.04 V                                       |
++-----------------+-----------+-------------------------------------------------------------+
+
+3. Operating conditions
+=======================
+
+The macro is specified and signed off over the conditions below.
+
++------------------------+---------------------------+-----------------------------------+
+| Parameter              | Range                     | Note                              |
++========================+===========================+===================================+
+| Supply VDD             | 1.62 to 1.98 V            |                                   |
++------------------------+---------------------------+-----------------------------------+
+| Junction temperature   | -40 to 125 C              |                                   |
++------------------------+---------------------------+-----------------------------------+
+| Process                | tt, ss, ff                | sf and fs and the passive corners |
+|                        |                           | crossed with both supply ends     |
+|                        |                           | were run once outside sign-off    |
+|                        |                           | (section 9)                       |
++------------------------+---------------------------+-----------------------------------+
+| IREF                   | 200 uA                    | source impedance 1 MOhm or more   |
++------------------------+---------------------------+-----------------------------------+
+| VTUNE                  | 0.3 to 1.3 V              | source impedance 1 kOhm in every  |
+|                        |                           | bench                             |
++------------------------+---------------------------+-----------------------------------+
+| Output load            | 50 fF on each of OUTP and |                                   |
+|                        | OUTN                      |                                   |
++------------------------+---------------------------+-----------------------------------+
+| REFCLK                 | 2.4 to 150 MHz            | 2.4 to about 9 MHz for Kvco       |
++------------------------+---------------------------+-----------------------------------+
+
+4. Electrical characteristics
+=============================
+
+The table gives every row of the specification and of the project with its
+limit and its worst figure at each process corner, over both temperature ends,
+the input frequencies and the mismatch samples that the row names. The figures
+come from the sign-off run named in the table's first line. Source says what
+was simulated: extracted core means the whole analog macro with vco_core as
+its folded extracted view (Magic's capacitances to substrate and between
+nets) and the other blocks as schematics with estimated wire loads; extracted
+core alone is the core with the spiral and the bias block only; model is the
+real-number model of section 10, fitted at each corner and judged against a
+transistor transient of the whole macro; RTL is the counter in Icarus; routed
+counter is the stock OpenROAD flow's routed block, timed by OpenSTA at its own
+slow and fast Liberty corners. A dash marks a corner at which the row is not
+stated. Rows marked stretch gate nothing.
+
+.. include:: datasheet_results.rst
+
+The phase noise row is Leeson's estimate on the model, from the model's tank
+Q and a noise factor from .noise at the operating point, with the varactor
+bias noise added from .noise of the gate nodes times the model's gain. ngspice
+has no periodic noise analysis, so it is an estimate and not a simulation of
+the oscillator's noise. The same holds for bias_noise.
+
+Figures from the crossings of process, passive corner and supply outside the
+sign-off corners are in section 9.
+
+5. Tuning
+=========
+
+The tank frequency against VTUNE in each band is shown below for the corners
+and both temperature ends. The frequency rises monotonically with VTUNE in
+every band at every corner (row cv_monotonic and the sweep below).
+
+.. image:: plot_tuning.png
+
+Kvco is steep at the low end of VTUNE and flat at the top, because the steep
+part of the varactor's C-V lies near the low end with the gates biased near
+0.4 V. A loop filter must be designed for the whole spread. The table below
+gives Kvco in MHz/V over three VTUNE steps and the ratio of the steepest to
+the flattest 0.1 V step, from the sweep bench (0.1 V steps, 16 ns transients
+of the whole macro on the extracted core).
+
+.. include:: datasheet_kvco.rst
+
+.. image:: plot_kvco.png
+
+6. Tuning port
+==============
+
+VTUNE drives the varactor wells only, so it draws no DC current. Its input
+capacitance at 100 kHz is at most 16.1 pF (row vtune_cin), which the loop
+filter's last capacitor must include. After a 0.1 V step the frequency reaches
+98.2% of its final step within 200 ns at the worst corner (row tune_settle),
+so the varactor bias adds no pole-zero doublet within a decade of a 100 kHz
+loop. The varactor gates are biased through 1 kOhm each from a stiff divider,
+and their noise adds an estimated -122.6 dBc/Hz at 1 MHz at the worst corner
+(row bias_noise).
+
+7. Power and start-up
+=====================
+
+The supply power with the VCO running in band 3 and the test mode off is
+15.45 mW at tt, 1.8 V, 27 C (row power, limit 16 mW). The tail current grows
+with the band from 6.4 mA (band 0) to 7.6 mA (band 3). With EN low the tail is
+off, the outputs are held low, and IREF flows into a dummy diode so that the
+pin stays near its working voltage.
+
+The VCO reaches 90% of its final amplitude within 16.0 ns of EN rising at the
+worst corner (row startup, limit 150 ns). The plot shows the two start-up
+cases of the start-up bench at tt.
+
+.. image:: plot_startup.png
+
+8. Test mode
+============
+
+8.1 Counter
+-----------
+
+In test mode the prescaler divides the tank frequency by 16 into pclk. START
+is synchronised into REFCLK, a window counter runs N = 16 x 2^min(WSEL, 6)
+REFCLK periods and asserts a gate, and a two-flop synchroniser carries the
+gate into pclk, where COUNT is cleared at the gate's rise and counts pclk
+edges while it is high. The gate's fall, synchronised back, raises DONE. Both
+ends of the gate see the same synchroniser latency, so COUNT is the prescaled
+edges in the window within one count. COUNT saturates at 65535. TM low holds
+the counter in reset and pclk low.
+
+8.2 Tester's procedure
+----------------------
+
+A frequency reading is taken as follows.
+
+1. Apply VDD, IREF and EN, and set BAND and VTUNE.
+2. Pulse RST_N low. It clears the counter at once and is released through a
+   synchroniser in each clock domain.
+3. Raise TM and wait 1 us for the prescaler rail.
+4. Set WSEL and run REFCLK. WSEL must be held while a window runs.
+5. Raise START. DONE rises after N REFCLK periods plus the synchroniser
+   latency (within N + 16 periods).
+6. Read COUNT while DONE is high, then lower START. DONE falls within a few
+   REFCLK periods. The next window starts only on a new rising START after
+   DONE has fallen.
+7. The tank frequency is f = 16 x COUNT x f_REF / N.
+
+Kvco is measured with WSEL 6 (N = 1024) and REFCLK from 2.4 to about 9 MHz,
+from two readings at VTUNE V and V + 0.1 V: Kvco = (f2 - f1) / 0.1 V. After
+each VTUNE step the tester waits 1 us, five times the 200 ns in which the
+frequency step is 98% complete. One count is 16 x f_REF / N, which is
+37.5 kHz at 2.4 MHz and 141 kHz at 9 MHz, and each reading is within one
+count, so Kvco is within two counts a step. The flattest 0.1 V step in the
+sweep (64 MHz/V, band 3 near 1.3 V, ss, -40 C) is 6.4 MHz, which is 170
+counts at 2.4 MHz and 45 counts at 9 MHz, so Kvco is within 1.2% and 4.4%
+respectively. A window of 1024 periods takes 427 us at 2.4 MHz. The highest
+tank frequency in the sign-off runs, 2.27 GHz (band 0, ff, 125 C), counts
+60,400 at 2.4 MHz, under saturation. A REFCLK much below 2.4 MHz can saturate
+COUNT.
+
+The counter's bench (section 11) checks every WSEL code, two consecutive
+windows at two frequencies with the full handshake, WSEL 6 at REFCLK 2.4 MHz
+with pclk at 147 MHz, and a Kvco step read within 5%.
+
+8.3 Special cases
+-----------------
+
+If pclk stops during a window (EN low, or no oscillation), DONE stays low. The
+tester must then time out after the window and pulse RST_N before the next
+reading, because a pclk that restarts without a reset may complete the old
+window. START is level-sensitive after reset, so a START held high through
+the release of RST_N or TM starts a window at once, with a full count.
+
+9. Crossings and open checks
+============================
+
+The sign-off corners pair the fast process with 1.98 V and low passives, and
+the slow process with 1.62 V and high passives. The crossings of tt, ss, ff,
+sf and fs with both passive corners and both supply ends were run once outside
+sign-off (`make crossings`, extracted core). The bands hold at every crossing.
+Two figures miss there, and stand open in the project's pending list:
+
+* The tank amplitude falls to 0.469 V at ff with high resistance and
+  capacitance, 1.62 V, 125 C, in band 3 at VTUNE 0.3 V. The specification
+  states the amplitude at the slow corner, where the crossings give 0.522 V at
+  the least.
+* The peak detector's error (a stretch row) reaches 11.7% at ff with low
+  resistance and capacitance, 1.62 V, 125 C.
+
+At tt and ff below about -36 C, the operating points of bands 1 to 3 are found
+by gmin stepping rather than by Newton's method, because it cycles on the
+core's bank switches. The transients then start from that operating point.
+
+The counter's routed layout is timed and its routing and antenna violations
+are counted, but its GDS is not checked for DRC or LVS by the sign-off. Only
+vco_core is drawn, so the wire loads of the other blocks are estimates.
+
+10. Real-number model
+=====================
+
+model/irivco_vco.sv is a real-number SystemVerilog model of the VCO for the
+synthesizer's system simulations. Its ports are listed below.
+
++-------------+-----------+-------------------------------------------------+
+| Port        | Direction | Function                                        |
++=============+===========+=================================================+
+| vtune       | real in   | tuning voltage, V                               |
++-------------+-----------+-------------------------------------------------+
+| band        | in [1:0]  | band select                                     |
++-------------+-----------+-------------------------------------------------+
+| vdd, temp   | real in   | supply (V) and temperature (C)                  |
++-------------+-----------+-------------------------------------------------+
+| en, tm      | in        | enable and test mode                            |
++-------------+-----------+-------------------------------------------------+
+| freq_hz     | real out  | tank frequency                                  |
++-------------+-----------+-------------------------------------------------+
+| amplitude_v | real out  | differential peak tank amplitude                |
++-------------+-----------+-------------------------------------------------+
+| q_tank      | real out  | loaded tank Q                                   |
++-------------+-----------+-------------------------------------------------+
+| rp_ohm      | real out  | differential parallel tank resistance           |
++-------------+-----------+-------------------------------------------------+
+| pclk        | out       | tank frequency divided by 16, low unless en and |
+|             |           | tm are high                                     |
++-------------+-----------+-------------------------------------------------+
+
+The model computes w^2 = 1/(L C) - (Rs/L)^2, with the two sides' capacitance
+in series across the spiral. C a side is the fixed capacitance, the bank
+units that BAND selects, and the varactor branch: the MIM block in series with
+the gate node, whose capacitance is a tanh of the gate-to-well voltage (the
+gate bias less VTUNE) and whose loss follows a Q that is a straight line in
+the same voltage. Both are averaged over the sine at the gate, weighted by
+cos^2 as the fundamental of the charge. The gate bias moves with the supply
+and the temperature by its characterised slopes. The amplitude is
+(4/pi) I_tail Rp, with the tail current scaled by the band and Rp from the
+spiral's loss and the varactor branches, limited by the headroom (the tail
+node's voltage). Losses of the pairs, the bank switches and the other blocks
+are not characterised, so the model's Q and amplitude are upper estimates.
+
+The model bench fits the parameters at each corner from .op, .ac and .noise
+of the whole analog macro with the extracted core, at VTUNE from -0.2 to 1.8 V
+without the 0.8 V point, and from the spiral alone. It runs the model in
+Icarus and compares its pclk-based frequency at VTUNE 0.8 V in each band with
+a transistor transient of the whole macro (row model_agreement, at most 1.5%).
+The parameters of a corner are written to model_parameters.txt in the bench's
+run folder and can be passed to the model as module parameters. Its default
+parameters are the fit at tt, 1.8 V, 27 C.
+
+11. Design review
+=================
+
+The plan was reviewed before design work, and the landed design was reviewed
+again against the stages to come. Each case and the row, bench or run that
+covers it is listed in the project's design review. The cases that ask for
+this datasheet's content are the model's varactor term (covered by the row
+model_agreement at every corner), the Kvco resolution of the count (the logic
+bench's case at WSEL 6 and REFCLK 2.4 MHz and the procedure of section 8.2),
+and the Kvco spread inside a band (section 5).
+
+The logic bench of the counter (benches/logic/freq_counter_tb.sv) runs around
+the real-number model against a reference that shares no code with the RTL.
+A reset test in Icarus fails on any output left unknown after reset. Four
+planted faults are run by the sign-off and each must be caught: a prescaler
+header too narrow for 2.3 GHz at ss (row prescaler), the bank's MSB drawn and
+netlisted with one unit instead of two (row band_low), an nfet pair segment
+with drain and source swapped in the layout (LVS of the core), and a count
+window one REFCLK period short (row logic_bench).
