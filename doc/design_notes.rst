@@ -337,3 +337,51 @@ Fix. One run holds VTUNE at 0.8 V for 250 ns, steps it, and reads the
 frequency over the 16 ns before the step, 200 ns after it and 500 ns after
 it. The same core then read 98.05% at tt, 27 C (schematic), and the rows on
 the extracted core read 98.19% at the least (sign-off run of .ci/run).
+
+11. Real-number model against the transistors
+=============================================
+
+The first fit of the model took the varactor branch as the MIM block in
+series with a lossless gate node. The gate node's C came from .ac of the whole
+macro at its operating point, as the block's admittance times 1/r - 1, where r
+is the share of the tank swing that reaches the gate. Against transients of
+the whole macro on the extracted core it read 0.15% to 2.1% high at tt and
+-0.4% to 2.0% at ss, -40 C, with the largest errors at the VTUNE ends.
+
+Cause. The gate node's Q is 1 to 6 at 2 GHz (the kit's pfet model has a body
+resistance network, and the channel's loss in accumulation is high, design
+note 1). A lossy node in series with the block shows the tank more capacitance
+than its own C, most of all in accumulation, at low VTUNE.
+
+Fix. The model carries the gate node's loss as a Q that is a straight line in
+the gate-to-well voltage, and the branch's C and conductance are taken from
+the complex series connection, both averaged over the sine at the gate with
+the cos^2 weight of the charge's fundamental. The C-V is a tanh with a linear
+term, fitted over VTUNE from -0.2 to 1.8 V without the 0.8 V point. The model
+then reads 0.65% (tt), 0.70% (ss, -40 C) and 0.48% (ff, 125 C) at mid-tune,
+the worst of the four bands (model bench under the sign-off). In the runs
+outside the sign-off the same form stays within 1.7% at the VTUNE ends, where
+it reads high at 1.3 V at every corner, so its Kvco near the top of VTUNE is
+somewhat steeper than the transistors'.
+
+Three large-signal corrections were tried and dropped, each fitted to
+transients at VTUNE 0.3 and 1.3 V: a shift of the C-V in voltage, a constant
+or amplitude-dependent extra capacitance, and a scale on the gate swing. At
+ss, -40 C none did better at mid-tune than the model without them (about 0.9%
+there in those runs), so the model keeps only what block simulations give.
+
+Two traps were met on the way. Plain ngspice runs outside the sign-off read
+the frequencies some 0.3% apart from the sign-off's, because the sign-off's
+.spiceinit sets ngbehavior=hsa. The model bench runs under the sign-off, which
+points ngspice at the same .spiceinit. A first version of the bench wrote its
+waveform files into the project's root, because ngspice writes into its
+working folder, so the bench now works in its run folder.
+
+The transients against which the model is judged use the bands bench's
+window, 6 to 16 ns after a settled start, while the varactor gate nodes
+settle over some 200 ns once the core oscillates (note 10). Two 400 ns runs at
+the band edges, outside the sign-off, show how far the window lies from the
+settled frequency. Band 0 at VTUNE 1.3 V (ff, 1.98 V, -40 C) reads 2.16318 GHz
+in the window and 2.16278 GHz at 384 to 394 ns. Band 3 at VTUNE 0.3 V (ff,
+1.98 V, 125 C) reads 1.83986 and 1.83599 GHz, so the settled bottom edge lies
+0.2% lower, on the safe side of band_low.

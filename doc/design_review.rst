@@ -52,9 +52,12 @@ The table lists the cases of the first review.
 |      |                                     |        |                                             | seed within 10 ns. The bench prints V(IREF)    |
 |      |                                     |        |                                             | while disabled (iref_disabled_v).              |
 +------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
-| DR-7 | WSEL 7 gives 2048 periods and the   | medium | Window 16 x 2^min(WSEL, 6) in               | Logic bench over all WSEL codes, not built     |
-|      | count saturates at low REFCLK.      |        | rtl/freq_counter.sv; REFCLK of 2.4 MHz or   | (pending logic_bench).                         |
-|      |                                     |        | more.                                       |                                                |
+| DR-7 | WSEL 7 gives 2048 periods and the   | medium | Window 16 x 2^min(WSEL, 6) in               | Logic bench (row logic_bench) over all eight   |
+|      | count saturates at low REFCLK.      |        | rtl/freq_counter.sv; REFCLK of 2.4 MHz or   | WSEL codes against a count computed from the   |
+|      |                                     |        | more.                                       | model's frequency, WSEL 7 counting 1024        |
+|      |                                     |        |                                             | periods, and a case at WSEL 6 and REFCLK 2.4   |
+|      |                                     |        |                                             | MHz with pclk at 146.875 MHz; prescaler at 2.4 |
+|      |                                     |        |                                             | GHz at ss, -40 C (design note 6).              |
 +------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
 | DR-8 | CI over 120 minutes on two cores.   | high   | Settled starts, short fault rows.           | .ci/run pinned to two cores (taskset): 16 min  |
 |      |                                     |        |                                             | 18 s on 2026-12-25, wall time in the README.   |
@@ -80,10 +83,11 @@ The table lists the cases worked through after the first circuits existed.
 |      |                                     |        |                                             | smaller of the OUTP and OUTN swings as a       |
 |      |                                     |        |                                             | share of VDD, every band and corner.           |
 +------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
-| R2-3 | DONE still high after a new START,  | medium | Four-phase handshake in the RTL: DONE stays | Two consecutive windows at two frequencies in  |
-|      | so the tester reads the old count.  |        | high until START is lowered, and a window   | the logic bench, not built (pending            |
-|      |                                     |        | starts only on a rising START after DONE    | logic_bench).                                  |
-|      |                                     |        | has fallen.                                 |                                                |
+| R2-3 | DONE still high after a new START,  | medium | Four-phase handshake in the RTL: DONE stays | Logic bench (row logic_bench): two consecutive |
+|      | so the tester reads the old count.  |        | high until START is lowered, and a window   | windows at two frequencies with the four-phase |
+|      |                                     |        | starts only on a rising START after DONE    | handshake, DONE held while START is high and   |
+|      |                                     |        | has fallen.                                 | COUNT still while DONE is high. The planted    |
+|      |                                     |        |                                             | short-window fault is caught by it.            |
 +------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
 
 3. Fine VTUNE sweep
@@ -173,12 +177,18 @@ rows and runs that now cover them.
 |       | inside vco_core, which vanish on    |        | against the VDSAT of the bias diode in      |                                                |
 |       | the flat extracted netlist.         |        | vco_bias, which stays schematic.            |                                                |
 +-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
-| R3-5  | The model's varactor term reads the | high   | Belongs to the real-number model, not built | Row model_agreement and item model in          |
-|       | C-V about 0.19 V off in VTUNE.      |        | yet.                                        | signoff/pending.                               |
+| R3-5  | The model's varactor term reads the | high   | The model's branch is the MIM block in      | Row model_agreement at every corner: the       |
+|       | C-V about 0.19 V off in VTUNE.      |        | series with the gate node, whose C and loss | model's mid-tune frequency in each band        |
+|       |                                     |        | come from .ac of the whole macro at the     | against a transient of the whole macro on the  |
+|       |                                     |        | corner's supply (gate bias less VTUNE from  | extracted core.                                |
+|       |                                     |        | -0.2 to 1.8 V, without 0.8 V), averaged     |                                                |
+|       |                                     |        | over the sine at the gate                   |                                                |
+|       |                                     |        | (model/irivco_vco.sv, design note 11).      |                                                |
 +-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
-| R3-6  | Kvco from two counts at 150 MHz and | medium | Tester's procedure at WSEL 6 and REFCLK 2.4 | Row logic_bench and items logic and datasheet  |
-|       | N = 16 is off by 27% or more.       |        | to 9 MHz; belongs to the logic bench and    | in signoff/pending.                            |
-|       |                                     |        | the datasheet, not built yet.               |                                                |
+| R3-6  | Kvco from two counts at 150 MHz and | medium | Tester's procedure at WSEL 6 and REFCLK 2.4 | Logic bench case at WSEL 6 and REFCLK 2.4 MHz  |
+|       | N = 16 is off by 27% or more.       |        | to 9 MHz in the datasheet (section 8.2):    | with the model's pclk in band 1 at VTUNE 0.8   |
+|       |                                     |        | Kvco within 1.2% at 2.4 MHz and 4.4% at 9   | and 0.9 V: Kvco from the counts 165.75 against |
+|       |                                     |        | MHz on the flattest 0.1 V step.             | the model's 165.70 MHz/V (within 5%).          |
 +-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
 | R3-7  | Operating points need gmin or       | medium | Prescaler rail and TSPC nodes cleared while | Every whole-macro bench converges by Newton's  |
 |       | source stepping, and the test-mode  |        | TM is low, buffer footers at L 0.18, test-  | method at tt and ss and at ff, 125 C. At tt    |
@@ -186,9 +196,10 @@ rows and runs that now cover them.
 |       |                                     |        | 6).                                         | stepping on the core's bank switches: item     |
 |       |                                     |        |                                             | operating_point in signoff/pending.            |
 +-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
-| R3-8  | Kvco changes eightfold across VTUNE | medium | No change for the specification; the        | Item datasheet in signoff/pending; the fine    |
-|       | within a band.                      |        | datasheet gives Kvco against VTUNE per      | sweep of section 3 was run on the previous     |
-|       |                                     |        | band, not written yet.                      | core and must be run again for it.             |
+| R3-8  | Kvco changes eightfold across VTUNE | medium | No change for the specification. The        | Sweep bench on the extracted core at tt, 27 C  |
+|       | within a band.                      |        | datasheet gives Kvco against VTUNE in each  | and at ss and ff, -40 and 125 C, outside CI    |
+|       |                                     |        | band at the corners (section 5).            | (section 3); make plots draws the datasheet's  |
+|       |                                     |        |                                             | curves and tables from it.                     |
 +-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
 | R3-9  | The cause given for the AC-coupled  | medium | Checked again in the netlist's order: no    | Rows amplitude and core_amplitude, and the     |
 |       | varactor rests on a device check    |        | gate current; the loss is the model's       | tuneport bench, on the extracted core.         |

@@ -18,10 +18,9 @@ module freq_counter_tb;
     localparam real VTUNE_STEP  = 0.1;
     localparam int  FULL_SCALE  = 65535;
 
-    // The 2.35 GHz case runs on a plain clock, since the model's bands end
-    // well below it. An override of the model's capacitance would fit only
-    // the provisional parameters, and a refit could push the count past
-    // saturation. The saturation case runs on the same clock.
+    // The 2.35 GHz case runs on a plain clock, since the model at its
+    // typical parameters tops out at 2.24 GHz and the transistors at the fast
+    // corner at 2.27 GHz. The saturation case runs on the same clock.
     localparam real PLAIN_HZ    = 2.35e9 / 16.0;
     localparam real OVER_HZ     = 2.5e9 / 16.0;
 
