@@ -17,6 +17,7 @@ all: typical
 include rtl/freq_counter.mk
 include layout/layout.mk
 include flow/flow.mk
+include doc/plots.mk
 
 # =============================================================================
 # Debian packages
@@ -30,6 +31,7 @@ packages:
 	echo 'package require tcltest; package require json' | tclsh >/dev/null 2>&1 || need="$$need tcllib tcl"; \
 	command -v patch >/dev/null || need="$$need patch"; \
 	command -v setarch >/dev/null || need="$$need util-linux"; \
+	command -v gnuplot >/dev/null || need="$$need gnuplot-nox"; \
 	if [ -n "$$need" ]; then \
 	    apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$need; \
 	fi

@@ -93,7 +93,8 @@ doc/design_review.rst.
 
 Two commands set up a fresh Debian machine that already carries the EDA tools
 listed below. The first installs make, and the second installs the Debian
-packages that the project's scripts use (tcl, tcllib, patch, util-linux),
+packages that the project's scripts use (tcl, tcllib, patch, util-linux,
+gnuplot-nox),
 builds the counter for co-simulation and draws and extracts the core:
 
 ```
@@ -142,6 +143,7 @@ The project needs these tools on the machine:
 | `make logic` | the counter's self-checking bench on the real-number model and its reset test, in Icarus (tools/logic_bench.tcl); prints failures and unknown_outputs |
 | `tclsh tools/crossings.tcl -processes "sf fs" -folder DIR` | the same for sf and fs, in DIR |
 | `make flow` | the stock ORFS flow of freq_counter on sky130hd at 150 MHz, into build/flow in about two minutes. It prints the worst setup and hold slack of the routed design over the slow and fast Liberty with a 5% derate, and its routing and antenna violations |
+| `make plots` | the datasheet plots: the sweep bench at tt 27 C and at ss and ff, -40 and 125 C, then the start-up bench at tt, one run after another; gnuplot draws doc/plot_tuning.png, doc/plot_kvco.png and doc/plot_startup.png, each titled with its runs' corners, commit and date, and the tables build/plots/tuning.csv and kvco.csv are written. PLOT_RUNS="CORNER:TEMP ..." chooses the sweep's runs, and PLOT_REUSE=1 redraws from the logs kept in build/plots without simulating |
 
 ## 5 Continuous integration
 
