@@ -107,7 +107,7 @@ test tables-1 {rows of both tables and a gnuplot block a band} -setup {
     set data [plots::slurp [file join $scratch kvco_sweep_ss_n40C_1v62_n40C.dat]]
     list [llength $tuning] [lindex $tuning 1] [llength $kvco] [lindex $kvco 32] \
         [regexp -all {# band} $data]
-} -result {45 0,ss_n40C_1v62,-40,0.3,1.9000 41 3,ss_n40C_1v62,-40,0.45,-50.0 4}
+} -result {45 0,ss_n40C_1v62,-40,0.3,1.9000 41 3,ss_n40C_1v62,-40,0.45,-50 4}
 
 # =============================================================================
 # Start-up log and waveform

@@ -294,8 +294,8 @@ proc plots::tables {folder sweeps} {
             }
             foreach slope [kvco $points] {
                 lassign $slope vtune value
-                lappend kvco [format "%d,%s,%s,%s,%.1f" $band $corner $temp $vtune $value]
-                lappend kvco_data [format "%s %.1f" $vtune $value]
+                lappend kvco [format "%d,%s,%s,%s,%.0f" $band $corner $temp $vtune $value]
+                lappend kvco_data [format "%s %.0f" $vtune $value]
             }
             lappend kvco_data "" ""
         }
@@ -578,6 +578,12 @@ proc plots::main {arguments} {
         simulate $signoff $folder $startup $waves
     }
 
+    # A failed step must not leave plots of this run beside those of an
+    # earlier one, so all outputs go first.
+    set pngs [lmap name {tuning kvco startup} {file join $doc plot_$name.png}]
+    lassign $pngs tuning_png kvco_png startup_png
+    file delete {*}$pngs [file join $folder tuning.csv] [file join $folder kvco.csv]
+
     # sweep logs
     set data {}
     set stamps {}
@@ -601,17 +607,16 @@ proc plots::main {arguments} {
     set caption "[corners $sweeps]\n[caption sweep $sweeps $stamps]"
 
     # tuning and Kvco
-    set limits [list [list [lindex $window 0] "lc rgb \"#7f7f7f\" dt 3 lw 1.2" \
-                         "spec window"] \
-                     [list [lindex $window 1] "lc rgb \"#7f7f7f\" dt 3 lw 1.2" ""]]
+    set grey "lc rgb \"#7f7f7f\" dt 3 lw 1.2"
+    set limits [list [list [lindex $window 0] $grey "spec window"] [list [lindex $window 1] $grey ""]]
     draw $gnuplot $folder tuning \
-        [panels [file join $doc plot_tuning.png] "Tank frequency against VTUNE" $caption \
+        [panels $tuning_png "Tank frequency against VTUNE" $caption \
             "tank frequency (GHz)" [range $values 0.05] $sweeps tuning top-left $limits] \
-        [file join $doc plot_tuning.png]
+        $tuning_png
     draw $gnuplot $folder kvco \
-        [panels [file join $doc plot_kvco.png] "Kvco between 0.1 V steps of VTUNE" $caption \
+        [panels $kvco_png "Kvco, slope between neighbouring VTUNE points" $caption \
             "Kvco (MHz/V)" [range [list 0 {*}$slopes] 50] $sweeps kvco top-right {}] \
-        [file join $doc plot_kvco.png]
+        $kvco_png
 
     # start-up
     set stem [kept $folder $startup $waves]
@@ -623,9 +628,7 @@ proc plots::main {arguments} {
             "[join [lmap point $points {format "%.4f %.5f" [expr {[lindex $point 0] * 1e9}] [lindex $point 1]}] \n]\n"
     }
     set caption "[corners [list $startup]]\n[caption startup [list $startup] [list [read_stamp $stem.run]]]"
-    draw $gnuplot $folder startup \
-        [startup_script [file join $doc plot_startup.png] $caption $cases $times] \
-        [file join $doc plot_startup.png]
+    draw $gnuplot $folder startup [startup_script $startup_png $caption $cases $times] $startup_png
 }
 
 if {[info exists ::argv0]
