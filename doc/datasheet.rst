@@ -73,7 +73,7 @@ The macro's pins are listed below.
 | DONE            | output    | window complete                                             |
 +-----------------+-----------+-------------------------------------------------------------+
 | ATEST           | output    | peak detector voltage: differential tank peak amplitude is  |
-|                 |           | 3.2 V(ATEST) + 0.04 V                                       |
+|                 |           | 2.84 V(ATEST) + 0.18 V                                      |
 +-----------------+-----------+-------------------------------------------------------------+
 
 3. Operating conditions
@@ -243,19 +243,19 @@ the release of RST_N or TM starts a window at once, with a full count.
 The sign-off corners pair the fast process with 1.98 V and low passives, and
 the slow process with 1.62 V and high passives. The crossings of tt, ss, ff,
 sf and fs with both passive corners and both supply ends were run once outside
-sign-off (`make crossings`, extracted core). The bands hold at every crossing.
-Two figures miss there, and stand open in the project's pending list:
-
-* The tank amplitude falls to 0.469 V at ff with high resistance and
-  capacitance, 1.62 V, 125 C, in band 3 at VTUNE 0.3 V. The specification
-  states the amplitude at the slow corner, where the crossings give 0.522 V at
-  the least.
-* The peak detector's error (a stretch row) reaches 11.7% at ff with low
-  resistance and capacitance, 1.62 V, 125 C.
+sign-off (``make crossings``, extracted core). The bands hold at every crossing,
+with 7.5 MHz to spare at the bottom, 6.4 MHz at the top and 8.75 MHz of
+overlap. One figure misses there and stands open in the project's pending
+list: the tank amplitude falls to 0.469 V at ff with high resistance and
+capacitance, 1.62 V, 125 C, in band 3 at VTUNE 0.3 V. The specification states
+the amplitude at the slow corner, where the crossings give 0.522 V at the
+least. More tail current in band 3 would break the power limit, so the case is
+left for a later revision of the core. The peak detector reads within 8.3% at
+the crossings run for it (ff, 1.62 V, 125 C, both passive corners).
 
 At tt and ff below about -36 C, the operating points of bands 1 to 3 are found
 by gmin stepping rather than by Newton's method, because it cycles on the
-core's bank switches. The transients then start from that operating point.
+core's bank switches. No bench falls back to a transient operating point.
 
 The counter's routed layout is timed and its routing and antenna violations
 are counted, but its GDS is not checked for DRC or LVS by the sign-off. Only

@@ -385,3 +385,66 @@ settled frequency. Band 0 at VTUNE 1.3 V (ff, 1.98 V, -40 C) reads 2.16318 GHz
 in the window and 2.16278 GHz at 384 to 394 ns. Band 3 at VTUNE 0.3 V (ff,
 1.98 V, 125 C) reads 1.83986 and 1.83599 GHz, so the settled bottom edge lies
 0.2% lower, on the safe side of band_low.
+
+12. Peak detector transfer on the extracted core
+================================================
+
+The ATEST transfer, 3.2 V(ATEST) + 0.04 V, was set with the first circuits,
+before the core was drawn. On the extracted core every reading at the
+sign-off corners fell low, by 4.1% at tt, 3.1% at ss and 6.8% at ff (sign-off
+run of main on 2026-12-25), and the crossing at ff with res and cap low,
+1.62 V, 125 C read 11.7% low (design note 9), over the stretch row's 10%.
+
+Cause. The extracted core's tank carries more capacitance and a lower
+amplitude for the same ATEST, so the followers' operating point moved against
+the replica, and a transfer fitted on the schematic no longer centres the
+error.
+
+Fix. The transfer was fitted again by least squares on the three sign-off
+corners' readings (tt, ss and ff at their own temperatures, extracted core):
+2.84 V(ATEST) + 0.18 V. The readings there fall within 0.3%, and the crossings
+read 3.6% (ff, low, 1.62 V, 125 C) and 8.3% (ff, high, 1.62 V, 125 C, which
+reads high), both under 10% (``signoff sim`` at those crossings, outside CI).
+The circuit is unchanged.
+
+13. Amplitude at the fast process with high passives and 1.62 V
+===============================================================
+
+At ff with res and cap high, 1.62 V and 125 C the amplitude bench reads
+0.4689 V in band 3 at VTUNE 0.3 V on the extracted core (design note 9),
+against 0.5 V. The specification states the amplitude at the slow corner,
+where every crossing holds, so no row of the specification fails. The case
+stays open in the pending list with this figure.
+
+Analysis. The amplitude there is set by the tail current against the tank
+loss, and the tank loss at VTUNE 0.3 V is highest, because the varactor gates
+sit in accumulation where the channel's loss is high (design note 11 gives
+the gate node a Q of 1 to 3 there). The model bench at that crossing gives a
+tank Q of 3.2 in band 3 at VTUNE 0.8 V. Raising the amplitude by the 6.6% needed takes about
+6.6% more tail current in band 3, some 0.5 mA, which the power row, with
+0.55 mW to spare at tt in band 3, cannot pay for. Less accumulation at
+VTUNE 0.3 V lowers the loss but also the capacitance that holds band_low at
+ff, 125 C, which has 9.9 MHz to spare.
+
+Three attempts were run, each on the core's schematic (``signoff sim
+--schematic`` at the crossing, 125 C, without mismatch, and the power and
+bands benches at their sign-off corners), because the schematic core runs
+about 0.04 V higher in amplitude and 120 MHz higher in frequency than the
+extracted one, and the deltas are what matter. The schematic baseline reads
+0.5093 V at the crossing, 15.53 mW at tt and 1.9587 GHz for the lowest
+frequency at ff, 125 C.
+
+1. Two more tail units with B1 (segment 300 um, 40 units in band 3): 0.5381 V
+   (+5.7%, about 0.496 V on the extracted core), but 16.20 mW at tt, which
+   misses the power row's 16 mW.
+2. Varactor bias at 0.50 of the replica's VGS instead of 0.55 (lower divider
+   leg 8.6 um): 0.5213 V (+2.4%, about 0.480 V extracted), with the lowest
+   frequency 6.2 MHz higher and the overlap at ff, 125 C 7.2 MHz smaller,
+   which would leave band_low 3.7 MHz of margin and an overlap near 2 MHz at
+   ff, 125 C on the extracted core.
+3. nfet pair at L 0.18 um, for less output conductance: 0.4892 V (-3.9%).
+
+None reaches 0.5 V within the power row. A core with shorter varactors (the
+channel loss falls with the square of L) would need new blocks, a new bank and
+a new drawing, and is left for a later revision. The best figure stays
+0.4689 V.

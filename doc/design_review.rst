@@ -192,9 +192,12 @@ rows and runs that now cover them.
 +-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
 | R3-7  | Operating points need gmin or       | medium | Prescaler rail and TSPC nodes cleared while | Every whole-macro bench converges by Newton's  |
 |       | source stepping, and the test-mode  |        | TM is low, buffer footers at L 0.18, test-  | method at tt and ss and at ff, 125 C. At tt    |
-|       | bench a held prescaler rail.        |        | mode bench raises TM at t = 0 (design note  | and ff, -40 C bands 1 to 3 still need gmin     |
-|       |                                     |        | 6).                                         | stepping on the core's bank switches: item     |
-|       |                                     |        |                                             | operating_point in signoff/pending.            |
+|       | bench a held prescaler rail.        |        | mode bench raises TM at t = 0 (design note  | and ff, -40 C bands 1 to 3 converge by gmin    |
+|       |                                     |        | 6).                                         | stepping and the core alone (cv bench) by      |
+|       |                                     |        |                                             | source stepping, on the core's bank switches;  |
+|       |                                     |        |                                             | no log of the sign-off run of main on          |
+|       |                                     |        |                                             | 2026-12-25 falls back to a transient operating |
+|       |                                     |        |                                             | point.                                         |
 +-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
 | R3-8  | Kvco changes eightfold across VTUNE | medium | No change for the specification. The        | Sweep bench on the extracted core at tt, 27 C  |
 |       | within a band.                      |        | datasheet gives Kvco against VTUNE in each  | and at ss and ff, -40 and 125 C, outside CI    |
@@ -211,9 +214,11 @@ rows and runs that now cover them.
 |       |                                     |        | 1, with the deck).                          |                                                |
 +-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
 | R3-10 | The VDD/5 bias makes the bands      | high   | The bias no longer follows the supply: band | make crossings, run once outside CI on the     |
-|       | follow the supply, and crossings of |        | edges at 1.62 and 1.98 V within 3 MHz and   | extracted core (design note 9); each miss a    |
-|       | the locked corners miss band_high.  |        | pushing 6.5 MHz/V at tt, on the schematic   | project row in signoff/pending.                |
-|       |                                     |        | (design note 7); 9.9 MHz/V on the extracted |                                                |
-|       |                                     |        | core.                                       |                                                |
+|       | follow the supply, and crossings of |        | edges at 1.62 and 1.98 V within 3 MHz and   | extracted core (design note 9). The bands hold |
+|       | the locked corners miss band_high.  |        | pushing 6.5 MHz/V at tt, on the schematic   | at every crossing. The peak detector's miss    |
+|       |                                     |        | (design note 7); 9.9 MHz/V on the extracted | was closed by its transfer fitted on the       |
+|       |                                     |        | core.                                       | extracted core (design note 12); the amplitude |
+|       |                                     |        |                                             | at ff, high passives, 1.62 V, 125 C stays open |
+|       |                                     |        |                                             | with three attempts (design note 13).          |
 +-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
 

@@ -5,7 +5,8 @@
 * The followers are AC-coupled and biased from a replica diode, so neither
 * the tank common mode nor the follower threshold reaches ATEST. The tank
 * amplitude follows from the pin as
-*   differential peak amplitude = 3.2 x V(ATEST) + 0.04 V
+*   differential peak amplitude = 2.84 x V(ATEST) + 0.18 V
+* fitted at tt, ss and ff on the extracted core.
 * The replica is four follower units wide, a ratio at which the temperature
 * terms of the follower and replica drives nearly cancel.
 .subckt peak_detector tankp tankn en atest vdd vss

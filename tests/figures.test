@@ -195,7 +195,7 @@ test peakdet-1 {ATEST read through the transfer against the tank} -setup {
     textfile peakdet_atest.txt "0 0.25\n1e-9 0.25"
 } -body {
     figures::peakdet $scratch
-} -output "*error_pct = 5.000*" -match glob
+} -output "*error_pct = 11.250*" -match glob
 
 test testmode-1 {count error against the tank frequency over the window} -setup {
     set channel [open [file join $scratch testmode_tank.txt] w]
