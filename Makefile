@@ -2,15 +2,16 @@
 # Makefile   Build, simulate and test the irivco macro
 # =============================================================================
 
-SIGNOFF ?= signoff
-CONFIG  := signoff/irivco.toml
-TCLSH   ?= tclsh
-CORNER  ?= tt_027C_1v80
+SIGNOFF     ?= signoff
+SIGNOFF_OUT ?= build/signoff
+CONFIG      := signoff/irivco.toml
+TCLSH       ?= tclsh
+CORNER      ?= tt_027C_1v80
 
 # benches of the typical whole-circuit run
 TYPICAL := testmode bands power startup
 
-.PHONY: all packages setup rtl typical crossings logic check signoff clean
+.PHONY: all packages setup rtl typical crossings logic check signoff datasheet clean
 
 all: typical
 
@@ -77,3 +78,18 @@ check: packages
 
 clean: rtl-clean
 	rm -rf build
+
+# =============================================================================
+# Datasheet tables
+# =============================================================================
+
+# From the last sign-off runs in build/signoff and the sweeps of make plots;
+# RUN names the run in the tables, e.g. RUN="CI run of commit abc1234".
+RUN ?= the sign-off runs in build/signoff
+
+datasheet:
+	$(TCLSH) tools/datasheet.tcl -run "$(RUN)" \
+	    -limits "signoff/irivco.limits.toml signoff/irivco.toml signoff/irivco_core.limits.toml" \
+	    -values "$(SIGNOFF_OUT)/irivco/spec/values.csv $(SIGNOFF_OUT)/irivco_core/spec/values.csv" \
+	    -sweeps "$(wildcard build/plots/sweep_*.post.log)" \
+	    -out doc/datasheet_results.rst -kvco doc/datasheet_kvco.rst -readme README.md

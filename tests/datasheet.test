@@ -99,6 +99,16 @@ test kvco-3 {a point that is not a number fails} -body {
     datasheet::sweep [string map {"1.94" "1.9x"} [case datasheet_sweep.log]]
 } -returnCodes error -match glob -result {*not a number*}
 
+test kvco-name-1 {corner and temperature from the log's name} -body {
+    list [datasheet::sweep_name build/plots/sweep_ss_n40C_1v62_n40C.post.log] \
+         [datasheet::sweep_name sweep_ff_125C_1v98_125C.post.log] \
+         [datasheet::sweep_name sweep_tt_027C_1v80_027C.post.log]
+} -result {{ss_n40C_1v62 -40} {ff_125C_1v98 125} {tt_027C_1v80 27}}
+
+test kvco-name-2 {a log of another name fails} -body {
+    datasheet::sweep_name build/plots/sweep.log
+} -returnCodes error -match glob -result {*not named*}
+
 test kvco-4 {a point outside the sweep fails} -body {
     datasheet::kvco {{0.3 2.0} {0.4 2.05}} 0.3 0.9
 } -returnCodes error -match glob -result {*no point*}

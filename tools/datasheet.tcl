@@ -6,10 +6,10 @@
 #            -limits "TOML ..." -values "CSV ..."
 #            ?-sweeps "LOG ..." -kvco FILE.rst? ?-readme README.md?
 # Writes the electrical characteristics (every [[spec]] row of the limits
-# files with its worst value at each corner) and, from sweep post logs named
-# sweep_CORNER_TEMP.log, the Kvco table. Any row without a value, any value
-# of no row and any unreadable line is an error. With -readme, the summary
-# table between the README's results markers is replaced.
+# files with its worst value at each corner) and, from the sweep logs that
+# make plots keeps in build/plots, the Kvco table. Any row without a value,
+# any value of no row and any unreadable line is an error. With -readme, the
+# summary table between the README's results markers is replaced.
 
 namespace eval datasheet {
     variable corners {tt ss ff}
@@ -295,12 +295,21 @@ proc datasheet::kvco {points from to} {
     return [expr {($high - $low) * 1e3 / ($to - $from)}]
 }
 
+# corner and temperature of a sweep log kept by make plots, named as
+# sweep_tt_027C_1v80_027C.post.log or sweep_ss_n40C_1v62_n40C.post.log
+proc datasheet::sweep_name {path} {
+    set pattern {^sweep_((?:tt|ss|ff)_n?[0-9]+C_[0-9]v[0-9]+)_(n?)([0-9]+)C\.post\.log$}
+    if {![regexp $pattern [file tail $path] -> corner sign temp]} {
+        fail "sweep log [file tail $path] is not named sweep_CORNER_TEMPC.post.log"
+    }
+    set temp [scan $temp %d]
+    return [list $corner [expr {$sign eq "n" ? -$temp : $temp}]]
+}
+
 proc datasheet::kvco_table {logs} {
     set rows {}
     foreach log $logs {
-        if {![regexp {sweep_([a-z0-9_]+C_[0-9v]+)_(-?[0-9]+)\.log$} $log -> corner temp]} {
-            fail "sweep log $log is not named sweep_CORNER_TEMP.log"
-        }
+        lassign [sweep_name $log] corner temp
         set bands [sweep [read_file $log]]
         dict for {band points} $bands {
             set slopes {}

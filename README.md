@@ -143,6 +143,8 @@ The project needs these tools on the machine:
 | `make logic` | the counter's self-checking bench on the real-number model and its reset test, in Icarus (tools/logic_bench.tcl); prints failures and unknown_outputs |
 | `tclsh tools/crossings.tcl -processes "sf fs" -folder DIR` | the same for sf and fs, in DIR |
 | `make flow` | the stock ORFS flow of freq_counter on sky130hd at 150 MHz, into build/flow in about two minutes. It prints the worst setup and hold slack of the routed design over the slow and fast Liberty with a 5% derate, and its routing and antenna violations |
+| `signoff sim signoff/irivco.toml model --corner NAME` | the model bench (tools/model.tcl): .op, .ac and .noise of the whole macro with the extracted core, the model's fit, Icarus run and the mid-tune transients; the fitted parameters are left in the run folder as model_parameters.txt |
+| `make datasheet RUN="..."` | doc/datasheet_results.rst, doc/datasheet_kvco.rst and the README's results table (tools/datasheet.tcl), from the values of the last sign-off runs in build/signoff (SIGNOFF_OUT) and the sweeps kept by make plots; RUN names the run in the tables |
 | `make plots` | the datasheet plots: the sweep bench at tt 27 C and at ss and ff, -40 and 125 C, then the start-up bench at tt, one run after another; gnuplot draws doc/plot_tuning.png, doc/plot_kvco.png and doc/plot_startup.png, each titled with its runs' corners, commit and date, and the tables build/plots/tuning.csv and kvco.csv are written. PLOT_RUNS="CORNER:TEMP ..." chooses the sweep's runs, and PLOT_REUSE=1 redraws from the logs kept in build/plots without simulating |
 
 ## 5 Continuous integration
