@@ -115,7 +115,7 @@ was simulated: extracted core means the whole analog macro with vco_core as
 its folded extracted view (Magic's capacitances to substrate and between
 nets) and the other blocks as schematics with estimated wire loads; extracted
 core alone is the core with the spiral and the bias block only; model is the
-real-number model of section 10, fitted at each corner and judged against a
+real-number model of section 11, fitted at each corner and judged against a
 transistor transient of the whole macro; RTL is the counter in Icarus; routed
 counter is the stock OpenROAD flow's routed block, timed by OpenSTA at its own
 slow and fast Liberty corners. A dash marks a corner at which the row is not
@@ -224,7 +224,7 @@ tank frequency in the sign-off runs, 2.27 GHz (band 0, ff, 125 C), counts
 60,400 at 2.4 MHz, under saturation. A REFCLK much below 2.4 MHz can saturate
 COUNT.
 
-The counter's bench (section 11) checks every WSEL code, two consecutive
+The counter's bench (section 12) checks every WSEL code, two consecutive
 windows at two frequencies with the full handshake, WSEL 6 at REFCLK 2.4 MHz
 with pclk at 147 MHz, and a Kvco step read within 5%.
 
@@ -261,7 +261,48 @@ The counter's routed layout is timed and its routing and antenna violations
 are counted, but its GDS is not checked for DRC or LVS by the sign-off. Only
 vco_core is drawn, so the wire loads of the other blocks are estimates.
 
-10. Real-number model
+10. Layout
+==========
+
+vco_core is drawn by layout/vco_core.tcl in Magic from the kit's device
+generators and measures 265.7 x 191.8 um, with the origin at the middle of
+its bottom edge. The pairs are split into common-centroid fingers with
+dummies, the tail is an array with dummies, and the varactors, blocks and
+bank are mirrored about the vertical axis between tankp and tankn. The spiral
+is placed above the core, where the tank leaves on met5. The core's pins are
+labelled on metal in the top cell as listed below.
+
++--------+-------+--------------------------+
+| Pin    | Layer | Place (x, y in um)       |
++========+=======+==========================+
+| tankp  | met5  | -11.55, 191.03 (top)     |
++--------+-------+--------------------------+
+| tankn  | met5  | 11.55, 191.03 (top)      |
++--------+-------+--------------------------+
+| vtune  | met5  | 0.0, 4.5 (bottom)        |
++--------+-------+--------------------------+
+| vss    | met4  | 0.0, 1.5 (bottom)        |
++--------+-------+--------------------------+
+| vdd    | met3  | -33.51, 0.25 (bottom)    |
++--------+-------+--------------------------+
+| vbp    | met3  | -30.21, 0.25 (bottom)    |
++--------+-------+--------------------------+
+| b0     | met3  | -35.1, 0.25 (bottom)     |
++--------+-------+--------------------------+
+| b1     | met3  | 35.1, 0.25 (bottom)      |
++--------+-------+--------------------------+
+
+The picture below is drawn by ``make layout-image`` from the GDS that
+``make layout`` builds; the drawing is unchanged since commit 5ec7e25 and
+the picture since 77c375f. The sign-off of the core alone passes DRC and LVS
+and holds its row core_amplitude on the extracted view.
+
+.. image:: vco_core_layout.png
+
+The counter is placed and routed by the stock OpenROAD flow on a 100 x 100 um
+die (flow/config.mk). The other analog blocks are not drawn.
+
+11. Real-number model
 =====================
 
 model/irivco_vco.sv is a real-number SystemVerilog model of the VCO for the
@@ -312,7 +353,7 @@ The parameters of a corner are written to model_parameters.txt in the bench's
 run folder and can be passed to the model as module parameters. Its default
 parameters are the fit at tt, 1.8 V, 27 C.
 
-11. Design review
+12. Design review
 =================
 
 The plan was reviewed before design work, and the landed design was reviewed
