@@ -84,12 +84,14 @@ clean: rtl-clean
 # =============================================================================
 
 # From the last sign-off runs in build/signoff and the sweeps of make plots;
-# RUN names the run in the tables, e.g. RUN="CI run of commit abc1234".
-RUN ?= the sign-off runs in build/signoff
+# RUN and SWEEP_RUN name the runs in the tables, e.g. RUN="CI run of commit
+# abc1234".
+RUN       ?= the sign-off runs in build/signoff
+SWEEP_RUN ?= the sweep runs of make plots
 
 datasheet:
 	$(TCLSH) tools/datasheet.tcl -run "$(RUN)" \
 	    -limits "signoff/irivco.limits.toml signoff/irivco.toml signoff/irivco_core.limits.toml" \
 	    -values "$(SIGNOFF_OUT)/irivco/spec/values.csv $(SIGNOFF_OUT)/irivco_core/spec/values.csv" \
-	    -sweeps "$(wildcard build/plots/sweep_*.post.log)" \
+	    -sweeps "$(wildcard build/plots/sweep_*.post.log)" -sweep-run "$(SWEEP_RUN)" \
 	    -out doc/datasheet_results.rst -kvco doc/datasheet_kvco.rst -readme README.md

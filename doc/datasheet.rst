@@ -110,7 +110,8 @@ The macro is specified and signed off over the conditions below.
 The table gives every row of the specification and of the project with its
 limit and its worst figure at each process corner, over both temperature ends,
 the input frequencies and the mismatch samples that the row names. The figures
-come from the sign-off run named in the table's first line. Source says what
+come from the sign-off runs of .ci/run on a clean clone of commit 5d0d6bb on
+2026-12-25, written into the table by ``make datasheet``. Source says what
 was simulated: extracted core means the whole analog macro with vco_core as
 its folded extracted view (Magic's capacitances to substrate and between
 nets) and the other blocks as schematics with estimated wire loads; extracted
@@ -146,7 +147,8 @@ part of the varactor's C-V lies near the low end with the gates biased near
 0.4 V. A loop filter must be designed for the whole spread. The table below
 gives Kvco in MHz/V over three VTUNE steps and the ratio of the steepest to
 the flattest 0.1 V step, from the sweep bench (0.1 V steps, 16 ns transients
-of the whole macro on the extracted core).
+of the whole macro on the extracted core) as ``make plots`` ran it on
+2026-12-25. The plots name their runs in their titles.
 
 .. include:: datasheet_kvco.rst
 

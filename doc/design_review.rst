@@ -7,10 +7,11 @@ second set of cases was worked through later. Each case below names the
 failing condition, its severity, the fix taken or the reason for none, and
 the test or run of this project that covers it. Where the covering part is not
 built yet, the case stands in signoff/pending under its own key. The figures
-of sections 1 to 3 are from schematic simulations (transistors with estimated
-wire loads) of the core as it stood before the review of the first landing.
-The cases of section 4 name rows, whose figures on the extracted core are in
-the README.
+of sections 1 and 2 are from schematic simulations (transistors with estimated
+wire loads) of the core as it stood before the review of the first landing,
+and those of section 3 from the extracted core. The cases of section 4 name
+rows, whose figures on the extracted core are in the README and the
+datasheet.
 
 1. Cases of the first review
 ============================
@@ -93,57 +94,66 @@ The table lists the cases worked through after the first circuits existed.
 3. Fine VTUNE sweep
 ===================
 
-The figures of this section are from the core before the review of the first
-landing (VDD/5 varactor bias, seven varactors a side) and were not run again
-on the current core. The sweep bench (benches/sweep.sp) steps VTUNE from 0.3 to 1.3 V in 0.1 V
-steps in every band and measures the tank frequency by transient. It was run
-once, outside CI, on the schematic (estimated wire loads, no layout), on
-2026-12-25, with ``signoff sim signoff/irivco.toml sweep --corner NAME --at
-temp=T`` at the slow and the fast corner and both temperature ends. The
+The sweep bench (benches/sweep.sp) steps VTUNE from 0.3 to 1.3 V in 0.1 V
+steps in every band and measures the tank frequency by transient, on the
+whole macro with the extracted core. It was run outside CI by ``make plots``
+on 2026-12-25 (commits d0e47ff and defc438, the core unchanged since 5ec7e25)
+at tt, 27 C and at the slow and the fast corner at both temperature ends. The
 frequencies below, in GHz, are copied from the runs' output. No step runs
-against the sweep's direction at any of the four points (kvco_reversals 0),
-so the varactor C-V does not fold inside the VTUNE window. The step slope
-(Kvco) falls from the low to the high end of VTUNE by a factor of 4 to 8.
+against the sweep's direction at any run (kvco_reversals 0), so the varactor
+C-V does not fold inside the VTUNE window. The step slope (Kvco) falls from
+the low to the high end of VTUNE by a factor of 3 to 8, steepest at ss,
+-40 C, and the datasheet plots it.
 
-ss, 1.62 V, -40 C: step slope 68.28 to 562.49 MHz/V, reversals 0.
-
-.. code-block:: text
-
-   VTUNE   0.3    0.4    0.5    0.6    0.7    0.8    0.9    1.0    1.1    1.2    1.3
-   band 0 1.9188 1.9751 2.0169 2.0489 2.0743 2.0953 2.1131 2.1285 2.1420 2.1540 2.1648
-   band 1 1.8205 1.8675 1.9024 1.9291 1.9504 1.9680 1.9830 1.9959 2.0073 2.0175 2.0267
-   band 2 1.7348 1.7730 1.8016 1.8235 1.8411 1.8556 1.8680 1.8788 1.8883 1.8968 1.9045
-   band 3 1.6601 1.6933 1.7183 1.7376 1.7531 1.7660 1.7770 1.7865 1.7949 1.8025 1.8093
-
-ss, 1.62 V, 125 C: step slope 73.32 to 331.38 MHz/V, reversals 0.
+tt, 1.8 V, 27 C: step slope 57.32 to 389.98 MHz/V, reversals 0.
 
 .. code-block:: text
 
-   VTUNE   0.3    0.4    0.5    0.6    0.7    0.8    0.9    1.0    1.1    1.2    1.3
-   band 0 1.9743 2.0075 2.0353 2.0592 2.0800 2.0984 2.1148 2.1297 2.1433 2.1557 2.1672
-   band 1 1.8615 1.8901 1.9140 1.9345 1.9523 1.9680 1.9820 1.9947 2.0063 2.0168 2.0266
-   band 2 1.7656 1.7903 1.8110 1.8287 1.8440 1.8575 1.8695 1.8803 1.8902 1.8992 1.9076
-   band 3 1.6822 1.7042 1.7226 1.7383 1.7519 1.7638 1.7745 1.7841 1.7928 1.8007 1.8081
+   VTUNE    0.3    0.4    0.5    0.6    0.7    0.8    0.9    1.0    1.1    1.2    1.3
+   band 0 2.0244 2.0634 2.0926 2.1154 2.1338 2.1492 2.1624 2.1738 2.1840 2.1930 2.2012
+   band 1 1.9143 1.9475 1.9727 1.9925 2.0086 2.0220 2.0335 2.0436 2.0525 2.0605 2.0677
+   band 2 1.8169 1.8457 1.8677 1.8851 1.8992 1.9111 1.9212 1.9301 1.9380 1.9450 1.9513
+   band 3 1.7377 1.7634 1.7832 1.7988 1.8116 1.8223 1.8315 1.8396 1.8466 1.8530 1.8587
 
-ff, 1.98 V, -40 C: step slope 58.06 to 362.79 MHz/V, reversals 0.
-
-.. code-block:: text
-
-   VTUNE   0.3    0.4    0.5    0.6    0.7    0.8    0.9    1.0    1.1    1.2    1.3
-   band 0 2.0186 2.0549 2.0820 2.1026 2.1190 2.1326 2.1442 2.1543 2.1632 2.1713 2.1787
-   band 1 1.9203 1.9503 1.9732 1.9910 2.0054 2.0174 2.0278 2.0369 2.0450 2.0523 2.0591
-   band 2 1.8271 1.8512 1.8703 1.8857 1.8984 1.9091 1.9184 1.9267 1.9341 1.9409 1.9471
-   band 3 1.7534 1.7748 1.7923 1.8065 1.8183 1.8284 1.8371 1.8449 1.8518 1.8582 1.8640
-
-ff, 1.98 V, 125 C: step slope 64.80 to 273.39 MHz/V, reversals 0.
+ss, 1.62 V, -40 C: step slope 63.76 to 749.06 MHz/V, reversals 0.
 
 .. code-block:: text
 
-   VTUNE   0.3    0.4    0.5    0.6    0.7    0.8    0.9    1.0    1.1    1.2    1.3
-   band 0 2.1048 2.1322 2.1552 2.1750 2.1923 2.2076 2.2214 2.2339 2.2453 2.2558 2.2655
-   band 1 2.0025 2.0264 2.0465 2.0637 2.0787 2.0920 2.1040 2.1148 2.1247 2.1338 2.1422
-   band 2 1.9119 1.9327 1.9502 1.9652 1.9783 1.9899 2.0002 2.0096 2.0182 2.0261 2.0334
-   band 3 1.8343 1.8529 1.8686 1.8820 1.8937 1.9041 1.9134 1.9217 1.9294 1.9364 1.9429
+   VTUNE    0.3    0.4    0.5    0.6    0.7    0.8    0.9    1.0    1.1    1.2    1.3
+   band 0 1.8902 1.9651 2.0220 2.0610 2.0891 2.1106 2.1277 2.1418 2.1539 2.1643 2.1735
+   band 1 1.7916 1.8538 1.9003 1.9327 1.9564 1.9746 1.9893 2.0016 2.0120 2.0211 2.0292
+   band 2 1.7037 1.7558 1.7946 1.8222 1.8425 1.8584 1.8712 1.8819 1.8910 1.8990 1.9061
+   band 3 1.6313 1.6759 1.7095 1.7337 1.7518 1.7660 1.7775 1.7871 1.7953 1.8025 1.8089
+
+ss, 1.62 V, 125 C: step slope 66.75 to 392.31 MHz/V, reversals 0.
+
+.. code-block:: text
+
+   VTUNE    0.3    0.4    0.5    0.6    0.7    0.8    0.9    1.0    1.1    1.2    1.3
+   band 0 1.9970 2.0362 2.0673 2.0926 2.1137 2.1319 2.1477 2.1616 2.1741 2.1854 2.1957
+   band 1 1.8742 1.9082 1.9351 1.9569 1.9752 1.9908 2.0044 2.0163 2.0270 2.0366 2.0454
+   band 2 1.7667 1.7965 1.8201 1.8392 1.8552 1.8688 1.8806 1.8909 1.9002 1.9085 1.9160
+   band 3 1.6799 1.7067 1.7278 1.7450 1.7592 1.7713 1.7818 1.7910 1.7992 1.8066 1.8133
+
+ff, 1.98 V, -40 C: step slope 50.83 to 298.29 MHz/V, reversals 0.
+
+.. code-block:: text
+
+   VTUNE    0.3    0.4    0.5    0.6    0.7    0.8    0.9    1.0    1.1    1.2    1.3
+   band 0 2.0362 2.0660 2.0869 2.1026 2.1153 2.1260 2.1352 2.1434 2.1507 2.1574 2.1635
+   band 1 1.9312 1.9556 1.9737 1.9879 1.9996 2.0096 2.0183 2.0260 2.0330 2.0393 2.0451
+   band 2 1.8374 1.8580 1.8739 1.8869 1.8977 1.9070 1.9150 1.9222 1.9287 1.9346 1.9399
+   band 3 1.7610 1.7794 1.7942 1.8065 1.8169 1.8258 1.8336 1.8404 1.8466 1.8522 1.8572
+
+ff, 1.98 V, 125 C: step slope 55.31 to 242.57 MHz/V, reversals 0.
+
+.. code-block:: text
+
+   VTUNE    0.3    0.4    0.5    0.6    0.7    0.8    0.9    1.0    1.1    1.2    1.3
+   band 0 2.1268 2.1510 2.1713 2.1885 2.2036 2.2168 2.2286 2.2392 2.2488 2.2577 2.2658
+   band 1 2.0177 2.0390 2.0568 2.0719 2.0850 2.0966 2.1069 2.1162 2.1246 2.1323 2.1394
+   band 2 1.9197 1.9386 1.9543 1.9676 1.9792 1.9894 1.9984 2.0066 2.0140 2.0207 2.0269
+   band 3 1.8401 1.8571 1.8713 1.8834 1.8938 1.9029 1.9110 1.9183 1.9249 1.9309 1.9365
 
 4. Cases of the review of the first landing
 ===========================================

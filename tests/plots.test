@@ -172,11 +172,15 @@ test caption-1 {corners with their temperatures, one stamp} -body {
     list [plots::corners $runs] \
         [plots::caption sweep $runs {{f526383 2026-12-25} {f526383 2026-12-25}}]
 } -result {{tt_027C_1v80 at 27 C, ss_n40C_1v62 at -40 and 125 C}\
-           {sweep bench, extracted core, run f526383 2026-12-25}}
+           {sweep bench, extracted core, run f526383 of 2026-12-25}}
 
 test caption-2 {runs of two commits are both named} -body {
     plots::caption sweep {} {{f526383 2026-12-25} {a1b2c3d+changes 2026-12-26}}
 } -result {sweep bench, extracted core, runs a1b2c3d+changes 2026-12-26, f526383 2026-12-25}
+
+test caption-3 {runs of one day name the day once} -body {
+    plots::caption sweep {} {{f526383 2026-12-25} {a1b2c3d+changes 2026-12-25}}
+} -result {sweep bench, extracted core, runs a1b2c3d+changes, f526383 of 2026-12-25}
 
 test arguments-1 {an unknown option fails} -body {
     plots::arguments {-corner tt}

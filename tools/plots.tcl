@@ -368,9 +368,16 @@ proc plots::corners {runs} {
 }
 
 # stamps: list of {commit date}, one a run
+# Runs of one day are named by their commits and the day once, so that the
+# caption fits the plot's width.
 proc plots::caption {bench runs stamps} {
     set stamps [lsort -unique $stamps]
     set word [expr {[llength $stamps] > 1 ? "runs" : "run"}]
+    set days [lsort -unique [lmap stamp $stamps {lindex $stamp 1}]]
+    if {[llength $days] == 1} {
+        set commits [lmap stamp $stamps {lindex $stamp 0}]
+        return "$bench bench, extracted core, $word [join $commits {, }] of [lindex $days 0]"
+    }
     return "$bench bench, extracted core, $word [join [lmap stamp $stamps {join $stamp " "}] {, }]"
 }
 
