@@ -418,12 +418,12 @@ stays open in the pending list with this figure.
 
 Analysis. The amplitude there is set by the tail current against the tank
 loss, and the tank loss at VTUNE 0.3 V is highest, because the varactor gates
-sit in accumulation where the channel's loss is high (design note 11 gives
-the gate node a Q of 1 to 3 there). The model bench at that crossing gives a
-tank Q of 3.2 in band 3 at VTUNE 0.8 V. Raising the amplitude by the 6.6% needed takes about
-6.6% more tail current in band 3, some 0.5 mA, which the power row, with
-0.55 mW to spare at tt in band 3, cannot pay for. Less accumulation at
-VTUNE 0.3 V lowers the loss but also the capacitance that holds band_low at
+sit in accumulation where the channel's loss is high (design note 11 gives the
+gate node a Q of 1 to 3 there). The model bench at that crossing gives a tank
+Q of 3.2 in band 3 at VTUNE 0.8 V. Raising the amplitude by the 6.6% needed
+takes about 6.6% more tail current in band 3, some 0.5 mA, which the power
+row, with 0.55 mW to spare at tt in band 3, cannot pay for. Less accumulation
+at VTUNE 0.3 V lowers the loss but also the capacitance that holds band_low at
 ff, 125 C, which has 9.9 MHz to spare.
 
 Three attempts were run, each on the core's schematic (``signoff sim
