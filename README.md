@@ -102,8 +102,9 @@ benches on the extracted core), and each names its run.
 ![start-up](doc/plot_startup.png)
 
 The drawn core is shown below, as `make layout-image` draws it from
-build/layout/vco_core.gds. It measures 265.7 x 191.8 um, and the tank leaves
-on met5 at the top edge toward the spiral.
+build/layout/vco_core.gds (the drawing is unchanged since commit 5ec7e25, and
+the picture was made at 77c375f). It measures 265.7 x 191.8 um, and the tank
+leaves on met5 at the top edge toward the spiral.
 
 ![vco_core layout](doc/vco_core_layout.png)
 
