@@ -260,7 +260,10 @@ by gmin stepping rather than by Newton's method, because it cycles on the
 core's bank switches. No bench falls back to a transient operating point.
 
 The counter's routed layout is timed and its routing and antenna violations
-are counted, but its GDS is not checked for DRC or LVS by the sign-off. Only
+are counted, but its GDS is not checked for DRC or LVS by the sign-off. A
+Magic DRC of that GDS (commit 5d0d6bb), run once outside CI, gives 46
+licon.8a markers, all inside the kit's sky130_fd_sc_hd__clkdlybuf4s15_1
+cells that the flow placed for hold repair, and none in the routing. Only
 vco_core is drawn, so the wire loads of the other blocks are estimates.
 
 10. Layout
