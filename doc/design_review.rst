@@ -60,10 +60,11 @@ The table lists the cases of the first review.
 |      |                                     |        |                                             | MHz with pclk at 146.875 MHz; prescaler at 2.4 |
 |      |                                     |        |                                             | GHz at ss, -40 C (design note 6).              |
 +------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
-| DR-8 | CI over 120 minutes on two cores.   | high   | Settled starts, short fault rows.           | .ci/run pinned to two cores (taskset): 16 min  |
-|      |                                     |        |                                             | 18 s on 2026-12-25, wall time in the README.   |
-|      |                                     |        |                                             | Model, logic, flow and layout are not built    |
-|      |                                     |        |                                             | yet and will add to it.                        |
+| DR-8 | CI over 120 minutes on two cores.   | high   | Settled starts, short fault rows.           | .ci/run pinned to two cores (taskset) on a     |
+|      |                                     |        |                                             | clean clone of commit defc438 on 2026-12-25,   |
+|      |                                     |        |                                             | with the drawn core, the model, logic and flow |
+|      |                                     |        |                                             | benches and four planted faults: 65 min 43 s   |
+|      |                                     |        |                                             | against 120 minutes. Wall times in the README. |
 +------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
 
 2. Cases of the second review

@@ -184,4 +184,9 @@ benches, and its three planted faults. On a clean clone of commit 5d0d6bb on
 with a one-core run of `make plots` beside it: 19 minutes 13 seconds for the
 rows of signoff/irivco.toml and 7 minutes 51 seconds for its faults, and
 1 minute 41 seconds for signoff/irivco_core.toml (DRC, LVS, extraction, the
-core row and the layout fault).
+core row and the layout fault). Pinned to two cores with taskset, a clean
+clone of commit defc438 (the same design and benches) took 65 minutes 43
+seconds on 2026-12-25, with nothing else running on those cores: 50 minutes
+14 seconds for the rows of signoff/irivco.toml, 13 minutes 58 seconds for its
+faults and under 2 minutes for signoff/irivco_core.toml. The design review's
+DR-8 asks for less than 120 minutes on two cores.
