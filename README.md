@@ -186,7 +186,7 @@ rows of signoff/irivco.toml and 7 minutes 51 seconds for its faults, and
 1 minute 41 seconds for signoff/irivco_core.toml (DRC, LVS, extraction, the
 core row and the layout fault). Pinned to two cores with taskset, a clean
 clone of commit defc438 (the same design and benches) took 65 minutes 43
-seconds on 2026-12-25, with nothing else running on those cores: 50 minutes
+seconds on 2026-12-25, with little else running on the machine: 50 minutes
 14 seconds for the rows of signoff/irivco.toml, 13 minutes 58 seconds for its
 faults and under 2 minutes for signoff/irivco_core.toml. The design review's
 DR-8 asks for less than 120 minutes on two cores.
