@@ -373,7 +373,8 @@ The logic bench of the counter (benches/logic/freq_counter_tb.sv) runs around
 the real-number model against a reference that shares no code with the RTL.
 A reset test in Icarus fails on any output left unknown after reset. Four
 planted faults are run by the sign-off and each must be caught: a prescaler
-header too narrow for 2.3 GHz at ss (row prescaler), the bank's MSB drawn and
-netlisted with one unit instead of two (row band_low), an nfet pair segment
-with drain and source swapped in the layout (LVS of the core), and a count
-window one REFCLK period short (row logic_bench).
+header too narrow for 2.3 GHz at ss (row prescaler), the core's tail arrays
+drawn and netlisted at 28 units instead of 32, which lowers the model's tail
+current (row core_amplitude), an nfet pair segment with drain and source
+swapped in the layout (LVS of the core), and a count window one REFCLK period
+short (row logic_bench).

@@ -179,14 +179,24 @@ counter, draws and extracts the core (`make layout`), runs `make check`, runs
 and signoff/irivco_core.toml), prints signoff/pending and ends with
 `N passed, N failed`. The sign-off of signoff/irivco.toml runs every bench,
 the model bench, the counter's logic bench and the OpenROAD flow as command
-benches, and its three planted faults. On a clean clone of commit 5d0d6bb on
-2026-12-25 its wall time on this machine (8 cores) was 28 minutes 25 seconds,
-with a one-core run of `make plots` beside it: 19 minutes 13 seconds for the
-rows of signoff/irivco.toml and 7 minutes 51 seconds for its faults, and
-1 minute 41 seconds for signoff/irivco_core.toml (DRC, LVS, extraction, the
-core row and the layout fault). Pinned to two cores with taskset, a clean
-clone of commit defc438 (the same design and benches) took 65 minutes 43
-seconds on 2026-12-25, with little else running on the machine: 50 minutes
-14 seconds for the rows of signoff/irivco.toml, 13 minutes 58 seconds for its
-faults and under 2 minutes for signoff/irivco_core.toml. The design review's
-DR-8 asks for less than 120 minutes on two cores.
+benches, and the prescaler and logic faults. That of signoff/irivco_core.toml
+runs DRC, LVS, extraction, the core row and the two faults of the drawn core:
+a pair segment swapped in the layout, and a tail array drawn and netlisted
+short, which the core row catches.
+
+On a clean clone of commit 5d0d6bb on 2026-12-25 the wall time on this
+machine (8 cores) was 28 minutes 25 seconds, with a one-core run of `make
+plots` beside it: 19 minutes 13 seconds for the rows of signoff/irivco.toml
+and 7 minutes 51 seconds for its faults, and 1 minute 41 seconds for
+signoff/irivco_core.toml. Pinned to two cores with taskset, a clean clone of
+commit defc438 (the same design and benches) took 65 minutes 43 seconds, with
+little else running on the machine: 50 minutes 14 seconds for the rows of
+signoff/irivco.toml, 13 minutes 58 seconds for its faults and under 2 minutes
+for signoff/irivco_core.toml. The design review's DR-8 asks for less than 120
+minutes on two cores. In both runs the circuit fault that moves a figure of
+the model was a bank MSB drawn with one unit, caught by band_low at six
+corner runs. It was replaced by the short tail array, which the core row
+catches in two short runs, because a clean-clone run of commit 893e808 on 8
+cores took 32 minutes 48 seconds while the machine ran slower (180 CPU
+minutes against 148 for the same work), over the 30 minutes that CI aims
+at.
