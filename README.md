@@ -199,4 +199,7 @@ corner runs. It was replaced by the short tail array, which the core row
 catches in two short runs, because a clean-clone run of commit 893e808 on 8
 cores took 32 minutes 48 seconds while the machine ran slower (180 CPU
 minutes against 148 for the same work), over the 30 minutes that CI aims
-at.
+at. With the tail fault, a clean-clone run of commit 5cacaf8 on 8 cores, with
+nothing else running, took 21 minutes 26 seconds: 18 minutes 19 seconds for
+the rows of signoff/irivco.toml, 1 minute 21 seconds for its two faults and
+about 2 minutes for signoff/irivco_core.toml.
