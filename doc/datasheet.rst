@@ -157,7 +157,9 @@ of the whole macro on the extracted core) as ``make plots`` ran it on
 6. Tuning port
 ==============
 
-VTUNE drives the varactor wells only, so it draws no DC current. Its input
+The figures of this section and the next are from the CI run of commit
+5d0d6bb on the extracted core, as in section 4. VTUNE drives the varactor
+wells only, so it draws no DC current. Its input
 capacitance at 100 kHz is at most 16.1 pF (row vtune_cin), which the loop
 filter's last capacitor must include. After a 0.1 V step the frequency reaches
 98.2% of its final step within 200 ns at the worst corner (row tune_settle),
@@ -219,7 +221,8 @@ each VTUNE step the tester waits 1 us, five times the 200 ns in which the
 frequency step is 98% complete. One count is 16 x f_REF / N, which is
 37.5 kHz at 2.4 MHz and 141 kHz at 9 MHz, and each reading is within one
 count, so Kvco is within two counts a step. The flattest 0.1 V step in the
-sweep (64 MHz/V, band 3 near 1.3 V, ss, -40 C) is 6.4 MHz, which is 170
+sweep (64 MHz/V, band 3 near 1.3 V, ss, -40 C, extracted core, make plots of
+2026-12-25) is 6.4 MHz, which is 170
 counts at 2.4 MHz and 45 counts at 9 MHz, so Kvco is within 1.2% and 4.4%
 respectively. A window of 1024 periods takes 427 us at 2.4 MHz. The highest
 tank frequency in the sign-off runs, 2.27 GHz (band 0, ff, 125 C), counts
@@ -245,7 +248,8 @@ the release of RST_N or TM starts a window at once, with a full count.
 The sign-off corners pair the fast process with 1.98 V and low passives, and
 the slow process with 1.62 V and high passives. The crossings of tt, ss, ff,
 sf and fs with both passive corners and both supply ends were run once outside
-sign-off (``make crossings``, extracted core). The bands hold at every crossing,
+sign-off (``make crossings``, extracted core, the run of design note 9 in the
+project's design notes). The bands hold at every crossing,
 with 7.5 MHz to spare at the bottom, 6.4 MHz at the top and 8.75 MHz of
 overlap. One figure misses there and stands open in the project's pending
 list: the tank amplitude falls to 0.469 V at ff with high resistance and
@@ -355,7 +359,8 @@ without the 0.8 V point, and from the spiral alone. It runs the model in
 Icarus and compares its pclk-based frequency at VTUNE 0.8 V in each band with
 a transistor transient of the whole macro (row model_agreement, at most 1.5%).
 The parameters of a corner are written to model_parameters.txt in the bench's
-run folder and can be passed to the model as module parameters. Its default
+run folder, and as defparams in model_parameters.sv, which sets them on the
+model's instance in the bench. Its default
 parameters are the fit at tt, 1.8 V, 27 C.
 
 12. Design review

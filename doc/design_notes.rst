@@ -359,7 +359,7 @@ the complex series connection, both averaged over the sine at the gate with
 the cos^2 weight of the charge's fundamental. The C-V is a tanh with a linear
 term, fitted over VTUNE from -0.2 to 1.8 V without the 0.8 V point. The model
 then reads 0.65% (tt), 0.70% (ss, -40 C) and 0.48% (ff, 125 C) at mid-tune,
-the worst of the four bands (model bench under the sign-off). In the runs
+the worst of the four bands (model bench in the CI run of commit 5d0d6bb). In the runs
 outside the sign-off the same form stays within 1.7% at the VTUNE ends, where
 it reads high at 1.3 V at every corner, so its Kvco near the top of VTUNE is
 somewhat steeper than the transistors'.
@@ -392,7 +392,7 @@ in the window and 2.16278 GHz at 384 to 394 ns. Band 3 at VTUNE 0.3 V (ff,
 The ATEST transfer, 3.2 V(ATEST) + 0.04 V, was set with the first circuits,
 before the core was drawn. On the extracted core every reading at the
 sign-off corners fell low, by 4.1% at tt, 3.1% at ss and 6.8% at ff (sign-off
-run of main on 2026-12-25), and the crossing at ff with res and cap low,
+run of commit d61e578 on 2026-12-25, extracted core), and the crossing at ff with res and cap low,
 1.62 V, 125 C read 11.7% low (design note 9), over the stretch row's 10%.
 
 Cause. The extracted core's tank carries more capacitance and a lower
@@ -405,7 +405,9 @@ corners' readings (tt, ss and ff at their own temperatures, extracted core):
 2.84 V(ATEST) + 0.18 V. The readings there fall within 0.3%, and the crossings
 read 3.6% (ff, low, 1.62 V, 125 C) and 8.3% (ff, high, 1.62 V, 125 C, which
 reads high), both under 10% (``signoff sim`` at those crossings, outside CI).
-The circuit is unchanged.
+The circuit is unchanged. Because the transfer is fitted at the sign-off
+corners, the row peak_detector there shows the fit's residual, and the
+crossings are the independent check of it.
 
 13. Amplitude at the fast process with high passives and 1.62 V
 ===============================================================
@@ -448,3 +450,19 @@ None reaches 0.5 V within the power row. A core with shorter varactors (the
 channel loss falls with the square of L) would need new blocks, a new bank and
 a new drawing, and is left for a later revision. The best figure stays
 0.4689 V.
+
+14. CI time of a planted fault
+==============================
+
+The first circuit fault that moves a figure of the model drew and netlisted
+the bank's MSB with one unit. It was caught by band_low, but its row reruns
+the bands bench at all six corner and temperature runs, and with the layout
+rebuilt the fault stage took some 8 minutes. A clean-clone run of commit
+893e808 on 8 cores took 32 minutes 48 seconds while the machine ran slower,
+over the 30 minutes that CI aims at.
+
+Fix. The fault now shortens the tail arrays to 28 units in both views, which
+lowers the tail current that the model fits, and the core's own row
+core_amplitude catches it in two runs of under a minute (0.4586 V at ss,
+125 C). The fault stage of signoff/irivco.toml fell to 81 seconds, and the
+clean-clone run of commit 5cacaf8 took 21 minutes 26 seconds.

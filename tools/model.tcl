@@ -556,13 +556,17 @@ proc model::fit {data supply temp} {
 proc model::simulate {root folder parameters supply temp} {
     variable mid
     set overrides [list -Pmodel_tb.VDD_V=$supply -Pmodel_tb.TEMP_C=$temp -Pmodel_tb.VTUNE_MID_V=$mid]
+    set lines [list "module model_parameters;"]
     dict for {name value} $parameters {
-        lappend overrides -Pmodel_tb.$name=[format %.9e $value]
+        lappend lines [format "    defparam model_tb.vco.%s = %.9e;" $name $value]
     }
+    lappend lines "endmodule"
+    set fitted [file join $folder model_parameters.sv]
+    write_text $fitted "[join $lines \n]\n"
     set image [file join $folder model_tb.vvp]
-    set sources [list [file join $root benches model_tb.sv] [file join $root model irivco_vco.sv]]
+    set sources [list [file join $root benches model_tb.sv] [file join $root model irivco_vco.sv] $fitted]
     set log [file join $folder model_icarus.log]
-    if {[catch {exec iverilog -g2012 -Wall -s model_tb -o $image {*}$overrides {*}$sources >& $log} message]} {
+    if {[catch {exec iverilog -g2012 -Wall -s model_tb -s model_parameters -o $image {*}$overrides {*}$sources >& $log} message]} {
         fail "iverilog failed on the model's bench (see [file tail $log])"
     }
     if {[catch {exec vvp -n $image >& $log} message]} {

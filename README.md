@@ -84,11 +84,11 @@ routed counter the stock OpenROAD flow's routed block timed by OpenSTA.
 From the CI run (.ci/run) of commit 5d0d6bb on 2026-12-25.
 <!-- results end -->
 
-On the extracted core the band edges clear the specification by 9.9 MHz at
-the bottom (ff, 125 C) and 13.5 MHz at the top (ff, -40 C), the least overlap
+In the CI run of commit 5d0d6bb (extracted core) the band edges clear the
+specification by 9.9 MHz at the bottom (ff, 125 C) and 13.5 MHz at the top (ff, -40 C), the least overlap
 is 7.75 MHz above its limit, and the amplitude 12 mV above its limit with
-mismatch. The model's mid-tune frequency is within 0.7% of the transistors at
-every corner. The crossings of every process with the other passive corner and
+mismatch, and the model's mid-tune frequency is within 0.7% of the
+transistors at every corner. The crossings of every process with the other passive corner and
 the other supply end were run outside CI (design note 9). The bands hold at
 every one, and the one miss there, the amplitude at ff with high passives at
 1.62 V and 125 C, stays in signoff/pending with three attempts (design note
@@ -166,7 +166,7 @@ The project needs these tools on the machine:
 | `make logic` | the counter's self-checking bench on the real-number model and its reset test, in Icarus (tools/logic_bench.tcl); prints failures and unknown_outputs |
 | `tclsh tools/crossings.tcl -processes "sf fs" -folder DIR` | the same for sf and fs, in DIR |
 | `make flow` | the stock ORFS flow of freq_counter on sky130hd at 150 MHz, into build/flow in about two minutes. It prints the worst setup and hold slack of the routed design over the slow and fast Liberty with a 5% derate, and its routing and antenna violations |
-| `signoff sim signoff/irivco.toml model --corner NAME` | the model bench (tools/model.tcl): .op, .ac and .noise of the whole macro with the extracted core, the model's fit, Icarus run and the mid-tune transients; the fitted parameters are left in the run folder as model_parameters.txt |
+| `signoff sim signoff/irivco.toml model --corner NAME` | the model bench (tools/model.tcl): .op, .ac and .noise of the whole macro with the extracted core, the model's fit, Icarus run and the mid-tune transients; the fitted parameters are left in the run folder as model_parameters.txt and as the defparams of model_parameters.sv |
 | `make datasheet RUN="..."` | doc/datasheet_results.rst, doc/datasheet_kvco.rst and the README's results table (tools/datasheet.tcl), from the values of the last sign-off runs in build/signoff (SIGNOFF_OUT) and the sweeps kept by make plots; RUN names the run in the tables |
 | `make plots` | the datasheet plots: the sweep bench at tt 27 C and at ss and ff, -40 and 125 C, then the start-up bench at tt, one run after another; gnuplot draws doc/plot_tuning.png, doc/plot_kvco.png and doc/plot_startup.png, each titled with its runs' corners, commit and date, and the tables build/plots/tuning.csv and kvco.csv are written. PLOT_RUNS="CORNER:TEMP ..." chooses the sweep's runs, and PLOT_REUSE=1 redraws from the logs kept in build/plots without simulating |
 
