@@ -5,25 +5,9 @@ Prescaler division ratio behind the buffer
 
 .param fin=2.0e9
 
-* =============================================================================
-* Tank model
-* =============================================================================
-
-* Each side is a sine behind 100 ohm (200 ohm differential Rp) across 6 pF and
-* an inductor tuned to fin, so the buffer sees the tank impedance at every
-* harmonic. The drive is 0.5 V peak differential, the weakest tank swing.
-.param vcm=0.7 amp=0.5 rside=100 ctank=6p
-.param ltank={1/((2*3.14159265*fin)**2*ctank)}
-
-Vdrvp   drvp   0      SIN({vcm} {amp/2}  {fin})
-Vdrvn   drvn   0      SIN({vcm} {-amp/2} {fin})
-Rsrcp   drvp   tankp  {rside}
-Rsrcn   drvn   tankn  {rside}
-Ctankp  tankp  0      {ctank}
-Ctankn  tankn  0      {ctank}
-Ltankp  tankp  cm     {ltank}
-Ltankn  tankn  cm     {ltank}
-Vcm     cm     0      {vcm}
+* The drive is 0.5 V peak differential, the weakest tank swing.
+.param amp=0.5
+.include $ROOT/benches/tank_drive.sp
 
 * =============================================================================
 * Supplies and controls
@@ -101,7 +85,9 @@ if outp_high lt unset & outp_low lt unset & outn_high lt unset & outn_low lt uns
   let swing_p = outp_high - outp_low
   let swing_n = outn_high - outn_low
   let out_swing_min_v = min(swing_p, swing_n)
+  let out_swing_frac = out_swing_min_v/supply
   echo "out_swing_min_v = $&out_swing_min_v"
+  echo "out_swing_frac = $&out_swing_frac"
 else
   echo "error: output swing not measured"
 end

@@ -1,5 +1,5 @@
 # =============================================================================
-# layout.mk   Core layout, its extraction and folded view
+# layout.mk   Block layouts, the core's extraction and folded view
 # =============================================================================
 
 MAGIC       ?= magic
@@ -15,12 +15,22 @@ layout: $(CORE_GDS) $(CORE_FOLDED)
 
 # Magic reports a script error and still exits 0, so the GDS is removed
 # first and must exist afterwards.
-$(CORE_GDS): layout/vco_core.tcl
+$(CORE_GDS): layout/vco_core.tcl layout/draw.tcl
 	mkdir -p build/layout
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/vco_core.tcl \
 	    < /dev/null > build/layout/vco_core.log 2>&1
 	@tail -1 build/layout/vco_core.log
+	test -s $@
+
+# The other blocks, each from its own script; their extracted views are the
+# ones that signoff writes.
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl \
+	    < /dev/null > build/layout/$*.log 2>&1
+	@tail -1 build/layout/$*.log
 	test -s $@
 
 # signoff extract writes Magic's own netlist only while the configuration
