@@ -17,6 +17,7 @@ set size(pair_p)    {w 300  l 0.15 nf 60}
 set size(tail)      {w 800  l 0.5  nf 160}
 set size(tail_b0)   {w 100  l 0.5  nf 20}
 set size(tail_b1)   {w 200  l 0.5  nf 40}
+set size(diode)     {w 50   l 0.5  nf 10}
 set size(switch_b0) {w 175  l 0.15 nf 35}
 set size(switch_b1) {w 350  l 0.15 nf 70}
 set size(pulldown)  {w 4    l 0.15 nf 1}
@@ -226,8 +227,12 @@ proc pair_block {type sizes segments nets y0 inner_min {tail_bars {}}} {
 # =============================================================================
 
 # Segments of one gate net each, mirrored about the axis. The band segments
-# are spread over the rows. Returns the block outline and its bars.
-proc tail_block {y0 tail_bars} {
+# are spread over the rows. The mirror diode takes the two slots beside the
+# axis in the middle row, half its fingers in each, with its drains on a
+# piece of that row's tail bus joined to the vbp bus. Every row's vdd bus
+# rises at supply_taps to the met4 supply plate. Returns the block outline
+# and its bars.
+proc tail_block {y0 tail_bars supply_taps} {
     global size arrange
     set columns $arrange(tail_cols)
     set per_segment $arrange(tail_nf)
@@ -236,7 +241,8 @@ proc tail_block {y0 tail_bars} {
     set counts [list \
         vbp   [expr {2 * [dict get $size(tail) nf] / $per_segment}] \
         gate0 [expr {[dict get $size(tail_b0) nf] / $per_segment}] \
-        gate1 [expr {[dict get $size(tail_b1) nf] / $per_segment}]]
+        gate1 [expr {[dict get $size(tail_b1) nf] / $per_segment}] \
+        diode 2]
     set total [+ {*}[dict values $counts]]
     dict for {net count} $counts {
         if {$count % 2 != 0 || $columns % 2 != 0} {
@@ -254,6 +260,8 @@ proc tail_block {y0 tail_bars} {
     for {set c 0} {$c < $spare} {incr c} {
         set slot([- $rows 1],$c) dummy
     }
+    set centre_row [expr {$rows / 2}]
+    set slot($centre_row,[- $half 1]) diode
     foreach net {gate1 gate0} {
         set pairs [/ [dict get $counts $net] 2]
         for {set i 0} {$i < $pairs} {incr i} {
@@ -286,9 +294,14 @@ proc tail_block {y0 tail_bars} {
 
     set seg [mos sky130_fd_pr__pfet_01v8 $finger $l $per_segment]
     set dummy [mos sky130_fd_pr__pfet_01v8 $finger $l 2]
+    set diode_nf [expr {[dict get $size(diode) nf] / 2}]
+    set diode [mos sky130_fd_pr__pfet_01v8 $finger $l $diode_nf]
     set pad [dict get $seg pad_y]
     set span [- [lindex [dict get $seg strips] end] [lindex [dict get $seg strips] 0]]
     set step [+ $span 1.0]
+    set diode_span [- [lindex [dict get $diode strips] end] [lindex [dict get $diode strips] 0]]
+    set diode_x [expr {$step / 2.0 + $diode_span / 2.0 + 0.3}]
+    set cut_x [+ $diode_x 0.6]
     set dummy_span [- [lindex [dict get $dummy strips] end] [lindex [dict get $dummy strips] 0]]
     set dummy_x [expr {($half - 0.5) * $step + $span / 2.0 + 1.0 + $dummy_span / 2.0}]
     set edge [+ $dummy_x [/ [dict get $dummy width] 2.0]]
@@ -306,16 +319,41 @@ proc tail_block {y0 tail_bars} {
         set vdd_bus [- $y 1.3]
         set tail_bus [+ $y 1.3]
         rect m2 [- -$ring_x 0.3] [- $vdd_bus 0.8] [+ $ring_x 0.3] [+ $vdd_bus 0.8]
-        rect m2 -$outer1 [- $tail_bus 0.8] $outer1 [+ $tail_bus 0.8]
         via via1 -$ring_x $vdd_bus 0.26 1.2
         via via1 $ring_x $vdd_bus 0.26 1.2
+        if {$r == $centre_row} {
+            # diode drains up to the vbp bus on the axis; the tail bars
+            # over the diode skip this row
+            rect m2 -$outer1 [- $tail_bus 0.8] -$cut_x [+ $tail_bus 0.8]
+            rect m2 $cut_x [- $tail_bus 0.8] $outer1 [+ $tail_bus 0.8]
+            rect m2 -$diode_x [- $tail_bus 0.8] $diode_x [+ $tail_bus 0.8]
+            rect m2 -0.5 $tail_bus 0.5 [+ $y $pad [dict get $buses vbp] 0.2]
+        } else {
+            rect m2 -$outer1 [- $tail_bus 0.8] $outer1 [+ $tail_bus 0.8]
+        }
+        foreach x $supply_taps {
+            stack 2 4 [- $x 0.3] [- $vdd_bus 0.6] [+ $x 0.3] [+ $vdd_bus 0.6]
+        }
         foreach x $tail_bars {
-            via via2 $x $tail_bus 0.6 1.2
+            if {$r != $centre_row || abs($x) > $cut_x + 0.4} {
+                via via2 $x $tail_bus 0.6 1.2
+            }
         }
 
         for {set c 0} {$c < $columns} {incr c} {
             set x [expr {($c - ($columns - 1) / 2.0) * $step}]
             set net $slot($r,[min $c [- $columns 1 $c]])
+            if {$net eq "diode"} {
+                place [dict get $diode def] $x $y
+                for {set k 0} {$k <= $diode_nf} {incr k} {
+                    strip_via $diode $x $k [expr {$k % 2 == 0 ? $vdd_bus : $tail_bus}]
+                }
+                set top [gate_strap $diode $x $y top]
+                set bus [+ $top [dict get $buses vbp]]
+                rect m1 [- $x 0.13] $top [+ $x 0.13] [+ $bus 0.16]
+                via via1 $x $bus 0 0 v h
+                continue
+            }
             place [dict get $seg def] $x $y
             if {$net eq "dummy"} {
                 # every strip on vdd, the gate strap joined to the first one
@@ -906,13 +944,16 @@ set column(bias)      41.0
 set column(resistor)  40.5
 set column(varactor)  49.0
 set tail_bars         {-16 -10 -4 4 10 16}
+set supply_taps       {-26 -22 -13 -7 7 13 22 26}
+# supply legs beside the control rows, clear of the decoupling MIM
+set column(supply)    {14.5 27.0}
 
 # -----------------------------------------------------------------------------
 # Centre column, from the bottom up
 # -----------------------------------------------------------------------------
 
 set control [control_block 3.0 [lindex $column(vrep) 1]]
-set tail [tail_block [+ [dict get $control y1] 0.5] $tail_bars]
+set tail [tail_block [+ [dict get $control y1] 0.5] $tail_bars $supply_taps]
 
 # one n-well for the control pfets and the tail
 set ring_x [dict get $control p_ring_x]
@@ -922,6 +963,23 @@ set pmos [pair_block sky130_fd_pr__pfet_01v8 $size(pair_p) $arrange(pair_p) \
 set nmos [pair_block sky130_fd_pr__nfet_01v8_lvt $size(pair_n) $arrange(pair_n) \
     {vss tankp tankn tankn tankp vss} [+ [dict get $pmos y1] 1.0] $column(tank)]
 set switch [switch_block [+ [dict get $nmos y1] 1.0]]
+
+# Tail supply: a met4 plate over the array on its vdd bars and row taps, fed
+# from the bottom edge by two wide met3 and met4 legs, so that the tail and
+# its mirror diode sit within 2 mV of the pin at 7.6 mA
+set plate_x [+ [dict get $tail ring_x] 0.5]
+set plate_low [- [dict get $tail y_low] 0.5]
+rect m4 -$plate_x $plate_low $plate_x [+ [dict get $tail y_high] 0.3]
+foreach side {-1 1} {
+    via via3 [* $side [dict get $tail ring_x]] [middle [list [dict get $tail y_low] [dict get $tail y_high]]] \
+        0.8 [- [dict get $tail y_high] [dict get $tail y_low]]
+    lassign $column(supply) x0 x1
+    set leg_top [- [dict get $tail y_low] 0.7]
+    rect m3 [* $side $x0] 0 [* $side $x1] $leg_top
+    rect m4 [* $side $x0] 4.0 [* $side $x1] $plate_low
+    via via3 [* $side [middle $column(supply)]] [middle [list 4.0 $leg_top]] \
+        [- $x1 $x0 0.2] [- $leg_top 4.2]
+}
 
 # tail drains up through the pfet pair
 foreach x $tail_bars {
@@ -1282,7 +1340,7 @@ set bottom_pins [list \
     b0  m3 [- [lindex $column(b) 1]] [- [lindex $column(b) 0]] \
     b1  m3 [lindex $column(b) 0] [lindex $column(b) 1] \
     vbp m3 [- [lindex $inner 1]] [- [lindex $inner 0]] \
-    vdd m3 [- [+ $vdd_x 0.5]] [- [- $vdd_x 0.5]]]
+    vdd m3 [- [lindex $column(supply) 1]] [- [lindex $column(supply) 0]]]
 label_port tankp  m5 [- [+ $column(tank) 2.3]] [- $top_edge 1.6] [- 1.0] $top_edge 1
 label_port tankn  m5 1.0 [- $top_edge 1.6] [+ $column(tank) 2.3] $top_edge 2
 label_port vtune  m5 -2.0 [- $vtune_y 0.8] 2.0 [+ $vtune_y 0.8] 3

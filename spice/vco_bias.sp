@@ -1,21 +1,17 @@
 * =============================================================================
-* vco_bias.sp   Tail mirror diode with enable steering
+* vco_bias.sp   IREF steering and tail gate parking
 * =============================================================================
 
 .subckt vco_bias iref en vbp vdd vss
 
 * -----------------------------------------------------------------------------
-* Mirror diode
+* Tail gate parking
 * -----------------------------------------------------------------------------
 
-* one tail unit: 50/0.5 in 5 um fingers; the tail is 28 to 36 units with the band
-Xdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10
-+      ad=7.25 as=8.7 pd=52.9 ps=63.48
-
-* A 1 uA bleed keeps the diode, and so the tail gate, just under threshold
-* while EN is low. The tail then carries about 30 uA, far too little to
-* oscillate, and vbp moves only its overdrive when IREF returns, so the tail
-* conducts within a few ns of EN.
+* A 1 uA bleed keeps the core's mirror diode, and so the tail gate, just
+* under threshold while EN is low. The tail then carries about 30 uA, far
+* too little to oscillate, and vbp moves only its overdrive when IREF
+* returns, so the tail conducts within a few ns of EN.
 Xbleed vbp vss vss sky130_fd_pr__res_high_po w=0.35 l=1000
 
 * -----------------------------------------------------------------------------

@@ -7,7 +7,7 @@
 .subckt vco_core tankp tankn vtune b0 b1 vbp vdd vss
 
 * -----------------------------------------------------------------------------
-* Tail, scaled with the band against the bias diode (50/0.5, nf 10)
+* Tail, scaled with the band against its mirror diode (50/0.5, nf 10)
 * -----------------------------------------------------------------------------
 
 * 32 units (6.4 mA) always on, 2 more with B0 and 4 more with B1, so band 3
@@ -22,6 +22,11 @@ Xtail0  tail gate0 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20
 +       ad=14.5 as=15.95 pd=105.8 ps=116.38
 Xtail1  tail gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=40
 +       ad=29 as=30.45 pd=211.6 ps=222.18
+
+* Mirror diode, drawn as the centre pair of tail slots on the tail's own
+* source bus, so that it sees the tail's supply drop and centroid
+Xdiode  vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10
++       ad=7.25 as=8.7 pd=52.9 ps=63.48
 
 * segment gates follow vbp through a transmission gate, else sit at VDD
 Xtg0n   gate0 b0 vbp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
