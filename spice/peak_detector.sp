@@ -5,8 +5,9 @@
 * The followers are AC-coupled and biased from a replica diode, so neither
 * the tank common mode nor the follower threshold reaches ATEST. The tank
 * amplitude follows from the pin as
-*   differential peak amplitude = 2.84 x V(ATEST) + 0.18 V
-* fitted at tt, ss and ff on the extracted core.
+*   differential peak amplitude = 3.721 x V(ATEST) - 0.0295 V
+* fitted by least squares at tt, 27 C and 1.8 V on the drawn detector alone,
+* driven at 2 GHz through the tank's impedance with 0.5, 0.7 and 0.9 V peak.
 * The replica is four follower units wide, a ratio at which the temperature
 * terms of the follower and replica drives nearly cancel.
 .subckt peak_detector tankp tankn en atest vdd vss
@@ -22,10 +23,10 @@ Xrep   bias   bias   vss   vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.
 Xoff   bias   enb    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Followers
-XCcp   gp     tankp  sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                                          $ 100 fF, about 8 fF on the tank
+XCcp   tankp  gp     sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                                          $ 100 fF, top plate on the tank so that the bottom plate's substrate C loads the gate
 XRgp   bias   gp     vss sky130_fd_pr__res_high_po w=0.35 l=50
 Xfp    vdd    gp     hold  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ L 0.5 um for low DIBL
-XCcn   gn     tankn  sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCcn   tankn  gn     sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XRgn   bias   gn     vss sky130_fd_pr__res_high_po w=0.35 l=50
 Xfn    vdd    gn     hold  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

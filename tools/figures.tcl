@@ -234,8 +234,8 @@ proc figures::sweep {folder} {
 # Peak detector
 # =============================================================================
 
-# Transfer of peak_detector on the extracted core:
-# differential peak amplitude = 2.84 V(ATEST) + 0.18 V
+# Transfer of the drawn peak_detector, fitted at tt on its own testbench:
+# differential peak amplitude = 3.721 V(ATEST) - 0.0295 V
 proc figures::peakdet {folder} {
     set signal [tank [file $folder peakdet_tank.txt]]
     set amplitude [waveform::amplitude $signal]
@@ -245,7 +245,7 @@ proc figures::peakdet {folder} {
     }
     lassign [lindex $atest 0] times values
     set pin [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
-    set reading [expr {2.84 * $pin + 0.18}]
+    set reading [expr {3.721 * $pin - 0.0295}]
     puts [format "tank %.4f V peak, ATEST %.4f V, read as %.4f V" $amplitude $pin $reading]
     puts [format "error_pct = %.3f" [expr {100.0 * abs($reading - $amplitude) / $amplitude}]]
 }
