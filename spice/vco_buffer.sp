@@ -18,9 +18,9 @@ Xp1p   bp    ap     vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.8
 Xe1p   sp    en     vss   vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.18 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78   $ 2x the nfet, little loss of gain
 Xe2p   bp    en     vdd   vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* Drivers, fan-out about 3
-Xn2p   cp    bp     vss   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xp2p   cp    bp     vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Drivers
+Xn2p   cp    bp     vss   vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ 1 um before layout, too slow with drawn bp and cp wiring at ss
+Xp2p   cp    bp     vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ 2 um before layout, trip point kept near the input stage's bias
 Xn3p   dp    cp     vss   vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xp3p   dp    cp     vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xn4p   outp  dp     vss   vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16              $ 50 fF at 2.4 GHz, ss, 1.62 V
@@ -29,7 +29,7 @@ Xp4p   outp  dp     vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as
 * Test-mode tap
 Xt1p   tp    cp     xp    vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xt2p   xp    tm     vss   vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xt3p   tp    cp     vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xt3p   tp    cp     vdd   vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94     $ 0.84 um before layout, raises tp within a short cp low at ss
 Xt4p   tp    tm     vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xt5p   psin  tp     vss   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ eight TSPC clock gates
 Xt6p   psin  tp     vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -47,8 +47,8 @@ Xe1n   sn    en     vss   vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.18 nf=1 ad=1
 Xe2n   bn    en     vdd   vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Drivers
-Xn2n   cn    bn     vss   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xp2n   cn    bn     vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xn2n   cn    bn     vss   vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xp2n   cn    bn     vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xn3n   dn    cn     vss   vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xp3n   dn    cn     vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xn4n   outn  dn     vss   vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
@@ -57,7 +57,7 @@ Xp4n   outn  dn     vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as
 * Dummy tap, so cn carries the same load as cp
 Xt1n   tn    cn     xn    vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xt2n   xn    tm     vss   vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xt3n   tn    cn     vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xt3n   tn    cn     vdd   vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xt4n   tn    tm     vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xt5n   dummy tn     vss   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xt6n   dummy tn     vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
