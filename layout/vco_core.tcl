@@ -36,7 +36,7 @@ set size(varactor)  {count 4 w 1000 l 0.5 nf 333}
 set size(coupling)    {w 28   l 28}
 set size(block)       {w 30   l 30}
 set size(block_units) 5
-set size(fixed)       {w 7    l 7}
+set size(fixed)       {w 6.5  l 6.5}
 set size(bank)        {w 19.5 l 19.5}
 set size(bank_lsb)    1
 set size(bank_msb)    2

@@ -127,8 +127,8 @@ Xcvb    vvar vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * -----------------------------------------------------------------------------
 
 * trims the bands onto the specification's range
-Xcfp    tankp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-Xcfn    tankn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+Xcfp    tankp vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+Xcfn    tankn vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 
 * -----------------------------------------------------------------------------
 * Band bank
