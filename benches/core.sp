@@ -28,31 +28,24 @@ Cfeedp  tankp 0     24f
 Cfeedn  tankn 0     24f
 
 * Settled start. The spiral is a short at DC, so the 0.1 V held across it
-* sets a current of some 30 mA, a kick near the final swing.
+* sets a current of some 30 mA, a kick near the final swing. The slow bias
+* nodes start from the presets of settled_tank.sp.
 .ic v(tankp)=0.6 v(tankn)=0.5
++   v(xcore.vgp)={pvgp} v(xcore.vgn)={pvgn}
++   v(xcore.gatep)={pgatep} v(xcore.gaten)={pgaten}
++   v(xcore.vvar)={pvvar} v(vtune)={pvtune}
++   v(xcore.bank0p)={pbank0p} v(xcore.bank0n)={pbank0n}
++   v(xcore.bank1p)={pbank1p} v(xcore.bank1n)={pbank1n}
 
 .control
-set num_threads=1
-save tankp tankn vdd
-op
-let vsupply = v(vdd)
-set supply = $&vsupply
-destroy all
-foreach band 0 3
-  if $band = 0
-    alter vb0 dc = 0
-    alter vb1 dc = 0
-  else
-    alter vb0 dc = $supply
-    alter vb1 dc = $supply
-  end
-  foreach vt 0.3 1.3
-    alter vtune dc = $vt
-    tran 2p 16n 6n 2p
-    wrdata amplitude_b{$band}_vt{$vt}.txt v(tankp) v(tankn)
-    destroy all
-  end
-end
+set core = xcore
+set tankp = tankp
+set tankn = tankn
+set bands = ( 0 3 )
+set tunes = ( 0.3 1.3 )
+set name = amplitude
 .endc
+
+.include $ROOT/benches/settled_tank.sp
 
 .end

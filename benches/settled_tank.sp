@@ -1,0 +1,107 @@
+* =============================================================================
+* settled_tank.sp   Tank transients read once the bias nodes settle
+* =============================================================================
+*
+* Included at the end of a deck whose own .control block sets core (path of
+* the core instance), tankp and tankn, bands, tunes and name, and which
+* gives the slow nodes their .ic through the parameters below.
+*
+* The AC-coupled bias nodes (varactor gates and their bias, the pfet pair's
+* gates, the off bank plates, VTUNE behind the loop filter's 1 kOhm) carry
+* no DC current once the tank swings, so they settle at their operating
+* point, but the swing shifts their mean at once and it takes them up to
+* 100 ns to return. Each case is therefore run three times: an operating
+* point, 6 ns to see each node's shift under the swing, and the reading run,
+* which starts each node as far on the other side of its operating point.
+* The tank node that is left, the tail, settles within 30 ns by itself.
+
+.param pvgp=0 pvgn=0 pgatep=0 pgaten=0 pvvar=0 pbank0p=0 pbank0n=0
++      pbank1p=0 pbank1n=0 pvtune=0
+
+.control
+set num_threads=1
+set slow = ( vgp vgn gatep gaten vvar bank0p bank0n bank1p bank1n )
+save vdd vtune $tankp $tankn {$core}.vgp {$core}.vgn {$core}.gatep {$core}.gaten
++    {$core}.vvar {$core}.bank0p {$core}.bank0n {$core}.bank1p {$core}.bank1n
+op
+let vsupply = v(vdd)
+set supply = $&vsupply
+destroy all
+
+foreach band $bands
+  set b0 = 0
+  set b1 = 0
+  if $band = 1
+    set b0 = $supply
+  end
+  if $band = 2
+    set b1 = $supply
+  end
+  if $band = 3
+    set b0 = $supply
+    set b1 = $supply
+  end
+  foreach vt $tunes
+
+    * operating point
+    alter vb0 dc = $b0
+    alter vb1 dc = $b1
+    alter vtune dc = $vt
+    op
+    set here = $curplot
+    foreach node $slow
+      let level = v({$core}.{$node})
+      set value = "$&level"
+      alterparam p{$node} = $value
+      setplot const
+      let op{$node} = $value
+      setplot $here
+    end
+    let level = v(vtune)
+    set value = "$&level"
+    alterparam pvtune = $value
+    setplot const
+    let opvtune = $value
+    setplot $here
+    destroy all
+    reset
+
+    * shift of each node's mean under the swing
+    alter vb0 dc = $b0
+    alter vb1 dc = $b1
+    alter vtune dc = $vt
+    tran 2p 6n 0 2p
+    set measured = 1
+    foreach node $slow
+      let mean = 1e30
+      meas tran mean avg v({$core}.{$node}) from=3n to=6n
+      if mean > 1e29
+        set measured = 0
+      end
+      let preset = 2*op{$node} - mean
+      alterparam p{$node} = $&preset
+    end
+    let mean = 1e30
+    meas tran mean avg v(vtune) from=3n to=6n
+    if mean > 1e29
+      set measured = 0
+    end
+    let preset = 2*opvtune - mean
+    alterparam pvtune = $&preset
+    destroy all
+    reset
+
+    * reading, 30 to 40 ns after the kick; no file if a shift was not measured
+    alter vb0 dc = $b0
+    alter vb1 dc = $b1
+    alter vtune dc = $vt
+    tran 2p 40n 30n 2p
+    if $measured = 1
+      wrdata {$name}_b{$band}_vt{$vt}.txt v($tankp) v($tankn)
+    else
+      echo "error: a bias node's shift was not measured in band $band at VTUNE $vt V"
+    end
+    destroy all
+  end
+end
+.endc
