@@ -138,18 +138,24 @@ test read-3 {a value under the wrong name fails} -body {
 # =============================================================================
 
 test error-1 {the worst band, in either order} -body {
-    set a [model::mid_error {0 2.02e9 1 1.97e9} {0 2.0e9 1 2.0e9}]
-    set b [model::mid_error {1 1.97e9 0 2.02e9} {1 2.0e9 0 2.0e9}]
+    set a [model::largest_error {0 2.02e9 1 1.97e9} {0 2.0e9 1 2.0e9}]
+    set b [model::largest_error {1 1.97e9 0 2.02e9} {1 2.0e9 0 2.0e9}]
     list [near $a 1.5 1e-9] [near $b 1.5 1e-9]
 } -result {1 1}
 
 test error-2 {a band that the model lacks fails} -body {
-    model::mid_error {0 2.0e9} {0 2.0e9 1 1.9e9}
+    model::largest_error {0 2.0e9} {0 2.0e9 1 1.9e9}
 } -returnCodes error -match glob -result {*no band 1*}
 
-test error-3 {a zero transistor frequency fails} -body {
-    model::mid_error {0 2.0e9} {0 0}
-} -returnCodes error -match glob -result {*0 Hz*}
+test error-3 {a zero transistor figure fails} -body {
+    model::largest_error {0 2.0e9} {0 0}
+} -returnCodes error -match glob -result {*figure of 0*}
+
+test error-4 {amplitudes: the worst band, model low in one and high in the other} -body {
+    set a [model::largest_error {0 0.83 3 0.89} {0 1.0 3 0.85}]
+    set b [model::largest_error {3 0.89 0 0.83} {3 0.85 0 1.0}]
+    list [near $a 17.0 1e-9] [near $b 17.0 1e-9]
+} -result {1 1}
 
 # 2 F k T / P (1 + (f / 2 Q df)^2) with P = A^2 / 2 Rp, typed from the formula
 test leeson-1 {a known case} -body {

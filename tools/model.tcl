@@ -5,8 +5,8 @@
 # Run by signoff as a command bench, once a corner, from the project's root:
 #     tclsh tools/model.tcl
 # It reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and
-# SIGNOFF_TEMP, and prints "name = value" for mid_error_pct and
-# phase_noise_dbc. Any failed simulation, missing line or failed fit ends it
+# SIGNOFF_TEMP, and prints "name = value" for mid_error_pct,
+# amplitude_error_pct and phase_noise_dbc. Any failed simulation, missing line or failed fit ends it
 # with a non-zero status.
 
 source [file join [file dirname [info script]] figures.tcl]
@@ -223,10 +223,10 @@ end
 }]
 }
 
-# Transistor transient of the whole macro at mid-tune in each band
-proc model::transient_deck {header netlist fixture} {
+# Transistor transient of the whole macro at mid-tune in each band, read
+# once the bias nodes settle (benches/settled_tank.sp)
+proc model::transient_deck {header netlist fixture settled} {
     variable mid
-    set bands [band_switch]
     return [subst -nocommands {* irivco model check: mid-tune transients
 .include $header
 .include $netlist
@@ -234,22 +234,24 @@ proc model::transient_deck {header netlist fixture} {
 
 Ven     enx   0     {vdd}
 
-* settled start, as in the bands bench
+* settled start, as in the amplitude bench
 .ic v(xdut.tankp)=0.6 v(xdut.tankn)=0.5
++   v(xdut.xcore.vgp)={pvgp} v(xdut.xcore.vgn)={pvgn}
++   v(xdut.xcore.gatep)={pgatep} v(xdut.xcore.gaten)={pgaten}
++   v(xdut.xcore.vvar)={pvvar} v(vtune)={pvtune}
++   v(xdut.xcore.bank0p)={pbank0p} v(xdut.xcore.bank0n)={pbank0n}
++   v(xdut.xcore.bank1p)={pbank1p} v(xdut.xcore.bank1n)={pbank1n}
 
 .control
-set num_threads=1
-save xdut.tankp xdut.tankn
-let vsupply = @vdd[dc]
-set supply = \$&vsupply
-alter vtune dc = $mid
-foreach band 0 1 2 3
-$bands
-  tran 2p 16n 6n 2p
-  wrdata model_tran_b\{\$band\}.txt v(xdut.tankp) v(xdut.tankn)
-  destroy all
-end
+set core = xdut.xcore
+set tankp = xdut.tankp
+set tankn = xdut.tankn
+set bands = ( 0 1 2 3 )
+set tunes = ( $mid )
+set name = model_tran
 .endc
+
+.include $settled
 
 .end
 }]
@@ -612,9 +614,9 @@ proc model::read_model {text} {
 # Figures
 # =============================================================================
 
-# Largest error in percent of the model's frequencies against the
-# transistors'. Both are dicts band -> frequency.
-proc model::mid_error {model transistors} {
+# Largest error in percent of the model's figures against the transistors'.
+# Both are dicts band -> value, such as frequencies or amplitudes.
+proc model::largest_error {model transistors} {
     if {![dict size $transistors]} {
         fail "no transistor frequencies"
     }
@@ -624,7 +626,7 @@ proc model::mid_error {model transistors} {
             fail "the model has no band $band"
         }
         if {$reference <= 0} {
-            fail "band $band has a transistor frequency of $reference Hz"
+            fail "band $band has a transistor figure of $reference"
         }
         set error [expr {abs([dict get $model $band] / $reference - 1.0) * 100.0}]
         if {$worst eq {} || $error > $worst} {
@@ -705,17 +707,24 @@ proc model::main {} {
     # transistors
     set deck [file join $folder model_transient.sp]
     write_text $deck [transient_deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
-                          [file join $root benches macro_fixture.sp]]
+                          [file join $root benches macro_fixture.sp] \
+                          [file join $root benches settled_tank.sp]]
     spice $deck [file join $folder model_transient.log]
+    variable mid
     set transistors [dict create]
     set frequencies [dict create]
+    set swings [dict create]
+    set amplitudes [dict create]
     foreach band {0 1 2 3} {
-        set path [file join $folder model_tran_b$band.txt]
+        set path [file join $folder [format "model_tran_b%d_vt%s.txt" $band $mid]]
         if {![file isfile $path]} {
             fail "the transient deck wrote no [file tail $path]"
         }
-        dict set transistors $band [waveform::frequency [figures::tank $path]]
+        set signal [figures::tank $path]
+        dict set transistors $band [waveform::frequency $signal]
+        dict set swings $band [waveform::amplitude $signal]
         dict set frequencies $band [dict get $model $band pclk_hz]
+        dict set amplitudes $band [dict get $model $band amplitude_v]
     }
 
     # phase noise, Leeson's estimate with the gates' bias noise added
@@ -730,16 +739,18 @@ proc model::main {} {
         set bias_dbc [figures::gate_noise_dbc [dict get $values gain_hz_per_v] \
                           $positive $negative $difference $offset]
         set total [expr {10.0 * log10(10**($tank_dbc / 10.0) + 10**($bias_dbc / 10.0))}]
-        puts [format "band %d: model %.5f GHz, transistors %.5f GHz, amplitude %.3f V, Q %.2f, noise factor %.2f, tank %.1f and bias %.1f dBc/Hz (estimate)" \
+        puts [format "band %d: model %.5f GHz, transistors %.5f GHz, amplitude %.3f V against %.3f V, Q %.2f, noise factor %.2f, tank %.1f and bias %.1f dBc/Hz (estimate)" \
                   $band [expr {[dict get $values pclk_hz] / 1e9}] \
                   [expr {[dict get $transistors $band] / 1e9}] \
-                  [dict get $values amplitude_v] [dict get $values q] $factor $tank_dbc $bias_dbc]
+                  [dict get $values amplitude_v] [dict get $swings $band] \
+                  [dict get $values q] $factor $tank_dbc $bias_dbc]
         if {$worst eq {} || $total > $worst} {
             set worst $total
         }
     }
 
-    puts [format "mid_error_pct = %.3f" [mid_error $frequencies $transistors]]
+    puts [format "mid_error_pct = %.3f" [largest_error $frequencies $transistors]]
+    puts [format "amplitude_error_pct = %.3f" [largest_error $amplitudes $swings]]
     puts [format "phase_noise_dbc = %.2f" $worst]
 }
 
