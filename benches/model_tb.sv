@@ -8,6 +8,7 @@ module model_tb #(
     parameter real VDD_V            = 1.8,
     parameter real TEMP_C           = 27.0,
     parameter real VTUNE_MID_V      = 0.8,
+    parameter real VTUNE_STEEP_V    = 0.35,
     parameter real VTUNE_STEP_V     = 0.1,
     parameter int  PCLK_PERIODS     = 2000
 );
@@ -44,11 +45,11 @@ module model_tb #(
         for (int code = 0; code < 4; code++) begin
             band = code;
 
-            // gain from the model's own output, either side of mid-tune
-            vtune = VTUNE_MID_V - VTUNE_STEP_V / 2.0;
+            // gain from the model's own output where the tuning is steepest
+            vtune = VTUNE_STEEP_V - VTUNE_STEP_V / 2.0;
             #1;
             low = frequency;
-            vtune = VTUNE_MID_V + VTUNE_STEP_V / 2.0;
+            vtune = VTUNE_STEEP_V + VTUNE_STEP_V / 2.0;
             #1;
             high = frequency;
 

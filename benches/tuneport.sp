@@ -1,5 +1,5 @@
 * =============================================================================
-* tuneport.sp   VTUNE step, pin capacitance and varactor gate noise
+* tuneport.sp   VTUNE step and pin capacitance
 * =============================================================================
 
 .include $ROOT/benches/macro_fixture.sp
@@ -22,7 +22,7 @@ alter vb0 dc = $supply
 alter vb1 dc = 0
 
 * -----------------------------------------------------------------------------
-* Pin capacitance and gate noise at VTUNE 0.8 V
+* Pin capacitance at VTUNE 0.8 V
 * -----------------------------------------------------------------------------
 
 alter vtune dc = 0.8
@@ -31,19 +31,6 @@ ac lin 1 100k 100k
 let admittance = (v(vtx) - v(vtune)) / 1k / v(vtune)
 let cin = imag(admittance) / (2 * pi * 100k) * 1e12
 echo "cin_pf = $&cin"
-destroy all
-
-noise v(xdut.xcore.vgp) vtune dec 10 100k 10meg
-setplot noise1
-wrdata tuneport_noise_p.txt onoise_spectrum
-destroy all
-noise v(xdut.xcore.vgn) vtune dec 10 100k 10meg
-setplot noise1
-wrdata tuneport_noise_n.txt onoise_spectrum
-destroy all
-noise v(xdut.xcore.vgp, xdut.xcore.vgn) vtune dec 10 100k 10meg
-setplot noise1
-wrdata tuneport_noise_d.txt onoise_spectrum
 destroy all
 
 * -----------------------------------------------------------------------------

@@ -332,19 +332,35 @@ proc figures::tuneport {folder} {
     set gain [expr {($final - $before) / 0.1}]
     puts [format "kvco_mhz_per_v = %.2f" [expr {$gain / 1e6}]]
     puts [format "settle_pct = %.2f" [share $before $final $reached]]
+}
 
-    set densities {}
-    foreach side {p n d} {
-        set signals [waveform::read [file $folder tuneport_noise_$side.txt]]
-        if {[llength $signals] != 1} {
-            error "figures: tuneport_noise_$side.txt holds [llength $signals] vectors, not one"
+# Phase noise at 1 MHz from the varactor gates and their bias: the noise of
+# the gate nodes at VTUNE 0.35 V times the gain between 0.3 and 0.4 V, in
+# bands 0 and 1 (an estimate). The model bench uses the same two points.
+proc figures::biasnoise {folder} {
+    set figures {}
+    foreach band {0 1} {
+        set low [waveform::frequency [tank [file $folder biasnoise_b${band}_vt0.3.txt]]]
+        set high [waveform::frequency [tank [file $folder biasnoise_b${band}_vt0.4.txt]]]
+        set gain [expr {($high - $low) / 0.1}]
+        set densities {}
+        foreach side {p n d} {
+            set signals [waveform::read [file $folder biasnoise_noise_${side}_b$band.txt]]
+            if {[llength $signals] != 1} {
+                error "figures: biasnoise_noise_${side}_b$band.txt holds [llength $signals] vectors, not one"
+            }
+            lappend densities [waveform::at [lindex $signals 0] 1e6]
         }
-        lappend densities [waveform::at [lindex $signals 0] 1e6]
+        lassign $densities positive negative difference
+        set value [gate_noise_dbc $gain $positive $negative $difference 1e6]
+        puts [format "band %d: gain %.1f MHz/V, gate noise %.3f, %.3f nV/rtHz, difference %.3f nV/rtHz, %.2f dBc/Hz" \
+            $band [expr {$gain / 1e6}] [expr {$positive * 1e9}] [expr {$negative * 1e9}] \
+            [expr {$difference * 1e9}] $value]
+        lappend figures band$band $value
     }
-    lassign $densities positive negative difference
-    puts [format "gate noise at 1 MHz: %.3f, %.3f nV/rtHz, difference %.3f nV/rtHz" \
-        [expr {$positive * 1e9}] [expr {$negative * 1e9}] [expr {$difference * 1e9}]]
-    puts [format "bias_noise_dbc = %.2f" [gate_noise_dbc $gain $positive $negative $difference 1e6]]
+    lassign [waveform::worst max $figures] value where
+    puts "largest at $where"
+    puts [format "bias_noise_dbc = %.2f" $value]
 }
 
 # =============================================================================
@@ -353,11 +369,11 @@ proc figures::tuneport {folder} {
 
 if {[info exists argv0] && [::file tail $argv0] eq [::file tail [info script]]} {
     if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh tools/figures.tcl bands|amplitude|startup|pushing|sweep|peakdet|testmode|tuneport FOLDER"
+        puts stderr "usage: tclsh tools/figures.tcl bands|amplitude|startup|pushing|sweep|peakdet|testmode|tuneport|biasnoise FOLDER"
         exit 2
     }
     lassign $argv bench folder
-    if {$bench ni {bands amplitude startup pushing sweep peakdet testmode tuneport}} {
+    if {$bench ni {bands amplitude startup pushing sweep peakdet testmode tuneport biasnoise}} {
         puts stderr "figures: unknown bench \"$bench\""
         exit 2
     }

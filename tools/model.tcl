@@ -16,6 +16,9 @@ namespace eval model {
     # model is judged there against the transistors.
     variable tunes {-0.2 0.0 0.2 0.3 0.4 0.5 0.6 0.7 0.9 1.0 1.1 1.2 1.3 1.4 1.6 1.8}
     variable mid         0.8
+    # the varactor bias noise is taken where the tuning is steepest, at the
+    # low end of the window, as the biasnoise bench takes it
+    variable steep       0.35
     variable probe       2e9
     variable offset      1e6
     variable boltzmann   1.380649e-23
@@ -106,6 +109,7 @@ Cpclk   pclk  0     10f}
 proc model::characterise_deck {header netlist copy supply temp} {
     variable tunes
     variable mid
+    variable steep
     variable probe
     variable offset
     variable supply_step
@@ -189,7 +193,8 @@ foreach step $cold $hot
 end
 option temp = $temp
 
-* noise at mid-tune: across the tank near the carrier, at the gates at the offset
+* noise across the tank near the carrier at mid-tune, at the gates at the
+* offset where the tuning is steepest
 foreach band 0 1 2 3
 $bands
   alter vtune dc = $mid
@@ -198,6 +203,7 @@ $bands
   let density = inoise_spectrum
   set tank = "\$&density"
   destroy all
+  alter vtune dc = $steep
   alter vtune ac = 1
   noise v(xdut.xcore.vgp) vtune lin 1 $offset $offset
   setplot noise1
@@ -557,7 +563,9 @@ proc model::fit {data supply temp} {
 # band -> {frequency_hz pclk_hz amplitude_v q rp_ohm gain_hz_per_v}.
 proc model::simulate {root folder parameters supply temp} {
     variable mid
-    set overrides [list -Pmodel_tb.VDD_V=$supply -Pmodel_tb.TEMP_C=$temp -Pmodel_tb.VTUNE_MID_V=$mid]
+    variable steep
+    set overrides [list -Pmodel_tb.VDD_V=$supply -Pmodel_tb.TEMP_C=$temp -Pmodel_tb.VTUNE_MID_V=$mid \
+                       -Pmodel_tb.VTUNE_STEEP_V=$steep]
     set lines [list "module model_parameters;"]
     dict for {name value} $parameters {
         lappend lines [format "    defparam model_tb.vco.%s = %.9e;" $name $value]
