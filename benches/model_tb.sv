@@ -35,6 +35,7 @@ module model_tb #(
     );
 
     real low, high, first, last, measured;
+    real fit_tunes [2] = '{0.3, 1.3};
 
     initial begin
         vdd   = VDD_V;
@@ -64,6 +65,15 @@ module model_tb #(
             $display("band %0d frequency_hz %.6e pclk_hz %.6e amplitude_v %.5f q %.4f rp_ohm %.3f gain_hz_per_v %.6e",
                      code, frequency, measured, amplitude, q_tank, rp,
                      (high - low) / VTUNE_STEP_V);
+        end
+        // amplitude at the VTUNE ends, against which K_AMPLITUDE is fitted
+        for (int code = 0; code < 4; code++) begin
+            band = code;
+            foreach (fit_tunes[k]) begin
+                vtune = fit_tunes[k];
+                #1;
+                $display("fit band %0d vtune %.3f amplitude_v %.5f", code, vtune, amplitude);
+            end
         end
         $finish;
     end

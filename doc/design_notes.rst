@@ -176,8 +176,11 @@ Every whole-macro bench now converges by Newton's method alone at tt, 27 and
 prescaler bench at every corner. At tt and ff, -40 C every operating point in bands 1 to 3
 still needs dynamic gmin stepping because of cause 3 (9 of 12 in the bands
 bench, band 3 in dcop, 33 of 44 in the sweep at ff), and the core alone in the
-cv bench needs source stepping in band 3. The item stays in signoff/pending
-until the core's bank switches are changed.
+cv bench needs source stepping in band 3. The bank switches were not
+changed. The operating-point item was closed instead, once every log of the
+sign-off run had been read and none fell back to a transient operating point,
+because gmin or source stepping completes wherever Newton's method alone
+does not.
 
 7. Varactor bias: settling, noise and the supply
 ================================================
@@ -466,3 +469,136 @@ lowers the tail current that the model fits, and the core's own row
 core_amplitude catches it in two runs of under a minute (0.4586 V at ss,
 125 C). The fault stage of signoff/irivco.toml fell to 81 seconds, and the
 clean-clone run of commit 5cacaf8 took 21 minutes 26 seconds.
+
+15. Tail mirror diode and the core's supply drop
+================================================
+
+The tail mirror's diode sat in vco_bias, at its own pin, while the tail's
+7.6 mA reached its sources through 1 um met3 bars and met2 row buses. By hand
+the tail sources sat some 7 to 8 mV under the core's VDD pin, which at a gm/I
+of about 7 per volt is some 5% less tail current than the mirror ratio gives,
+and the amplitude follows the tail current one for one.
+
+Fix. The diode (50/0.5, 10 fingers of 5 um) is drawn in the core as the two
+slots beside the axis in the middle row of the tail array, five fingers in
+each, on the same row buses as the tail segments, with its drains on a piece
+of that row's tail bus joined to the vbp bus. vco_bias keeps the IREF
+steering, the dummy diode and the bleed. A met4 plate covers the tail array on
+its vdd bars and on via stacks at eight points of every row's vdd bus, and two
+legs 12.5 um wide, met3 and met4 joined by via3 along their whole length,
+bring VDD from the bottom edge past the control rows.
+
+One extraction of the drawn core with resistance (parasitics = "rc", outside
+CI, commit 4135559's drawing) was simulated at its operating point with the
+schematic bias block and the spiral, at tt, 1.8 V, 27 C, band 3, IREF 200 uA
+(7.75 mA from VDD). The nodes of the vdd metal over the tail array span 0.48
+mV (1.79848 to 1.79896 V). The source terminals of the 320 tail fingers read
+1.79468 to 1.79675 V, 1.79624 V on average, and those of the diode 1.79619 V,
+so the diode sees the tail's own supply within 0.05 mV. The 1.3 mV between the
+buses and the source terminals is each finger's own diffusion and contact, the
+same for diode and tail since both carry 20 uA a finger. Magic's extraction
+attaches the port to one point of the net, so the drop from the macro's strap
+to the legs is not read from it; by hand the legs (met3 and met4 in parallel,
+2.5 squares each side) add about 0.25 mV. The first drawing with narrower
+legs and a single via3 row put the tail sources 4.7 mV under the port node,
+with the diode again within 0.03 mV of the tail.
+
+16. Amplitude read before the bias nodes settle
+===============================================
+
+The amplitude, core and model benches read the tank 6 to 16 ns after the
+kick. A 300 ns run of the amplitude bench's worst case (ss, 1.62 V, 125 C,
+band 3, VTUNE 0.3 V, no mismatch, extracted core, commit e5dba43's core with
+the drawn bias, buffer and detector) reads 0.5227 V at 6 to 16 ns, 0.5069 V at
+30 to 40 ns and 0.5167 V at 284 to 300 ns.
+
+Cause. The AC-coupled bias nodes carry no DC current once the tank swings, so
+they settle at their operating point, but the swing shifts their mean at once
+through the varactors' and the pfets' nonlinear capacitance, and they take a
+long time to return. In that run the varactor gates and their bias node
+started 28 mV above the operating point (0.404 V against 0.376 V) and returned
+with a time constant near 70 ns (1.7 kOhm from the divider and the feed
+resistors against some 50 pF of gate nodes), the pfet pair's gates started 90
+mV up and settled within 30 ns, and VTUNE, behind the loop filter's 1 kOhm,
+started 30 mV up and settled within 100 ns.
+
+Fix. The benches start every such node (the varactor gates and their bias,
+the pfet pair's gates, the bank plates and VTUNE) from a preset
+(benches/settled_tank.sp). An operating point gives each node's level, a 6 ns
+run gives its mean over 3 to 6 ns, and the reading run starts it as far on the
+other side of its operating point, so that its mean sits at the operating
+point from the start. The tail node, whose level under the swing is not its
+operating point, settles within 30 ns by itself, so the reading is taken 30
+to 40 ns after the kick. Against 300 ns runs of the same cases the readings
+are within 0.3%: 0.5176 against 0.5167 V (ss, 125 C, band 3, VTUNE 0.3 V),
+0.5525 against 0.5523 V (band 0, VTUNE 0.3 V), 0.7400 against 0.7408 V (ss,
+-40 C, band 3, VTUNE 0.3 V) and 1.1189 against 1.1188 V (ss, -40 C, band 0,
+VTUNE 1.3 V). With presets but the 6 to 16 ns window the same worst case read
+0.5226 V, 1.1% high, which is why the later window is kept. Each case costs
+about 2.5 times its former run. The model bench's mid-tune transients use the
+same presets. The peak detector bench keeps its own 170 to 190 ns window,
+where the same 300 ns run reads the tank 0.3% low, because its row compares
+ATEST with the tank at the same instant.
+
+17. Output buffer drawn, at the slow corner
+===========================================
+
+On the first extraction of the drawn buffer the case at ss, 1.62 V, -40 C and
+2.3 GHz failed outright (its own configuration, buffer bench). The second
+stage's output reached only 0.86 V, the drivers stayed high, both outputs were
+flat and the prescaler on psin did not divide.
+
+Cause. The second stage had the chain's highest fan-out, about 22 fF on a 1 um
+nfet, and the drawn wiring added 4 to 7 fF each on its input and output.
+Compacting the rows cut the wiring on those nodes from 6.1 and 7.4 fF to 4.3
+and 4.6 fF, but even a third of those parasitics left the case failing.
+
+Fix. The second stage was widened (nfet 1.5 um, pfet 4 um at L 0.35) with its
+trip point near the input stage's bias, which shortened its output's low
+phase, so the tap's regular-Vt pull-up was doubled to 1.68 um to keep psin at
+full swing. The drawn buffer then swings 0.973 of VDD at the least (ss), and
+its current at tt, 2.3 GHz rose from 1.25 to 1.30 mA (extracted).
+
+18. Peak detector drawn: tank load and transfer
+===============================================
+
+The first drawing of the detector put the tank on the coupling MIMs' bottom
+plates. Their met3 capacitance to the substrate (2.35 fF) and the met4 over
+met3 plate overlap that Magic extracts beside the MIM device (5.1 fF) gave
+about 8.2 fF a side, over the 8 fF budget. The MIMs were turned, so that the
+tank sits on the top plate, brought out through a met4 tab and met5 above the
+unit, and the bottom plate's substrate capacitance loads the follower's gate
+instead: 6.96 fF a side. DRC also keeps met3 of other nets 1.34 um from a MIM
+(Magic), so the hold and ATEST lines pass the MIMs in met2.
+
+The ATEST transfer had been fitted by least squares on the whole macro's own
+sign-off corners, so the macro's peak_detector row there showed only the
+fit's residual. It is now taken from the drawn detector's own bench at tt,
+27 C, driven at 2 GHz through the tank's impedance with 0.5, 0.7 and 0.9 V
+peak (tank 0.4990, 0.6986 and 0.8982 V against ATEST 0.1427, 0.1945 and
+0.2499 V, ATEST read over 280 to 300 ns): amplitude = 3.721 V(ATEST) - 0.0295
+V, within 0.7% at those points. The detector's own row then reads 2.06% at ss
+and 2.66% at ff at the worst, and the macro's row at every corner judges the
+transfer independently. A 600 ns run at ss showed ATEST settling with a time
+constant of about 25 ns, so the detector's bench reads 280 to 300 ns.
+
+19. Bands on five drawn blocks
+==============================
+
+With the drawn buffer (10.0 fF a side on the tank) and detector (7.0 fF) in
+the macro, the bands bench at ff, 1.98 V read 1.8382 GHz at the bottom (125
+C) and 2.1605 GHz at the top (-40 C) with 8.91 MHz of overlap, against 1.8400
+and 2.1640 GHz in the CI run of commit 5d0d6bb (extracted core, the other
+blocks as schematics): the total margin fell from 24.0 to 22.3 MHz. Fixed MIMs of 6.7 and then 6.5 um a side (from 7 um) re-centred the
+bands to 1.8399 and 2.1632 GHz with 8.79 MHz of overlap (signoff sim of the
+bands bench at ff, commit e5dba43). The bottom margin is back at 10.1 MHz,
+but the top has 13.2 MHz against 14 MHz before. The 17 fF a side that the two
+drawn blocks add to the tank compresses the tuning range by about 0.7 MHz
+over the two edges, which a re-centring cannot restore, so the top edge keeps
+0.8 MHz less margin than before.
+
+The bleed resistor of the bias block (1000 um of res_high_po_0p35) is drawn
+as a snake of 46 legs. Magic extracts the snake longer than the sum of its
+legs, and an unrounded leg length made the generator draw a shorter snake
+(967.69 um from legs of 21.739 um), so the legs are 21.70 um, which extract
+as 999.9 um.

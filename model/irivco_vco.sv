@@ -54,7 +54,12 @@ module irivco_vco #(
 
     // headroom: largest differential peak amplitude
     parameter real A_MAX_V          = 1.082,
-    parameter real A_MAX_PER_V      = 0.0831
+    parameter real A_MAX_PER_V      = 0.0831,
+
+    // amplitude over the current-limited (4/pi) I Rp, fitted from settled
+    // transients at the VTUNE ends; the tail node's capacitance lets the
+    // pairs carry more than the DC tail current at the swing's peaks
+    parameter real K_AMPLITUDE      = 1.0
 ) (
     input  real        vtune,
     input  logic [1:0] band,
@@ -153,7 +158,7 @@ module irivco_vco #(
             g_tank = rs / (omega * L_H) ** 2 + branch_g / 2.0 + 1.0 / R_OTHER_OHM;
             rp     = 1.0 / g_tank;
 
-            amplitude = 4.0 / PI * i_tail * rp;
+            amplitude = K_AMPLITUDE * 4.0 / PI * i_tail * rp;
             if (amplitude > a_max) amplitude = a_max;
         end
 

@@ -170,4 +170,45 @@ test leeson-3 {a zero noise factor fails} -body {
     model::leeson 2e9 5 100 1.0 0 27 1e6
 } -returnCodes error -match glob -result {*positive*}
 
+# =============================================================================
+# Amplitude factor
+# =============================================================================
+
+set fit_output "band 0 frequency_hz 2.1e9
+fit band 0 vtune 0.300 amplitude_v 0.80000
+fit band 0 vtune 1.300 amplitude_v 1.00000
+fit band 1 vtune 0.300 amplitude_v 0.82000
+fit band 1 vtune 1.300 amplitude_v 1.01000
+fit band 2 vtune 0.300 amplitude_v 0.84000
+fit band 2 vtune 1.300 amplitude_v 1.02000
+fit band 3 vtune 0.300 amplitude_v 0.86000
+fit band 3 vtune 1.300 amplitude_v 1.03000"
+
+test fit-1 {fit points by band and VTUNE} -body {
+    set points [model::read_fit $fit_output]
+    list [dict size $points] [dict get $points "3 1.3"] [dict get $points "0 0.3"]
+} -result {8 1.03 0.8}
+
+test fit-2 {a missing fit point fails} -body {
+    model::read_fit [join [lrange [split $fit_output \n] 0 end-1] \n]
+} -returnCodes error -match glob -result {*7 fit points, not 8*}
+
+test fit-3 {a garbled fit line fails} -body {
+    model::read_fit [string map {"vtune 1.300 amplitude_v 1.03000" "vtune 1.300 amplitude 1.03000"} $fit_output]
+} -returnCodes error -match glob -result {*not a fit point*}
+
+test factor-1 {the mean ratio, transistors over model, in either order} -body {
+    set a [model::amplitude_factor {"0 0.3" 0.96 "3 1.3" 1.236} {"0 0.3" 0.8 "3 1.3" 1.03}]
+    set b [model::amplitude_factor {"3 1.3" 1.236 "0 0.3" 0.96} {"3 1.3" 1.03 "0 0.3" 0.8}]
+    list [near $a 1.2 1e-9] [near $b 1.2 1e-9]
+} -result {1 1}
+
+test factor-2 {a point the model lacks fails} -body {
+    model::amplitude_factor {"1 0.3" 0.9} {"0 0.3" 0.8}
+} -returnCodes error -match glob -result {*no fit point 1 0.3*}
+
+test factor-3 {a zero amplitude fails} -body {
+    model::amplitude_factor {"0 0.3" 0.0} {"0 0.3" 0.8}
+} -returnCodes error -match glob -result {*amplitudes 0.0 and 0.8*}
+
 cleanupTests

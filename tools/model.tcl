@@ -25,6 +25,9 @@ namespace eval model {
     variable supply_step 0.05
     variable temp_step   5.0
     variable tail_units  {32 34 36 38}
+    # bands and VTUNE points of the transients that fit the amplitude factor
+    variable fit_bands   {0 3}
+    variable fit_tunes   {0.3 1.3}
 }
 
 proc model::fail {message} {
@@ -229,11 +232,10 @@ end
 }]
 }
 
-# Transistor transient of the whole macro at mid-tune in each band, read
-# once the bias nodes settle (benches/settled_tank.sp)
-proc model::transient_deck {header netlist fixture settled} {
-    variable mid
-    return [subst -nocommands {* irivco model check: mid-tune transients
+# Transistor transients of the whole macro in the given bands at the given
+# VTUNE points, read once the bias nodes settle (benches/settled_tank.sp)
+proc model::transient_deck {header netlist fixture settled bands tunes name} {
+    return [subst -nocommands {* irivco model: settled transients
 .include $header
 .include $netlist
 .include $fixture
@@ -252,9 +254,9 @@ Ven     enx   0     {vdd}
 set core = xdut.xcore
 set tankp = xdut.tankp
 set tankn = xdut.tankn
-set bands = ( 0 1 2 3 )
-set tunes = ( $mid )
-set name = model_tran
+set bands = ( $bands )
+set tunes = ( $tunes )
+set name = $name
 .endc
 
 .include $settled
@@ -585,7 +587,50 @@ proc model::simulate {root folder parameters supply temp} {
     set channel [open $log r]
     set text [read $channel]
     close $channel
-    return [read_model $text]
+    return [list [read_model $text] [read_fit $text]]
+}
+
+# The model's amplitude at the fit points: a dict "band vtune" -> volts
+proc model::read_fit {text} {
+    variable fit_tunes
+    set result [dict create]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] ne "fit"} {
+            continue
+        }
+        if {[llength $words] != 7 || [lindex $words 1] ne "band" || [lindex $words 3] ne "vtune"
+                || [lindex $words 5] ne "amplitude_v"} {
+            fail "model line \"$line\" is not a fit point"
+        }
+        set band [lindex $words 2]
+        set vtune [format %.1f [number [lindex $words 4] "a fit point's VTUNE"]]
+        dict set result "$band $vtune" [number [lindex $words 6] "a fit point's amplitude"]
+    }
+    if {[dict size $result] != 4 * [llength $fit_tunes]} {
+        fail "the model's bench gave [dict size $result] fit points, not [expr {4 * [llength $fit_tunes]}]"
+    }
+    return $result
+}
+
+# Ratio of the transistors' amplitude to the model's at the fit points, the
+# mean over them. Both are dicts "band vtune" -> volts.
+proc model::amplitude_factor {transistors model} {
+    if {![dict size $transistors]} {
+        fail "no transistor amplitudes to fit"
+    }
+    set sum 0.0
+    dict for {point measured} $transistors {
+        if {![dict exists $model $point]} {
+            fail "the model has no fit point $point"
+        }
+        set predicted [dict get $model $point]
+        if {$predicted <= 0 || $measured <= 0} {
+            fail "fit point $point has amplitudes $measured and $predicted V"
+        }
+        set sum [expr {$sum + $measured / $predicted}]
+    }
+    return [expr {$sum / [dict size $transistors]}]
 }
 
 proc model::read_model {text} {
@@ -703,6 +748,35 @@ proc model::main {} {
     write_text $deck [characterise_deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $copy $supply $temp]
     set data [parse [spice $deck [file join $folder model_characterise.log]]]
     set parameters [fit $data $supply $temp]
+
+    # amplitude factor from settled transients at the VTUNE ends
+    variable fit_bands
+    variable fit_tunes
+    variable mid
+    set fixture [file join $root benches macro_fixture.sp]
+    set settled [file join $root benches settled_tank.sp]
+    set deck [file join $folder model_fit.sp]
+    write_text $deck [transient_deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $fixture $settled \
+                          $fit_bands $fit_tunes model_fit]
+    spice $deck [file join $folder model_fit.log]
+    set swings_fit [dict create]
+    foreach band $fit_bands {
+        foreach vtune $fit_tunes {
+            set path [file join $folder [format "model_fit_b%d_vt%s.txt" $band $vtune]]
+            if {![file isfile $path]} {
+                fail "the fit deck wrote no [file tail $path]"
+            }
+            dict set swings_fit "$band [format %.1f $vtune]" [waveform::amplitude [figures::tank $path]]
+        }
+    }
+    dict set parameters K_AMPLITUDE 1.0
+    set predicted [lindex [simulate $root $folder $parameters $supply $temp] 1]
+    set factor [amplitude_factor $swings_fit [dict filter $predicted script {point value} {
+        expr {[lindex $point 0] in $fit_bands}
+    }]]
+    dict set parameters K_AMPLITUDE $factor
+    puts [format "amplitude factor %.4f from %s" $factor $swings_fit]
+
     set channel [open [file join $folder model_parameters.txt] w]
     dict for {name value} $parameters {
         puts $channel [format "%-16s %.6e" $name $value]
@@ -710,15 +784,13 @@ proc model::main {} {
     close $channel
 
     # model
-    set model [simulate $root $folder $parameters $supply $temp]
+    set model [lindex [simulate $root $folder $parameters $supply $temp] 0]
 
-    # transistors
+    # transistors at mid-tune, which no fit uses
     set deck [file join $folder model_transient.sp]
-    write_text $deck [transient_deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
-                          [file join $root benches macro_fixture.sp] \
-                          [file join $root benches settled_tank.sp]]
+    write_text $deck [transient_deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $fixture $settled \
+                          {0 1 2 3} $mid model_tran]
     spice $deck [file join $folder model_transient.log]
-    variable mid
     set transistors [dict create]
     set frequencies [dict create]
     set swings [dict create]
