@@ -8,10 +8,12 @@ MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_CONFIG := signoff/irivco_core.toml
 CORE_GDS    := build/layout/vco_core.gds
 CORE_FOLDED := build/extracted/vco_core_folded.spice
+BLOCKS      := vco_bias vco_buffer peak_detector prescaler
+BLOCK_GDS   := $(patsubst %,build/layout/%.gds,$(BLOCKS))
 
 .PHONY: layout layout-image
 
-layout: $(CORE_GDS) $(CORE_FOLDED)
+layout: $(CORE_GDS) $(CORE_FOLDED) $(BLOCK_GDS)
 
 # Magic reports a script error and still exits 0, so the GDS is removed
 # first and must exist afterwards.
@@ -40,6 +42,9 @@ $(CORE_FOLDED): $(CORE_GDS) tools/fold_fingers.tcl $(CORE_CONFIG) spice/vco_core
 	$(SIGNOFF) extract -D folded= $(CORE_CONFIG) vco_core
 	$(TCLSH) tools/fold_fingers.tcl build/extracted/vco_core.spice $@
 
-# doc/vco_core_layout.png, committed, is made here from the built GDS
-layout-image: $(CORE_GDS)
-	$(KLAYOUT) -zz -r layout/picture.py -rd gds=$(CORE_GDS) -rd png=doc/vco_core_layout.png
+# doc/NAME_layout.png, committed, are made here from the built GDS
+layout-image: $(CORE_GDS) $(BLOCK_GDS)
+	for cell in vco_core $(BLOCKS); do \
+	    $(KLAYOUT) -zz -r layout/picture.py -rd gds=build/layout/$$cell.gds \
+	        -rd png=doc/$${cell}_layout.png || exit 1; \
+	done

@@ -1,5 +1,5 @@
 # =============================================================================
-# picture.py   PNG of the core layout, for KLayout in batch
+# picture.py   PNG of a block layout, for KLayout in batch
 # =============================================================================
 #
 # klayout -zz -r layout/picture.py -rd gds=GDS -rd png=PNG
