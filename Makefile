@@ -58,9 +58,13 @@ signoff: packages rtl layout
 	$(SIGNOFF) run $(CONFIG)
 
 # each block's bench at the crossings of process, passives and supply,
-# outside CI, three simulations at once
+# outside CI, three simulations at once; CROSSING_BENCHES="bands amplitude"
+# runs only those
+CROSSING_BENCHES ?=
+
 crossings: packages rtl layout
-	$(TCLSH) tools/crossings.tcl -signoff $(SIGNOFF)
+	$(TCLSH) tools/crossings.tcl -signoff $(SIGNOFF) \
+	    $(if $(CROSSING_BENCHES),-benches "$(CROSSING_BENCHES)")
 
 # =============================================================================
 # Counter benches in Icarus

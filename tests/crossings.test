@@ -46,6 +46,18 @@ test jobs-2 {bands of tt, ss and ff run before the other blocks} -body {
         [dict get [lindex $jobs 24] bench] [dict get [lindex $jobs end] bench]
 } -result {bands bands amplitude amplitude}
 
+test select-1 {only the named benches, every crossing of each} -body {
+    set counts {}
+    foreach job [crossings::select [crossings::jobs {tt ss ff}] {amplitude bands}] {
+        dict incr counts [dict get $job bench]
+    }
+    lsort -stride 2 $counts
+} -result {amplitude 24 bands 24}
+
+test select-2 {a bench that no crossing runs fails} -body {
+    crossings::select [crossings::jobs {tt ss ff}] {bands nosuch}
+} -returnCodes error -match glob -result {*"nosuch"*}
+
 test label-1 {temperatures in the corner names' style} -body {
     list [crossings::label [crossings::job bands ss low 1.98 -40]] \
         [crossings::label [crossings::job pushing tt high 1.62 27]] \

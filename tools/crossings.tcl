@@ -4,6 +4,7 @@
 #
 # Usage: tclsh tools/crossings.tcl ?-processes "tt ss ff"? ?-workers 3?
 #                                  ?-folder build/crossings? ?-signoff signoff?
+#                                  ?-benches "bands amplitude"?
 #
 # The verdicts in build/crossings/crossings.md are those that signoff sim
 # prints for the rows. A run that prints no figure is a failure, and any
@@ -116,6 +117,17 @@ proc crossings::jobs {processes} {
         lappend jobs {*}[sweep amplitude ff]
     }
     return $jobs
+}
+
+# The jobs of the named benches only; a name that no job has fails
+proc crossings::select {jobs benches} {
+    set known [lsort -unique [lmap job $jobs {dict get $job bench}]]
+    foreach bench $benches {
+        if {$bench ni $known} {
+            error "crossings: no crossing runs the bench \"$bench\""
+        }
+    }
+    return [lmap job $jobs {expr {[dict get $job bench] in $benches ? $job : [continue]}}]
 }
 
 proc crossings::label {job} {
@@ -508,10 +520,10 @@ proc crossings::pool {jobs workers signoff config runs} {
 
 proc crossings::arguments {arguments} {
     variable folder
-    set options [dict create processes {tt ss ff} workers 3 signoff signoff folder $folder]
+    set options [dict create processes {tt ss ff} workers 3 signoff signoff folder $folder benches {}]
     while {[llength $arguments]} {
         set arguments [lassign $arguments option]
-        if {$option ni {-processes -workers -folder -signoff}} {
+        if {$option ni {-processes -workers -folder -signoff -benches}} {
             error "crossings: unknown option \"$option\""
         }
         if {![llength $arguments]} {
@@ -536,6 +548,9 @@ proc crossings::main {arguments} {
 
     set corners [corners [dict get $options processes]]
     set jobs [jobs [dict get $options processes]]
+    if {[llength [dict get $options benches]]} {
+        set jobs [select $jobs [dict get $options benches]]
+    }
     set rows [rows $include]
     set twins [twins $rows]
     set rows [dict merge $rows $twins]
