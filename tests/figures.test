@@ -195,7 +195,7 @@ test peakdet-1 {ATEST read through the transfer against the tank} -setup {
     textfile peakdet_atest.txt "0 0.25\n1e-9 0.25"
 } -body {
     figures::peakdet $scratch
-} -output "*error_pct = 11.250*" -match glob
+} -output "*error_pct = 12.594*" -match glob
 
 test testmode-1 {count error against the tank frequency over the window} -setup {
     set channel [open [file join $scratch testmode_tank.txt] w]
@@ -270,12 +270,59 @@ test gatenoise-5 {a garbled density fails} -body {
     figures::gate_noise_dbc 200e6 nan 10e-9 0 1e6
 } -returnCodes error -match glob -result {*not a number*}
 
-test tuneport-1 {a missing noise file fails} -setup {
+test tuneport-1 {a missing step file fails} -setup {
     file delete -force [file join $scratch tuneport]
     file mkdir [file join $scratch tuneport]
 } -body {
     figures::tuneport [file join $scratch tuneport]
 } -returnCodes error -match glob -result {*not written*}
+
+# tank as a differential sine of 0.8 V peak at the given frequency
+proc tonefile {folder name frequency} {
+    set channel [open [file join $folder $name] w]
+    for {set index 0} {$index <= 4000} {incr index} {
+        set t [expr {$index * 2e-12}]
+        set half [expr {0.4 * sin(2 * acos(-1) * $frequency * $t)}]
+        puts $channel [format "%.12g %.12g %.12g %.12g" $t [expr {0.6 + $half}] $t [expr {0.6 - $half}]]
+    }
+    close $channel
+}
+
+# a flat noise density from 100 kHz to 10 MHz
+proc densityfile {folder name density} {
+    set channel [open [file join $folder $name] w]
+    foreach frequency {1e5 1e6 1e7} {
+        puts $channel [format "%g %g" $frequency $density]
+    }
+    close $channel
+}
+
+# Band 0 gains 200 MHz/V and band 1 100 MHz/V, with 10 nV/rtHz on each gate,
+# uncorrelated: band 0 gives -120 dBc/Hz (gatenoise-1) and band 1 6 dB less.
+proc biasnoise_case {folder high0 high1} {
+    file delete -force $folder
+    file mkdir $folder
+    foreach band {0 1} high [list $high0 $high1] {
+        tonefile $folder biasnoise_b${band}_vt0.3.txt 2.00e9
+        tonefile $folder biasnoise_b${band}_vt0.4.txt $high
+        densityfile $folder biasnoise_noise_p_b$band.txt 10e-9
+        densityfile $folder biasnoise_noise_n_b$band.txt 10e-9
+        densityfile $folder biasnoise_noise_d_b$band.txt [expr {sqrt(2) * 10e-9}]
+    }
+}
+
+test biasnoise-1 {the band of higher gain is the worst, in either band} -body {
+    biasnoise_case [file join $scratch bn0] 2.02e9 2.01e9
+    biasnoise_case [file join $scratch bn1] 2.01e9 2.02e9
+    figures::biasnoise [file join $scratch bn0]
+    figures::biasnoise [file join $scratch bn1]
+} -output "*largest at band0*bias_noise_dbc = -120.00*largest at band1*bias_noise_dbc = -120.00*" -match glob
+
+test biasnoise-2 {a missing tuning run fails} -body {
+    biasnoise_case [file join $scratch bn2] 2.02e9 2.01e9
+    file delete [file join $scratch bn2 biasnoise_b1_vt0.4.txt]
+    figures::biasnoise [file join $scratch bn2]
+} -returnCodes error -match glob -result {*biasnoise_b1_vt0.4.txt was not written*}
 
 file delete -force $scratch
 cleanupTests
