@@ -233,3 +233,48 @@ rows and runs that now cover them.
 |       |                                     |        |                                             | with three attempts (design note 13).          |
 +-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
 
+
+5. Cases of the review of the third landing and of the drawn-macro plan
+=======================================================================
+
+The table lists the cases of the review of the model, logic and datasheet
+landing (R4) and the case of the review of the drawn-macro plan that concerns
+the drawn blocks (R5-3). The cases R5-1, R5-2, R5-4 and R5-5 concern the
+macro's assembly with the spiral and its calibration modes, which are not
+built yet, so no test covers them so far.
+
++-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
+| ID    | Failing case                        | Sev.   | Fix                                         | Test or run                                    |
++=======+=====================================+========+=============================================+================================================+
+| R4-1  | The amplitude, core and model       | high   | The slow nodes (varactor gates and their    | Rows amplitude and core_amplitude, model bench |
+|       | benches read the tank 6 to 16 ns    |        | bias, pfet pair gates, bank plates, VTUNE)  | transients; four 300 ns runs at ss against the |
+|       | after the kick while the bias nodes |        | start from presets against their shift      | preset readings, within 0.17% (design note     |
+|       | move it for hundreds of ns.         |        | under the swing, and the tank is read 30 to | 16).                                           |
+|       |                                     |        | 40 ns after the kick                        |                                                |
+|       |                                     |        | (benches/settled_tank.sp).                  |                                                |
++-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
+| R4-2  | The model's amplitude is never      | medium | The model bench compares it in every band   | Row model_amplitude (model bench) at every     |
+|       | compared with the transistors (18%  |        | at VTUNE 0.8 V with a settled transient. A  | corner, at most 10%.                           |
+|       | low at ss, -40 C).                  |        | factor over (4/pi) I Rp, fitted from        |                                                |
+|       |                                     |        | settled transients at VTUNE 0.3 and 1.3 V   |                                                |
+|       |                                     |        | in bands 0 and 3, carries what the .ac      |                                                |
+|       |                                     |        | cannot part from the pairs.                 |                                                |
++-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
+| R4-3  | Two estimates of the varactor-bias  | medium | One method in the biasnoise bench and the   | Row bias_noise in bands 0 and 1, and the model |
+|       | noise disagree by 5 dB, and the row |        | model: gate noise by .noise at VTUNE 0.35   | bench's bias term. The row misses (-111.8      |
+|       | reads band 1 only.                  |        | V, gain between 0.3 and 0.4 V, where the    | dBc/Hz at ss, -40 C, band 0) and is out of     |
+|       |                                     |        | tuning is steepest, bands 0 and 1.          | reach with three recorded attempts (design     |
+|       |                                     |        |                                             | note 20).                                      |
++-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
+| R4-4  | Design note 6 says the              | low    | Note corrected to what was done.            | Reading of design note 6.                      |
+|       | operating-point item stays pending. |        |                                             |                                                |
++-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
+| R4-5  | The ATEST transfer is fitted on the | medium | Transfer from the drawn detector's own      | Rows peak_detector_alone (the detector's own   |
+|       | macro's own sign-off corners.       |        | bench at tt with 0.5, 0.7 and 0.9 V sines:  | configuration) and peak_detector (the macro)   |
+|       |                                     |        | 3.721 V(ATEST) - 0.0295 V (design note 18). | at every corner.                               |
++-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
+| R5-3  | The tail's sources sit 7 to 8 mV    | high   | Mirror diode drawn in the tail array's      | Extraction with resistance outside CI: the     |
+|       | under the pin that feeds the mirror |        | centre slots on the tail's row buses; met4  | diode's sources within 0.05 mV of the tail's,  |
+|       | diode.                              |        | plate and wide met3 and met4 legs for the   | the tail's metal within 0.5 mV (design note    |
+|       |                                     |        | supply.                                     | 15); rows amplitude and core_amplitude.        |
++-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
