@@ -70,7 +70,7 @@ foreach band $bands
     alter vb0 dc = $b0
     alter vb1 dc = $b1
     alter vtune dc = $vt
-    tran 2p 6n 0 2p
+    tran 5p 6n 0 5p
     set measured = 1
     foreach node $slow
       let mean = 1e30
@@ -95,7 +95,7 @@ foreach band $bands
     alter vb0 dc = $b0
     alter vb1 dc = $b1
     alter vtune dc = $vt
-    tran 2p 40n 30n 2p
+    tran 5p 40n 30n 5p
     if $measured = 1
       wrdata {$name}_b{$band}_vt{$vt}.txt v($tankp) v($tankn)
     else

@@ -38,7 +38,7 @@ destroy all
 * -----------------------------------------------------------------------------
 
 save xdut.tankp xdut.tankn
-tran 4p 750n 230n 4p
+tran 5p 750n 230n 5p
 wrdata tuneport_step.txt v(xdut.tankp) v(xdut.tankn)
 destroy all
 .endc
