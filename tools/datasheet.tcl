@@ -169,8 +169,13 @@ proc datasheet::source {figure} {
         logic.*     { return "RTL, Icarus" }
         flow.*      { return "routed counter, OpenSTA" }
         core.*      { return "extracted core alone" }
-        prescaler.* { return "schematic, buffer and prescaler" }
-        default     { return "extracted core" }
+        bias.*      { return "extracted bias block alone" }
+        buffer.*    { return "extracted buffer alone" }
+        detect.*    { return "extracted detector alone" }
+        divide.*    { return "extracted prescaler alone" }
+        tankload.*  { return "extraction of the block" }
+        prescaler.* { return "extracted buffer and prescaler" }
+        default     { return "extracted blocks" }
     }
 }
 
