@@ -3,9 +3,11 @@
 * =============================================================================
 *
 * Included by the decks rather than listed as a cell, so that a drawn child
-* is simulated as drawn. Wire loads are estimates for a 300 x 300 um core
-* with the spiral beside it. They are ideal capacitors on purpose, since they
-* stand for routing and must stay out of any block that is drawn.
+* is simulated as drawn. Every block but the spiral is drawn, so the wire
+* loads below are estimates of the wiring between the blocks only, for a
+* floor plan with the spiral beside the core. They are ideal capacitors on
+* purpose, since they stand for that routing and must stay out of every
+* drawn block.
 
 .subckt irivco_analog vdd vss iref en vtune b0 b1 tm outp outn atest pclk
 
@@ -29,8 +31,9 @@ Xdiv    psin tm pclk vdd vss prescaler
 * Wire loads
 * -----------------------------------------------------------------------------
 
-* 150 um of top-metal feed from the core's edge to the spiral, a side; the
-* wiring inside the drawn core comes with its extracted view
+* 150 um of top-metal feed from the core's edge to the spiral, a side, with
+* the buffer's and the detector's taps on it; the wiring inside each drawn
+* block comes with its extracted view
 Cwtp    tankp vss 24f
 Cwtn    tankn vss 24f
 * buffer taps and outputs to the macro edge
