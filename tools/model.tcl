@@ -25,9 +25,12 @@ namespace eval model {
     variable supply_step 0.05
     variable temp_step   5.0
     variable tail_units  {32 34 36 38}
-    # bands and VTUNE points of the transients that fit the amplitude factor
+    # Bands and VTUNE points of the transients that fit the amplitude factor
+    # (the VTUNE ends) and scale the model's gain where the tuning is
+    # steepest (0.3 to 0.4 V)
     variable fit_bands   {0 3}
     variable fit_tunes   {0.3 1.3}
+    variable steep_tunes {0.3 0.4}
 }
 
 proc model::fail {message} {
@@ -749,33 +752,49 @@ proc model::main {} {
     set data [parse [spice $deck [file join $folder model_characterise.log]]]
     set parameters [fit $data $supply $temp]
 
-    # amplitude factor from settled transients at the VTUNE ends
+    # amplitude factor and gain scale from settled transients
     variable fit_bands
     variable fit_tunes
+    variable steep_tunes
     variable mid
     set fixture [file join $root benches macro_fixture.sp]
     set settled [file join $root benches settled_tank.sp]
     set deck [file join $folder model_fit.sp]
     write_text $deck [transient_deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $fixture $settled \
-                          $fit_bands $fit_tunes model_fit]
+                          $fit_bands [lsort -real -unique [concat $fit_tunes $steep_tunes]] model_fit]
     spice $deck [file join $folder model_fit.log]
     set swings_fit [dict create]
+    set steep [dict create]
     foreach band $fit_bands {
-        foreach vtune $fit_tunes {
+        set tones {}
+        foreach vtune [lsort -real -unique [concat $fit_tunes $steep_tunes]] {
             set path [file join $folder [format "model_fit_b%d_vt%s.txt" $band $vtune]]
             if {![file isfile $path]} {
                 fail "the fit deck wrote no [file tail $path]"
             }
-            dict set swings_fit "$band [format %.1f $vtune]" [waveform::amplitude [figures::tank $path]]
+            set signal [figures::tank $path]
+            if {$vtune in $fit_tunes} {
+                dict set swings_fit "$band [format %.1f $vtune]" [waveform::amplitude $signal]
+            }
+            if {$vtune in $steep_tunes} {
+                lappend tones [waveform::frequency $signal]
+            }
         }
+        dict set steep $band [expr {([lindex $tones end] - [lindex $tones 0]) \
+                                    / ([lindex $steep_tunes end] - [lindex $steep_tunes 0])}]
     }
     dict set parameters K_AMPLITUDE 1.0
-    set predicted [lindex [simulate $root $folder $parameters $supply $temp] 1]
-    set factor [amplitude_factor $swings_fit [dict filter $predicted script {point value} {
+    lassign [simulate $root $folder $parameters $supply $temp] unscaled predicted
+    set amplitude_scale [amplitude_factor $swings_fit [dict filter $predicted script {point value} {
         expr {[lindex $point 0] in $fit_bands}
     }]]
-    dict set parameters K_AMPLITUDE $factor
-    puts [format "amplitude factor %.4f from %s" $factor $swings_fit]
+    set ratios [lmap band $fit_bands {
+        expr {[dict get $steep $band] / [dict get $unscaled $band gain_hz_per_v]}
+    }]
+    set gain_scale [expr {[tcl::mathop::+ {*}$ratios] / [llength $ratios]}]
+    puts [format "steepest gain of the transistors over the model's: %s, scale %.4f" $ratios $gain_scale]
+    dict set parameters K_AMPLITUDE $amplitude_scale
+    puts [format "amplitude factor %.4f from %s" $amplitude_scale $swings_fit]
 
     set channel [open [file join $folder model_parameters.txt] w]
     dict for {name value} $parameters {
@@ -816,14 +835,15 @@ proc model::main {} {
         set factor [expr {$tank**2 * $rp / (4.0 * $boltzmann * ($temp + 273.15))}]
         set tank_dbc [leeson [dict get $values pclk_hz] [dict get $values q] $rp \
                           [dict get $values amplitude_v] $factor $temp $offset]
-        set bias_dbc [figures::gate_noise_dbc [dict get $values gain_hz_per_v] \
-                          $positive $negative $difference $offset]
+        set gain [expr {$gain_scale * [dict get $values gain_hz_per_v]}]
+        set bias_dbc [figures::gate_noise_dbc $gain $positive $negative $difference $offset]
         set total [expr {10.0 * log10(10**($tank_dbc / 10.0) + 10**($bias_dbc / 10.0))}]
-        puts [format "band %d: model %.5f GHz, transistors %.5f GHz, amplitude %.3f V against %.3f V, Q %.2f, noise factor %.2f, tank %.1f and bias %.1f dBc/Hz (estimate)" \
+        puts [format "band %d: model %.5f GHz, transistors %.5f GHz, amplitude %.3f V against %.3f V, Q %.2f, noise factor %.2f, steepest gain %.0f MHz/V (model %.0f, scaled), tank %.1f and bias %.1f dBc/Hz (estimate)" \
                   $band [expr {[dict get $values pclk_hz] / 1e9}] \
                   [expr {[dict get $transistors $band] / 1e9}] \
                   [dict get $values amplitude_v] [dict get $swings $band] \
-                  [dict get $values q] $factor $tank_dbc $bias_dbc]
+                  [dict get $values q] $factor [expr {$gain / 1e6}] \
+                  [expr {[dict get $values gain_hz_per_v] / 1e6}] $tank_dbc $bias_dbc]
         if {$worst eq {} || $total > $worst} {
             set worst $total
         }
