@@ -602,3 +602,77 @@ as a snake of 46 legs. Magic extracts the snake longer than the sum of its
 legs, and an unrounded leg length made the generator draw a shorter snake
 (967.69 um from legs of 21.739 um), so the legs are 21.70 um, which extract
 as 999.9 um.
+
+20. Varactor bias noise where the tuning is steepest
+====================================================
+
+The bias_noise row took the gate nodes' noise at VTUNE 0.8 V in band 1 and
+multiplied it by the gain of a 0.1 V step from 0.8 V, while the model took its
+own gain at mid-tune, and the two differed by 5 dB in band 0 at ss, -40 C.
+Both now use one method (benches/biasnoise.sp and the model bench): the
+noise of each varactor gate and of their difference by .noise at VTUNE 0.35 V,
+times the gain between 0.3 and 0.4 V, where the tuning is steepest at every
+corner (the datasheet's Kvco table), in bands 0 and 1. The row then reads
+-111.8 dBc/Hz at ss, 1.62 V, -40 C in band 0 (gain 653 MHz/V, 6.14 nV/rtHz on
+each gate, 5.20 nV/rtHz in their difference) and -113.96 dBc/Hz at 125 C
+(signoff sim of the biasnoise bench, commit c25c36c, extracted core), against
+its limit of -120 dBc/Hz. The gain there is four times the 165 MHz/V of the
+former reading point, which is 12 dB.
+
+Analysis. A .noise of one gate at 1 MHz with every device's share (schematic,
+ss, -40 C, band 0, VTUNE 0.35 V) gives 6.2 nV/rtHz, of which the gate's own
+1 kOhm feed resistor gives about a quarter of the power, the bias divider
+about a quarter, and the mirror diode, the replica's tail unit and its lvt
+diode, whose noise reaches the divider through vrep, most of the rest. The
+common part of the two gates, which moves both varactors together, is about
+5.6 nV/rtHz. At 1 MHz the gate nodes (some 25 pF each) do not yet filter the
+bias, whose impedance is near 1.7 kOhm, and lowering it by 8 dB would take a
+bias impedance or a decoupling some six times larger in capacitance than the
+varactors themselves, or feed resistors so small that they load the tank
+(each 1 kOhm is already some 6.6 kOhm across one side of the tank).
+
+Three attempts were run on the schematic at ss, -40 C (signoff sim of the
+biasnoise bench on copies of the schematics, outside CI), whose baseline
+reads -109.37 dBc/Hz there:
+
+1. Four times the decoupling MIM on the bias node: -109.43 dBc/Hz.
+2. The feed resistors of the varactor gates halved to 500 Ohm: -109.44 dBc/Hz.
+3. The bias divider at half its impedance: -104.22 dBc/Hz, because the
+   divider then pulls the replica and the bias moves toward the steep part
+   of the C-V, where the gain rises.
+
+The row stays in signoff/pending as out of reach with its best figure,
+-111.8 dBc/Hz. The specification's own phase-noise row is a stretch row and
+is met by the model's Leeson estimate with this bias term included. A
+varactor on the tank, without the bias network, would remove the term, but
+design note 1 records why the AC coupling was kept.
+
+21. Model amplitude against the transistors
+===========================================
+
+The model's amplitude, (4/pi) I Rp limited by the tail node's headroom, had
+never been compared with the transistors. Against settled transients at VTUNE
+0.8 V (the model bench, commit 3636eb6) it read 15.4% low at ss, 1.62 V,
+-40 C (0.856 to 0.906 V against 1.011 to 1.040 V), and the Leeson estimate of
+the phase-noise row used it.
+
+Cause. The fitted tail current and tank loss are small-signal figures of the
+operating point. Under the swing the tail node's capacitance lets the pairs
+carry more than the DC tail current at the swing's peaks, and the varactor
+loss averages differently, so the current-limited formula reads low at ss,
+-40 C and close at ff, 125 C. The .ac cannot part either effect from the
+pairs' negative conductance.
+
+Fix. The model carries a factor over (4/pi) I Rp, K_AMPLITUDE, fitted at each
+corner as the mean ratio of settled transistor transients to the model at
+VTUNE 0.3 and 1.3 V in bands 0 and 3, four points that the comparison at 0.8
+V does not use. The row model_amplitude (at most 10%) then reads 3.42% at tt,
+9.11% at ss and 4.94% at ff (factors 1.047 at tt and 1.079 at ss; model
+bench runs by signoff sim outside CI on commit bd3e8cf, extracted blocks). A
+factor fitted at 0.3 and 0.4 V instead read 8.7% high at tt, because the
+amplitude's VTUNE dependence is not the model's, so the ends of the window
+were kept. The same transients at VTUNE 0.3 and 0.4 V scale the model's
+gain where the tuning is steepest (the model's C-V is some 2.1 times too
+flat there at ss, -40 C and 1.14 times at tt), so the model's bias-noise term
+uses the transistors' gain, as the biasnoise bench does. Its phase-noise
+estimate then reads -111.35 dBc/Hz at ss, -40 C, within the stretch row.
