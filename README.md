@@ -100,18 +100,24 @@ every one, and the one miss there, the amplitude at ff with high passives at
 13).
 
 The datasheet's curves below come from `make plots` (the sweep and start-up
-benches on the extracted core), and each names its run.
+benches on the extracted core, with the other blocks as schematics), and each
+names its run. They were not drawn again on the five drawn blocks.
 
 ![tuning](doc/plot_tuning.png)
 
 ![start-up](doc/plot_startup.png)
 
-The drawn core is shown below, as `make layout-image` draws it from
-build/layout/vco_core.gds (the drawing is unchanged since commit 5ec7e25, and
-the picture was made at 77c375f). It measures 265.7 x 191.8 um, and the tank
-leaves on met5 at the top edge toward the spiral.
+The drawn blocks are shown below, as `make layout-image` draws them from
+build/layout/NAME.gds: the core (265.7 x 191.8 um, the tank leaving on met5 at
+the top edge toward the spiral), the bias block, the buffer, the peak detector
+and the prescaler.
 
 ![vco_core layout](doc/vco_core_layout.png)
+
+![vco_bias layout](doc/vco_bias_layout.png)
+![vco_buffer layout](doc/vco_buffer_layout.png)
+![peak_detector layout](doc/peak_detector_layout.png)
+![prescaler layout](doc/prescaler_layout.png)
 
 Every row not met is listed in signoff/pending with its reason and best
 figure. The design failures met so far are in doc/design_notes.rst, and the
@@ -123,19 +129,19 @@ Two commands set up a fresh Debian machine that already carries the EDA tools
 listed below. The first installs make, and the second installs the Debian
 packages that the project's scripts use (tcl, tcllib, patch, util-linux and
 gnuplot-nox), builds the counter for co-simulation and draws and extracts the
-core:
+analog blocks:
 
 ```
 apt-get update && apt-get install -y make
 make setup
 ```
 
-`make layout` draws the core in Magic (layout/vco_core.tcl, into
-build/layout/vco_core.gds), extracts it with `signoff extract` and folds
+`make layout` draws every analog block in Magic (layout/NAME.tcl, into
+build/layout/NAME.gds), extracts the core with `signoff extract` and folds
 Magic's one device a gate stripe back into nf instances
-(build/extracted/vco_core_folded.spice), the core's extracted view in both
-configurations. `make layout-image` redraws doc/vco_core_layout.png from the
-built GDS.
+(build/extracted/vco_core_folded.spice), the core's extracted view in the
+configurations that simulate it. signoff extracts the other blocks itself.
+`make layout-image` redraws doc/NAME_layout.png from the built GDS.
 
 `make` installs what is missing in the same way, builds the counter and the
 core's extracted view, and runs the typical whole-circuit benches (test mode
@@ -167,7 +173,7 @@ The project needs these tools on the machine:
 | `tclsh tools/fold_fingers.tcl IN OUT ?-wmax 1000?` | merges the parallel fingers of a flat Magic netlist into nf instances, keeping every capacitor; groups wider than -wmax um are split, since the kit's models are binned on total width |
 | `tclsh tools/figures.tcl BENCH FOLDER` | the figures of a bench, run by signoff after each deck |
 | `signoff sim signoff/irivco.toml sweep --corner NAME --at temp=T` | VTUNE in 0.1 V steps in every band (the design review's fine sweep, run outside CI; no row reads it) |
-| `make crossings` | each block's shortest bench at tt, ss and ff with res and cap high and low at 1.62 and 1.98 V, outside CI, three simulations at once; figures and rows' verdicts in build/crossings/crossings.md |
+| `make crossings` | each block's shortest bench at tt, ss and ff with res and cap high and low at 1.62 and 1.98 V, outside CI, three simulations at once; figures and rows' verdicts in build/crossings/crossings.md. `CROSSING_BENCHES="bands amplitude"` runs only those benches |
 | `make logic` | the counter's self-checking bench on the real-number model and its reset test, in Icarus (tools/logic_bench.tcl); prints failures and unknown_outputs |
 | `tclsh tools/crossings.tcl -processes "sf fs" -folder DIR` | the same for sf and fs, in DIR |
 | `make flow` | the stock ORFS flow of freq_counter on sky130hd at 150 MHz, into build/flow in about two minutes. It prints the worst setup and hold slack of the routed design over the slow and fast Liberty with a 5% derate, and its routing and antenna violations |
