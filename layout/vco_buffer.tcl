@@ -18,11 +18,11 @@ set size(n1)  {w 1.5  l 0.15}
 set size(p1)  {w 3    l 0.35}
 set size(e1)  {w 3.6  l 0.18}
 set size(e2)  {w 0.5  l 0.15}
-set size(n2)  {w 1.5  l 0.15}
-set size(p2)  {w 4    l 0.35}
+set size(n2)  {w 1.3  l 0.15}
+set size(p2)  {w 3.4  l 0.35}
 set size(n3)  {w 1.5  l 0.15}
 set size(p3)  {w 3    l 0.35}
-set size(n4)  {w 2    l 0.15}
+set size(n4)  {w 2.3  l 0.15}
 set size(p4)  {w 4    l 0.15}
 set size(t1)  {w 0.84 l 0.15}
 set size(t2)  {w 0.84 l 0.15}

@@ -19,11 +19,11 @@ Xe1p   sp    en     vss   vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.18 nf=1 ad=1
 Xe2p   bp    en     vdd   vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Drivers
-Xn2p   cp    bp     vss   vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ 1 um before layout, too slow with drawn bp and cp wiring at ss
-Xp2p   cp    bp     vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ 2 um before layout, trip point kept near the input stage's bias
+Xn2p   cp    bp     vss   vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18   $ 1.3 um with p2 puts the trip point between the duty errors of ss hot and cold
+Xp2p   cp    bp     vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.35 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38   $ 3.4 um, the 4 um of the first layout only loaded bp and cp
 Xn3p   dp    cp     vss   vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xp3p   dp    cp     vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xn4p   outp  dp     vss   vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16              $ 50 fF at 2.4 GHz, ss, 1.62 V
+Xn4p   outp  dp     vss   vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 nf=2 ad=0.667 as=1.334 pd=5.18 ps=10.36         $ 4.6 um so that the low level reaches the rail at ss, 125 C, 2.2 GHz, 65 fF
 Xp4p   outp  dp     vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * Test-mode tap
@@ -47,11 +47,11 @@ Xe1n   sn    en     vss   vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.18 nf=1 ad=1
 Xe2n   bn    en     vdd   vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Drivers
-Xn2n   cn    bn     vss   vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xp2n   cn    bn     vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xn2n   cn    bn     vss   vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+Xp2n   cn    bn     vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.35 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
 Xn3n   dn    cn     vss   vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xp3n   dn    cn     vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xn4n   outn  dn     vss   vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+Xn4n   outn  dn     vss   vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 nf=2 ad=0.667 as=1.334 pd=5.18 ps=10.36
 Xp4n   outn  dn     vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * Dummy tap, so cn carries the same load as cp
