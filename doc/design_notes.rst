@@ -556,8 +556,28 @@ and 4.6 fF, but even a third of those parasitics left the case failing.
 Fix. The second stage was widened (nfet 1.5 um, pfet 4 um at L 0.35) with its
 trip point near the input stage's bias, which shortened its output's low
 phase, so the tap's regular-Vt pull-up was doubled to 1.68 um to keep psin at
-full swing. The drawn buffer then swings 0.973 of VDD at the least (ss), and
+full swing. The drawn buffer then swung 0.973 of VDD at the least (ss), and
 its current at tt, 2.3 GHz rose from 1.25 to 1.30 mA (extracted).
+
+In the whole macro the same buffer then missed the output_swing row at ss,
+1.62 V, 125 C, where its own configuration does not run: 0.8958 of VDD on OUTP
+in band 0 at VTUNE 1.3 V (2.196 GHz), in the sign-off run of irivco.toml on
+commit 4663547 outside CI. The later stages switched off-centre there (the
+second stage's output high 53% of the time, the third's 43%, OUTP 62%), and
+the short low pulse was too brief for the output nfet to pull 65 fF to
+ground, so OUTP bottomed at 0.16 V. The second stage was narrowed to 1.3 and
+3.4 um, which puts its trip point between the duty errors of the hot and the
+cold case, and the output nfet widened to 4.6 um (2 x 2.3). The macro then
+reads 0.9427 at ss, 125 C and 0.975 at ss, -40 C, and the buffer's own row
+0.934 at ss (signoff sim of the bands bench and signoff run of the buffer's
+configuration, outside CI, commit c212301). The buffer takes 1.03 mA in the
+macro at tt, almost all of it to charge capacitance (some 0.43 mA for the
+65 fF loads and 0.18 mA for the first stage's bias), so the power row reads
+15.80 mW against 15.45 mW with the schematic buffer: 0.20 mW of margin
+instead of 0.55 mW, because the drawn wiring is charged at 2 GHz. A longer
+first-stage nfet saved 20 uA but made the buffer's swing at -40 C swing
+between 0.53 and 0.98 of VDD for 0.1 um changes in its neighbours, so it was
+not kept.
 
 18. Peak detector drawn: tank load and transfer
 ===============================================
