@@ -20,10 +20,10 @@ sky130_fd_sc_hd counts its edges over a window of reference clocks, so that a
 production tester can measure the frequency and Kvco. A peak detector brings
 the tank amplitude to ATEST.
 
-The block diagram is shown below. Only vco_core is drawn. The spiral is a
-lumped model beside the core, the other analog blocks are schematics with
-estimated wire loads, and the counter is RTL that goes through the stock
-OpenROAD flow.
+The block diagram is shown below. Every analog block is drawn and simulated
+from its extraction. The spiral is a lumped model beside the core, the wiring
+between the blocks is estimated, and the counter is RTL that goes through the
+stock OpenROAD flow.
 
 ::
 
@@ -73,7 +73,7 @@ The macro's pins are listed below.
 | DONE            | output    | window complete                                             |
 +-----------------+-----------+-------------------------------------------------------------+
 | ATEST           | output    | peak detector voltage: differential tank peak amplitude is  |
-|                 |           | 2.84 V(ATEST) + 0.18 V                                      |
+|                 |           | 3.721 V(ATEST) - 0.0295 V                                   |
 +-----------------+-----------+-------------------------------------------------------------+
 
 3. Operating conditions
@@ -267,8 +267,9 @@ The counter's routed layout is timed and its routing and antenna violations
 are counted, but its GDS is not checked for DRC or LVS by the sign-off. A
 Magic DRC of that GDS (commit 5d0d6bb), run once outside CI, gives 46
 licon.8a markers, all inside the kit's sky130_fd_sc_hd__clkdlybuf4s15_1
-cells that the flow placed for hold repair, and none in the routing. Only
-vco_core is drawn, so the wire loads of the other blocks are estimates.
+cells that the flow placed for hold repair, and none in the routing. The
+wiring between the drawn blocks is an estimate until the macro is
+assembled.
 
 10. Layout
 ==========
@@ -292,7 +293,7 @@ labelled on metal in the top cell as listed below.
 +--------+-------+--------------------------+
 | vss    | met4  | 0.0, 1.5 (bottom)        |
 +--------+-------+--------------------------+
-| vdd    | met3  | -33.51, 0.25 (bottom)    |
+| vdd    | met3  | -20.75, 0.25 (bottom)    |
 +--------+-------+--------------------------+
 | vbp    | met3  | -30.21, 0.25 (bottom)    |
 +--------+-------+--------------------------+
@@ -301,15 +302,46 @@ labelled on metal in the top cell as listed below.
 | b1     | met3  | 35.1, 0.25 (bottom)      |
 +--------+-------+--------------------------+
 
-The picture below is drawn by ``make layout-image`` from the GDS that
-``make layout`` builds; the drawing is unchanged since commit 5ec7e25 and
-the picture since 77c375f. The sign-off of the core alone passes DRC and LVS
-and holds its row core_amplitude on the extracted view.
+The tail mirror's diode is drawn as the two slots beside the axis in the
+middle row of the tail array, on the tail's own row buses, and a met4 plate
+over the array with two 12.5 um legs of met3 and met4 brings VDD from the
+bottom edge. The picture below is drawn by ``make layout-image`` from the GDS
+that ``make layout`` builds. The sign-off of the core alone passes DRC and
+LVS and holds its row core_amplitude on the extracted view.
 
 .. image:: vco_core_layout.png
 
+The other analog blocks are drawn in the same way, each by its own script,
+and each is signed off alone with DRC, LVS, extraction and one row, as the
+table below lists. Tank inputs enter at the top edge on met5, and supplies run
+as met4 rails along the edges.
+
++---------------+--------------+-----------------------------------------------------------+
+| Block         | Size (um)    | Drawing and own row                                       |
++===============+==============+===========================================================+
+| vco_bias      | 40.0 x 40.0  | IREF steering and dummy diode in two rings under a 1000   |
+|               |              | um snake of res_high_po; tail gate settling after EN      |
++---------------+--------------+-----------------------------------------------------------+
+| vco_buffer    | 52.0 x 40.0  | P and N halves mirrored about the axis, tap and dummy     |
+|               |              | alike; output swing at 2.3 GHz and tank load              |
++---------------+--------------+-----------------------------------------------------------+
+| peak_detector | 50.0 x 40.0  | followers, MIMs and gate resistors mirrored, replica on   |
+|               |              | the axis; ATEST reading against known sines and tank load |
++---------------+--------------+-----------------------------------------------------------+
+| prescaler     | 37.8 x 24.4  | header beside the stages, stages in signal order; ratio   |
+|               |              | at 1.7, 2.0 and 2.3 GHz                                   |
++---------------+--------------+-----------------------------------------------------------+
+
+.. image:: vco_bias_layout.png
+
+.. image:: vco_buffer_layout.png
+
+.. image:: peak_detector_layout.png
+
+.. image:: prescaler_layout.png
+
 The counter is placed and routed by the stock OpenROAD flow on a 100 x 100 um
-die (flow/config.mk). The other analog blocks are not drawn.
+die (flow/config.mk).
 
 11. Real-number model
 =====================

@@ -33,7 +33,7 @@ The table lists the blocks with their drawn sizes.
 | vco_core | spice/vco_core.sp, layout/vco_core.tcl | lvt nfet pair, MIM-coupled pfet pair, 6.4 to 7.6 mA tail set by the band with its mirror diode in the array, AC-coupled varactors biased from an lvt replica, 2-bit bank | 265.7 x 191.8 um |
 | vco_bias | spice/vco_bias.sp, layout/vco_bias.tcl | IREF steering, dummy diode, tail gate parking | 40.0 x 40.0 um |
 | vco_buffer | spice/vco_buffer.sp, layout/vco_buffer.tcl | AC-coupled inverter buffers, test-mode tap | 52.0 x 40.0 um |
-| prescaler | spice/prescaler.sp, layout/prescaler.tcl | two TSPC divide-by-4 stages on a TM-gated rail | PRESCALER_SIZE |
+| prescaler | spice/prescaler.sp, layout/prescaler.tcl | two TSPC divide-by-4 stages on a TM-gated rail | 37.8 x 24.4 um |
 | peak_detector | spice/peak_detector.sp, layout/peak_detector.tcl | source-follower rectifier and filter to ATEST | 50.0 x 40.0 um |
 | freq_counter | rtl/freq_counter.sv | window and edge counter on sky130_fd_sc_hd | stock OpenROAD flow |
 | irivco_analog | spice/irivco_analog.sp | analog top level with estimated wiring between the blocks | |
