@@ -28,8 +28,8 @@ set size(t1)  {w 0.84 l 0.15}
 set size(t2)  {w 0.84 l 0.15}
 set size(t3)  {w 1.68 l 0.15}
 set size(t4)  {w 0.84 l 0.15}
-set size(t5)  {w 1    l 0.15}
-set size(t6)  {w 2    l 0.15}
+set size(t5)  {w 2    l 0.15}
+set size(t6)  {w 4    l 0.15}
 
 # coupling MIM and feedback resistor
 set size(coupling) {w 8    l 8}

@@ -31,8 +31,8 @@ Xt1p   tp    cp     xp    vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=
 Xt2p   xp    tm     vss   vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xt3p   tp    cp     vdd   vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94     $ 0.84 um before layout, raises tp within a short cp low at ss
 Xt4p   tp    tm     vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xt5p   psin  tp     vss   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ eight TSPC clock gates
-Xt6p   psin  tp     vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xt5p   psin  tp     vss   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ the prescaler's clock inverter and psin's wiring at ss, 2.3 GHz
+Xt6p   psin  tp     vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * =============================================================================
 * N side
@@ -59,7 +59,7 @@ Xt1n   tn    cn     xn    vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=
 Xt2n   xn    tm     vss   vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xt3n   tn    cn     vdd   vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xt4n   tn    tm     vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xt5n   dummy tn     vss   vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xt6n   dummy tn     vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xt5n   dummy tn     vss   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xt6n   dummy tn     vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends vco_buffer
