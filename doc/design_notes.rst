@@ -696,3 +696,33 @@ gain where the tuning is steepest (the model's C-V is some 2.1 times too
 flat there at ss, -40 C and 1.14 times at tt), so the model's bias-noise term
 uses the transistors' gain, as the biasnoise bench does. Its phase-noise
 estimate then reads -111.35 dBc/Hz at ss, -40 C, within the stretch row.
+
+22. Prescaler drawn, at the slow corner
+=======================================
+
+On the first extraction of the drawn prescaler the slow corner (ss, 1.62 V,
+-40 C) read ratios of 26, 30 and 38.9 at 1.7, 2.0 and 2.3 GHz (its own
+configuration), against 16 on the schematic.
+
+Cause. The drawn wiring loads the TSPC flip-flops' dynamic nodes (about 5 fF
+on each a and b node and 13.6 fF on the q node that clocked stage 2). At ss
+psin, which the buffer's test-mode tap drove into the eight clock gates of
+stage 1, rose slowly and was high for only some 40% of the period, so the
+dynamic nodes missed its short high phase, and stage 2's clock stalled near
+mid-rail.
+
+Fix. The flip-flops were re-floorplanned so that each clear sits beside the
+node it discharges and a, b and qb are one short riser each (5 to 3.5 fF),
+and a static buffer between the stages takes q2's load (13.6 to 6.5 fF). That
+reached 16, 17 and 24. A local clock inverter on the gated rail (pmos 8.1 um,
+lvt nmos 3.9 um, with a clear that holds its output low while TM is low) now
+takes psin's load, so psin carries 3.7 fF of wiring and stage 1 counts on
+psin's falling edge. Its switching current then left the gated rail some 130
+mV low in the 8 um header's resistance, so the header is 24 um and the
+flip-flop's clock-side pmos 2.5 um. The prescaler's own configuration then
+reads 16 at every corner and frequency, and 16 at 2.4 GHz and 17.5 at 2.5 GHz
+at ss. In the whole macro, with the drawn buffer's tap driving psin, it read
+20 at ss, 2.3 GHz, so the tap's last inverter was doubled (2 and 4 um, with
+its dummy), which gives 16 (signoff sim of the macro's prescaler bench,
+commit after c212301). The narrow-header fault now removes the header's four
+added fingers (24 to 8 um), which stage 1 miscounts at ss, 2.3 GHz (20).
