@@ -724,5 +724,5 @@ reads 16 at every corner and frequency, and 16 at 2.4 GHz and 17.5 at 2.5 GHz
 at ss. In the whole macro, with the drawn buffer's tap driving psin, it read
 20 at ss, 2.3 GHz, so the tap's last inverter was doubled (2 and 4 um, with
 its dummy), which gives 16 (signoff sim of the macro's prescaler bench,
-commit after c212301). The narrow-header fault now removes the header's four
+commit 885fb81). The narrow-header fault now removes the header's four
 added fingers (24 to 8 um), which stage 1 miscounts at ss, 2.3 GHz (20).
