@@ -66,41 +66,28 @@ foreach band $bands
     destroy all
     reset
 
-    * shift of each node's mean under the swing
+    * shift of each node's mean under the swing, over 3 to 6 ns; the run
+    * keeps only those points, at a step of 5 ps, so a plain mean of the
+    * points serves and no measure prints a figure
     alter vb0 dc = $b0
     alter vb1 dc = $b1
     alter vtune dc = $vt
-    tran 5p 6n 0 5p
-    set measured = 1
+    tran 5p 6n 3n 5p
     foreach node $slow
-      let mean = 1e30
-      meas tran mean avg v({$core}.{$node}) from=3n to=6n
-      if mean > 1e29
-        set measured = 0
-      end
-      let preset = 2*op{$node} - mean
+      let preset = 2*op{$node} - mean(v({$core}.{$node}))
       alterparam p{$node} = $&preset
     end
-    let mean = 1e30
-    meas tran mean avg v(vtune) from=3n to=6n
-    if mean > 1e29
-      set measured = 0
-    end
-    let preset = 2*opvtune - mean
+    let preset = 2*opvtune - mean(v(vtune))
     alterparam pvtune = $&preset
     destroy all
     reset
 
-    * reading, 30 to 40 ns after the kick; no file if a shift was not measured
+    * reading, 30 to 40 ns after the kick
     alter vb0 dc = $b0
     alter vb1 dc = $b1
     alter vtune dc = $vt
     tran 5p 40n 30n 5p
-    if $measured = 1
-      wrdata {$name}_b{$band}_vt{$vt}.txt v($tankp) v($tankn)
-    else
-      echo "error: a bias node's shift was not measured in band $band at VTUNE $vt V"
-    end
+    wrdata {$name}_b{$band}_vt{$vt}.txt v($tankp) v($tankn)
     destroy all
   end
 end
