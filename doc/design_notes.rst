@@ -322,6 +322,20 @@ crossing_amplitude. The peak detector's stretch row is missed at the fast
 process with res and cap low at 1.62 V, 125 C, and is listed as
 crossing_peak_detector.
 
+With all five blocks drawn, the bands and amplitude benches were run again
+at the 24 crossings of tt, ss and ff outside CI (``make crossings
+CROSSING_BENCHES="bands amplitude"`` on commit c212301 for the bands, and
+``tclsh tools/crossings.tcl -benches amplitude`` on commit b552ebc for the
+amplitude, whose first run could not read the figures because the settled
+reading then printed a measure of its own). The bands hold at every crossing:
+1.8423 GHz at the bottom (ff, low, 1.62 V, 125 C), 2.1567 GHz at the top (ff,
+high, 1.98 V, -40 C), 8.82 MHz of overlap (ff, low, 1.98 V, -40 C) and 0.9252
+of VDD of output swing (ss, low, 1.62 V, 125 C). The amplitude, now read
+settled, is 0.5175 V at the least at the slow process (ss, high, 1.62 V,
+125 C) and 0.5077 V at tt, high, 1.62 V, 125 C, and misses again at ff, high,
+1.62 V, 125 C with 0.4675 V, which stays in the pending list (design note 13).
+The other blocks' benches were not run at the crossings this time.
+
 10. Tune-port settling read from unsettled runs
 ===============================================
 
