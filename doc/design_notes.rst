@@ -465,8 +465,9 @@ frequency at ff, 125 C.
 
 None reaches 0.5 V within the power row. A core with shorter varactors (the
 channel loss falls with the square of L) would need new blocks, a new bank and
-a new drawing, and is left for a later revision. The best figure stays
-0.4689 V.
+a new drawing, and is left for a later revision. Read settled on the five
+drawn blocks (design notes 9 and 16), the case gives 0.4675 V, which is now
+the best figure.
 
 14. CI time of a planted fault
 ==============================
