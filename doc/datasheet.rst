@@ -110,12 +110,14 @@ The macro is specified and signed off over the conditions below.
 The table gives every row of the specification and of the project with its
 limit and its worst figure at each process corner, over both temperature ends,
 the input frequencies and the mismatch samples that the row names. The figures
-come from the sign-off runs of .ci/run on a clean clone of commit 5d0d6bb on
-2026-12-25, written into the table by ``make datasheet``. Source says what
-was simulated: extracted core means the whole analog macro with vco_core as
-its folded extracted view (Magic's capacitances to substrate and between
-nets) and the other blocks as schematics with estimated wire loads; extracted
-core alone is the core with the spiral and the bias block only; model is the
+come from the sign-off runs of .ci/run on a clean clone of commit b552ebc on
+2026-12-26, written into the table by tools/datasheet.tcl. Source says what
+was simulated: extracted blocks means the whole analog macro with every drawn
+block as its extraction (Magic's capacitances to substrate and between nets,
+the core as its folded view), only the spiral as a model and estimated wiring
+between the blocks; extracted core alone is the core with the spiral and the
+bias block's schematic only, and the other "alone" sources and "extraction of
+the block" are a drawn block's own configuration; model is the
 real-number model of section 11, fitted at each corner and judged against a
 transistor transient of the whole macro; RTL is the counter in Icarus; routed
 counter is the stock OpenROAD flow's routed block, timed by OpenSTA at its own
@@ -125,10 +127,13 @@ stated. Rows marked stretch gate nothing.
 .. include:: datasheet_results.rst
 
 The phase noise row is Leeson's estimate on the model, from the model's tank
-Q and a noise factor from .noise at the operating point, with the varactor
-bias noise added from .noise of the gate nodes times the model's gain. ngspice
-has no periodic noise analysis, so it is an estimate and not a simulation of
-the oscillator's noise. The same holds for bias_noise.
+Q, its amplitude and a noise factor from .noise at the operating point, with
+the varactor bias noise added from .noise of the gate nodes at VTUNE 0.35 V
+times the gain where the tuning is steepest (the model's, scaled by the
+transistors' between 0.3 and 0.4 V). ngspice has no periodic noise analysis,
+so it is an estimate and not a simulation of the oscillator's noise. The same
+holds for bias_noise, which takes the same noise times the transistors' gain
+between 0.3 and 0.4 V in bands 0 and 1.
 
 Figures from the crossings of process, passive corner and supply outside the
 sign-off corners are in section 9.
@@ -158,26 +163,29 @@ of the whole macro on the extracted core) as ``make plots`` ran it on
 ==============
 
 The figures of this section and the next are from the CI run of commit
-5d0d6bb on the extracted core, as in section 4. VTUNE drives the varactor
+b552ebc on the extracted blocks, as in section 4. VTUNE drives the varactor
 wells only, so it draws no DC current. Its input
 capacitance at 100 kHz is at most 16.1 pF (row vtune_cin), which the loop
 filter's last capacitor must include. After a 0.1 V step the frequency reaches
 98.2% of its final step within 200 ns at the worst corner (row tune_settle),
 so the varactor bias adds no pole-zero doublet within a decade of a 100 kHz
-loop. The varactor gates are biased through 1 kOhm each from a stiff divider,
-and their noise adds an estimated -122.6 dBc/Hz at 1 MHz at the worst corner
-(row bias_noise).
+loop. The varactor gates are biased through 1 kOhm each from a stiff divider.
+Where the tuning is steepest (VTUNE 0.3 to 0.4 V, up to 653 MHz/V in band 0
+at ss, -40 C) their noise adds an estimated -111.8 dBc/Hz at 1 MHz (row
+bias_noise), which misses the project's own limit of -120 dBc/Hz and is
+listed as open. At mid-tune, where the gain is about a quarter, the same
+noise gives some 12 dB less.
 
 7. Power and start-up
 =====================
 
 The supply power with the VCO running in band 3 and the test mode off is
-15.45 mW at tt, 1.8 V, 27 C (row power, limit 16 mW). The tail current grows
+15.80 mW at tt, 1.8 V, 27 C (row power, limit 16 mW). The tail current grows
 with the band from 6.4 mA (band 0) to 7.6 mA (band 3). With EN low the tail is
 off, the outputs are held low, and IREF flows into a dummy diode so that the
 pin stays near its working voltage.
 
-The VCO reaches 90% of its final amplitude within 16.0 ns of EN rising at the
+The VCO reaches 90% of its final amplitude within 16.3 ns of EN rising at the
 worst corner (row startup, limit 150 ns). The plot shows the two start-up
 cases of the start-up bench at tt.
 
@@ -246,18 +254,21 @@ the release of RST_N or TM starts a window at once, with a full count.
 ============================
 
 The sign-off corners pair the fast process with 1.98 V and low passives, and
-the slow process with 1.62 V and high passives. The crossings of tt, ss, ff,
-sf and fs with both passive corners and both supply ends were run once outside
-sign-off (``make crossings``, extracted core, the run of design note 9 in the
-project's design notes). The bands hold at every crossing,
-with 7.5 MHz to spare at the bottom, 6.4 MHz at the top and 8.75 MHz of
-overlap. One figure misses there and stands open in the project's pending
-list: the tank amplitude falls to 0.469 V at ff with high resistance and
-capacitance, 1.62 V, 125 C, in band 3 at VTUNE 0.3 V. The specification states
-the amplitude at the slow corner, where the crossings give 0.522 V at the
-least. More tail current in band 3 would break the power limit, so the case is
-left for a later revision of the core. The peak detector reads within 8.3% at
-the crossings run for it (ff, 1.62 V, 125 C, both passive corners).
+the slow process with 1.62 V and high passives. The crossings of tt, ss and
+ff with both passive corners and both supply ends were run outside sign-off
+for the bands and the amplitude on the five drawn blocks (``make crossings``
+with CROSSING_BENCHES, the runs of design note 9 in the project's design
+notes, commits c212301 and b552ebc). The bands hold at every crossing, with
+7.7 MHz to spare at the bottom, 6.7 MHz at the top and 8.82 MHz of overlap,
+and the output swing is at least 0.925 of VDD. One figure misses there and
+stands open in the project's pending list: the tank amplitude falls to 0.468
+V at ff with high resistance and capacitance, 1.62 V, 125 C, in band 3 at
+VTUNE 0.3 V. The specification states the amplitude at the slow corner, where
+the crossings give 0.518 V at the least. More tail current in band 3 would
+break the power limit, so the case is left for a later revision of the core.
+The other blocks' benches were run at the crossings only on the earlier
+design with the core alone drawn; the peak detector then read within 8.3%
+there (ff, 1.62 V, 125 C, both passive corners).
 
 At tt and ff below about -36 C, the operating points of bands 1 to 3 are found
 by gmin stepping rather than by Newton's method, because it cycles on the
@@ -380,16 +391,22 @@ gate bias less VTUNE) and whose loss follows a Q that is a straight line in
 the same voltage. Both are averaged over the sine at the gate, weighted by
 cos^2 as the fundamental of the charge. The gate bias moves with the supply
 and the temperature by its characterised slopes. The amplitude is
-(4/pi) I_tail Rp, with the tail current scaled by the band and Rp from the
+K (4/pi) I_tail Rp, with the tail current scaled by the band and Rp from the
 spiral's loss and the varactor branches, limited by the headroom (the tail
-node's voltage). Losses of the pairs, the bank switches and the other blocks
-are not characterised, so the model's Q and amplitude are upper estimates.
+node's voltage). The factor K carries what the small-signal fit cannot part
+from the pairs (the tail node's capacitance lets them carry more than the DC
+tail current at the swing's peaks, and the other blocks' loss), and is fitted
+at each corner from settled transients at VTUNE 0.3 and 1.3 V in bands 0 and
+3. The model's Q does not include the losses of the pairs, the bank switches
+and the other blocks, so it is an upper estimate.
 
 The model bench fits the parameters at each corner from .op, .ac and .noise
 of the whole analog macro with the extracted core, at VTUNE from -0.2 to 1.8 V
 without the 0.8 V point, and from the spiral alone. It runs the model in
-Icarus and compares its pclk-based frequency at VTUNE 0.8 V in each band with
-a transistor transient of the whole macro (row model_agreement, at most 1.5%).
+Icarus and compares its pclk-based frequency and its amplitude at VTUNE 0.8 V
+in each band with a settled transistor transient of the whole macro (rows
+model_agreement, at most 1.5%, and model_amplitude, at most 10%), points that
+no fit uses.
 The parameters of a corner are written to model_parameters.txt in the bench's
 run folder, and as defparams in model_parameters.sv, which sets them on the
 model's instance in the bench. Its default
@@ -410,8 +427,10 @@ The logic bench of the counter (benches/logic/freq_counter_tb.sv) runs around
 the real-number model against a reference that shares no code with the RTL.
 A reset test in Icarus fails on any output left unknown after reset. Four
 planted faults are run by the sign-off and each must be caught: a prescaler
-header too narrow for 2.3 GHz at ss (row prescaler), the core's tail arrays
+rail header too narrow for 2.3 GHz at ss, in both the schematic and the
+drawing (row prescaler_alone of the prescaler's own configuration), the
+core's tail arrays
 drawn and netlisted at 28 units instead of 32, which lowers the model's tail
 current (row core_amplitude), an nfet pair segment with drain and source
-swapped in the layout (LVS of the core), and a count window one REFCLK period
+joined to the wrong bus in the layout (LVS of the core), and a count window one REFCLK period
 short (row logic_bench).
