@@ -431,6 +431,6 @@ rail header too narrow for 2.3 GHz at ss, in both the schematic and the
 drawing (row prescaler_alone of the prescaler's own configuration), the
 core's tail arrays
 drawn and netlisted at 28 units instead of 32, which lowers the model's tail
-current (row core_amplitude), an nfet pair segment with drain and source
-joined to the wrong bus in the layout (LVS of the core), and a count window one REFCLK period
-short (row logic_bench).
+current (row core_amplitude), an nfet pair segment whose drains are joined
+to the other tank bus in the layout (LVS of the core), and a count window one
+REFCLK period short (row logic_bench).
