@@ -559,7 +559,8 @@ ATEST with the tank at the same instant.
 ===========================================
 
 On the first extraction of the drawn buffer the case at ss, 1.62 V, -40 C and
-2.3 GHz failed outright (its own configuration, buffer bench). The second
+2.3 GHz failed outright (its own configuration, buffer bench, on a first
+drawing that was not committed). The second
 stage's output reached only 0.86 V, the drivers stayed high, both outputs were
 flat and the prescaler on psin did not divide.
 
@@ -572,7 +573,8 @@ Fix. The second stage was widened (nfet 1.5 um, pfet 4 um at L 0.35) with its
 trip point near the input stage's bias, which shortened its output's low
 phase, so the tap's regular-Vt pull-up was doubled to 1.68 um to keep psin at
 full swing. The drawn buffer then swung 0.973 of VDD at the least (ss), and
-its current at tt, 2.3 GHz rose from 1.25 to 1.30 mA (extracted).
+its current at tt, 2.3 GHz rose from 1.25 to 1.30 mA (its own configuration on
+the extracted buffer, commit a2ab521).
 
 In the whole macro the same buffer then missed the output_swing row at ss,
 1.62 V, 125 C, where its own configuration does not run: 0.8958 of VDD on OUTP
@@ -603,7 +605,8 @@ met3 plate overlap that Magic extracts beside the MIM device (5.1 fF) gave
 about 8.2 fF a side, over the 8 fF budget. The MIMs were turned, so that the
 tank sits on the top plate, brought out through a met4 tab and met5 above the
 unit, and the bottom plate's substrate capacitance loads the follower's gate
-instead: 6.96 fF a side. DRC also keeps met3 of other nets 1.34 um from a MIM
+instead: 6.96 fF a side (extraction of commit d6084a0). DRC also keeps met3
+of other nets 1.34 um from a MIM
 (Magic), so the hold and ATEST lines pass the MIMs in met2.
 
 The ATEST transfer had been fitted by least squares on the whole macro's own
@@ -612,9 +615,11 @@ fit's residual. It is now taken from the drawn detector's own bench at tt,
 27 C, driven at 2 GHz through the tank's impedance with 0.5, 0.7 and 0.9 V
 peak (tank 0.4990, 0.6986 and 0.8982 V against ATEST 0.1427, 0.1945 and
 0.2499 V, ATEST read over 280 to 300 ns): amplitude = 3.721 V(ATEST) - 0.0295
-V, within 0.7% at those points. The detector's own row then reads 2.06% at ss
-and 2.66% at ff at the worst, and the macro's row at every corner judges the
-transfer independently. A 600 ns run at ss showed ATEST settling with a time
+V, within 0.7% at those points (signoff run of the detector's configuration,
+commit d6084a0, extracted detector). The detector's own row then reads 2.06%
+at ss and 2.66% at ff at the worst, and the macro's row at every corner
+judges the transfer independently (5.20% at the worst, ff, in the CI run of
+commit b552ebc). A 600 ns run at ss showed ATEST settling with a time
 constant of about 25 ns, so the detector's bench reads 280 to 300 ns.
 
 19. Bands on five drawn blocks
