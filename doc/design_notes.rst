@@ -631,7 +631,8 @@ C) and 2.1605 GHz at the top (-40 C) with 8.91 MHz of overlap, against 1.8400
 and 2.1640 GHz in the CI run of commit 5d0d6bb (extracted core, the other
 blocks as schematics): the total margin fell from 24.0 to 22.3 MHz. Fixed MIMs of 6.7 and then 6.5 um a side (from 7 um) re-centred the
 bands to 1.8399 and 2.1632 GHz with 8.79 MHz of overlap (signoff sim of the
-bands bench at ff, commit e5dba43). The bottom margin is back at 10.1 MHz,
+bands bench at ff, commit e5dba43; 1.8399 GHz, 2.1632 GHz and 8.82 MHz in the
+CI run of commit b552ebc). The bottom margin is back at 10.1 MHz,
 but the top has 13.2 MHz against 14 MHz before. The 17 fF a side that the two
 drawn blocks add to the tank compresses the tuning range by about 0.7 MHz
 over the two edges, which a re-centring cannot restore, so the top edge keeps
