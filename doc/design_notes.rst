@@ -555,6 +555,13 @@ same presets. The peak detector bench keeps its own 170 to 190 ns window,
 where the same 300 ns run reads the tank 0.3% low, because its row compares
 ATEST with the tank at the same instant.
 
+With the row's ten mismatch samples read settled, the amplitude row's worst
+is 0.5115 V (ss, 125 C, sample 1, CI run of commit b552ebc), against 0.5122 V
+read 6 to 16 ns after the kick in the CI run of commit 5d0d6bb, and against
+0.5066 V that a settled reading of that earlier design gives (the design
+review's R4-1). The margin is 11.5 mV instead of 12.2 mV as read before, the
+difference being the reading, not the circuit.
+
 17. Output buffer drawn, at the slow corner
 ===========================================
 
