@@ -559,10 +559,10 @@ With the row's ten mismatch samples read settled, the amplitude row's worst
 is 0.5115 V (ss, 125 C, sample 1, CI run of commit b552ebc), against 0.5122 V
 read 6 to 16 ns after the kick in the CI run of commit 5d0d6bb, and against
 0.5066 V that a settled reading of that earlier design gives (the design
-review's R4-1). Read the same way, the drawn design is 4.9 mV higher than
-the earlier one (the mirror diode in the tail array, note 15), so the margin
-of 11.5 mV against 12.2 mV before is lost to the settled reading, not to the
-circuit.
+review's R4-1). Read the same way, the design with five drawn blocks and the
+mirror diode in the tail array is 4.9 mV higher than the earlier one, so the
+margin of 11.5 mV against 12.2 mV before is lost to the settled reading, not
+to the circuit.
 
 17. Output buffer drawn, at the slow corner
 ===========================================
