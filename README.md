@@ -222,7 +222,9 @@ On a clean clone of commit b552ebc on 2026-12-26, run with an empty HOME on
 this machine (8 cores) and nothing else running, .ci/run took 14 minutes 35
 seconds of wall time and 109 CPU minutes (6507 s user and 56 s system time
 of all its processes, from /usr/bin/time), with 9 steps passed and none
-failed. It was not run pinned to two cores this time; at 109 CPU minutes and
+failed. A second clean clone, of commit a5f72a9 (the same design with
+documents added), took 15 minutes 23 seconds and 115 CPU minutes, again with
+9 steps passed. It was not run pinned to two cores this time; at 109 CPU minutes and
 the longest single run (a start-up run, some 6 minutes) it would take
 about an hour there, against the 120 minutes of the design review's DR-8.
 The amplitude rows read the tank once the bias nodes settle (design note
