@@ -518,6 +518,14 @@ to the legs is not read from it; by hand the legs (met3 and met4 in parallel,
 legs and a single via3 row put the tail sources 4.7 mV under the port node,
 with the diode again within 0.03 mV of the tail.
 
+With the diode gone from vco_bias, whose drawing is simulated from its
+extraction, the dcop bench lost the device probe from which it read the
+tail unit's VDSAT, and tail_headroom gave no value in the first sign-off run
+on the drawn blocks (irivco.toml outside CI, commit 4663547). The bench now
+sets a tail unit of its own, apart from the macro, to the tail's gate-source
+voltage after the operating point and reads its VDSAT: 0.1892 V of margin at
+ss, -40 C against 0.1901 V before (CI run of commit b552ebc).
+
 16. Amplitude read before the bias nodes settle
 ===============================================
 

@@ -6,8 +6,8 @@
 #     tclsh tools/model.tcl
 # It reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and
 # SIGNOFF_TEMP, and prints "name = value" for mid_error_pct,
-# amplitude_error_pct and phase_noise_dbc. Any failed simulation, missing line or failed fit ends it
-# with a non-zero status.
+# amplitude_error_pct and phase_noise_dbc. Any failed simulation, missing
+# line or failed fit ends it with a non-zero status.
 
 source [file join [file dirname [info script]] figures.tcl]
 
