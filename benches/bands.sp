@@ -6,42 +6,15 @@
 
 Ven     enx   0     {vdd}
 
-* Settled start. The spiral is a short at DC, so the 0.1 V held across it
-* sets a current of some 30 mA, a kick near the final swing.
-.ic v(xdut.tankp)=0.6 v(xdut.tankn)=0.5
-
+* Settled start from the presets of settled_tank.sp, as in the amplitude
+* bench, so that the band edges are read once the varactor bias has settled
 .control
-set num_threads=1
-save xdut.tankp xdut.tankn vdd outp outn
-op
-let vsupply = v(vdd)
-set supply = $&vsupply
-destroy all
-foreach band 0 1 2 3
-  if $band = 0
-    alter vb0 dc = 0
-    alter vb1 dc = 0
-  end
-  if $band = 1
-    alter vb0 dc = $supply
-    alter vb1 dc = 0
-  end
-  if $band = 2
-    alter vb0 dc = 0
-    alter vb1 dc = $supply
-  end
-  if $band = 3
-    alter vb0 dc = $supply
-    alter vb1 dc = $supply
-  end
-  foreach vt 0.3 0.8 1.3
-    alter vtune dc = $vt
-    tran 2p 16n 6n 2p
-    wrdata bands_b{$band}_vt{$vt}.txt v(xdut.tankp) v(xdut.tankn)
-    wrdata bands_out_b{$band}_vt{$vt}.txt v(outp) v(outn)
-    destroy all
-  end
-end
+set bands = ( 0 1 2 3 )
+set tunes = ( 0.3 0.8 1.3 )
+set outputs = ( outp outn )
+set name = bands
 .endc
+
+.include $ROOT/benches/settled_tank.sp
 
 .end

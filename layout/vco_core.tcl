@@ -26,8 +26,6 @@ set size(tg_p)      {w 2    l 0.15 nf 1}
 set size(tail_off)  {w 1    l 0.15 nf 1}
 set size(inv_p)     {w 1    l 0.15 nf 1}
 set size(inv_n)     {w 0.42 l 0.15 nf 1}
-set size(replica)   {w 50   l 0.5  nf 10}
-set size(rep_diode) {w 7    l 0.15 nf 2}
 
 # Varactors: instances a side, each behind its block MIM units
 set size(varactor)  {count 4 w 1000 l 0.5 nf 333}
@@ -40,15 +38,12 @@ set size(fixed)       {w 6.5  l 6.5}
 set size(bank)        {w 19.5 l 19.5}
 set size(bank_lsb)    1
 set size(bank_msb)    2
-set size(bias_cap)    {w 20   l 20}
 
 # res_high_po: width and length in um
 set size(gate_res)    {w 0.69 l 8}
 set size(divider)     {w 0.35 l 50}
 set size(bank_bias)   {w 0.35 l 60}
 set size(var_feed)    {w 1.41 l 3}
-set size(bias_top)    {w 1.41 l 8.6}
-set size(bias_bottom) {w 1.41 l 10.5}
 
 # =============================================================================
 # Arrangement
@@ -877,13 +872,11 @@ proc switch_block {y0} {
 # =============================================================================
 
 # nfet row under pfet row, each in its ring, with m2 tracks out to the bars
-# at x_extent on either side. The replica of a tail unit and its diode sit in
-# the rows as single fingers. Returns the outline and the y of every track.
+# at x_extent on either side. Returns the outline and the y of every track.
 proc control_block {y0 x_extent} {
     set nfets {
         {sky130_fd_pr__nfet_01v8     tg_n      gate0 b0   vbp}
         {sky130_fd_pr__nfet_01v8     inv_n     b0n   b0   vss}
-        {sky130_fd_pr__nfet_01v8_lvt rep_diode vrep  vrep vss}
         {sky130_fd_pr__nfet_01v8     inv_n     b1n   b1   vss}
         {sky130_fd_pr__nfet_01v8     tg_n      gate1 b1   vbp}
     }
@@ -891,7 +884,6 @@ proc control_block {y0 x_extent} {
         {sky130_fd_pr__pfet_01v8 tail_off gate0 b0  vdd}
         {sky130_fd_pr__pfet_01v8 tg_p     gate0 b0n vbp}
         {sky130_fd_pr__pfet_01v8 inv_p    b0n   b0  vdd}
-        {sky130_fd_pr__pfet_01v8 replica  vrep  vbp vdd}
         {sky130_fd_pr__pfet_01v8 inv_p    b1n   b1  vdd}
         {sky130_fd_pr__pfet_01v8 tg_p     gate1 b1n vbp}
         {sky130_fd_pr__pfet_01v8 tail_off gate1 b1  vdd}
@@ -939,8 +931,6 @@ load vco_core -quiet
 set column(tank)      19.8
 set column(b)         {34.6 35.6}
 set column(bn)        {36.2 37.2}
-set column(vrep)      {37.8 38.8}
-set column(bias)      41.0
 set column(resistor)  40.5
 set column(varactor)  49.0
 set tail_bars         {-16 -10 -4 4 10 16}
@@ -952,7 +942,7 @@ set column(supply)    {14.5 27.0}
 # Centre column, from the bottom up
 # -----------------------------------------------------------------------------
 
-set control [control_block 3.0 [lindex $column(vrep) 1]]
+set control [control_block 3.0 [lindex $column(bn) 1]]
 set tail [tail_block [+ [dict get $control y1] 0.5] $tail_bars $supply_taps]
 
 # one n-well for the control pfets and the tail
@@ -1031,11 +1021,7 @@ set bar(gate)  [middle $outer]
 set bar(vdd)   $vdd_x
 set bar(b)     [middle $column(b)]
 set bar(bn)    [middle $column(bn)]
-set bar(vrep)  [middle $column(vrep)]
 set links {
-    nfet vrep/below  vrep -1  nfet vrep/above  vrep -1
-    pfet vrep/below  vrep -1  pfet vbp/above   vbp  -1
-    pfet vbp/above   vbp  1
     nfet gate0/below gate -1  nfet gate1/below gate 1
     nfet vbp/below   vbp  -1  nfet vbp/below   vbp  1
     nfet b0n/below   bn   -1  nfet b1n/below   bn   1
@@ -1169,9 +1155,8 @@ foreach side {-1 1} {
 }
 
 # -----------------------------------------------------------------------------
-# Varactor bias: the replica diode through its divider to vvar, decoupled by
-# a MIM over the control rows, and on to each side's gate node through a
-# resistor under its varactor block. vvar runs across the bottom in m4.
+# Varactor bias: vvar runs across the bottom in m4 and on to each side's gate
+# node through a resistor under its varactor block
 # -----------------------------------------------------------------------------
 
 set vvar_y 3.25
@@ -1188,33 +1173,6 @@ foreach side {-1 1} block [list $left $right] {
     stack 1 4 [- $x 0.3] [- $bottom 0.3] [+ $x 0.3] [+ $bottom 0.3]
     rect m4 [- $x 0.3] $vvar_y [+ $x 0.3] [+ $bottom 0.3]
 }
-
-# decoupling MIM, bottom plate to the control p-ring's vss drop
-dict with size(bias_cap) {}
-lassign [generate sky130_fd_pr__cap_mim_m3_1 [list w $w l $l]] def
-set plate_y0 4.0
-place $def 0 [expr {$plate_y0 + $l / 2.0 + 0.2}]
-rect m4 -1.0 [- $vvar_y 0.25] 1.0 [+ $plate_y0 0.6]
-set drop_x [- 0.5 [dict get $control n_ring_x]]
-rect m3 [- $drop_x 0.3] [- $ring_low 0.2] [expr {-$w / 2.0 - 0.43}] [+ $plate_y0 0.6]
-
-# divider from the replica: upper leg from vrep, lower leg to the vss strap
-set x_upper [- $column(bias)]
-set x_lower [- $x_upper 2.0]
-lassign [generate [resistor_type [dict get $size(bias_bottom) w]] [list {*}$size(bias_bottom) guard 0]] - - height
-set y_var [+ 1.6 [- $height 2.16]]
-lassign [resistor {*}[dims bias_top] $x_upper $y_var] - vrep_y
-resistor {*}[dims bias_bottom] $x_lower 1.6
-foreach x [list $x_upper $x_lower] {
-    stack 1 4 [- $x 0.3] [- $y_var 0.3] [+ $x 0.3] [+ $y_var 0.3]
-}
-rect m4 $x_lower [- $y_var 0.3] $x_upper [+ $y_var 0.3]
-rect m4 [- $x_upper 0.3] $vvar_y [+ $x_upper 0.3] $y_var
-stack 1 4 [- $x_lower 0.3] 1.3 [+ $x_lower 0.3] 1.9
-stack 1 3 [- $x_upper 0.3] [- $vrep_y 0.3] [+ $x_upper 0.3] [+ $vrep_y 0.3]
-set vrep_bar $column(vrep)
-rect m3 [- [lindex $vrep_bar 1]] 3.0 [- [lindex $vrep_bar 0]] [+ $vrep_y 0.3]
-rect m3 [- [lindex $vrep_bar 0]] [- $vrep_y 0.3] $x_upper [+ $vrep_y 0.3]
 
 # nfet pair sources: outer bars across to the varactor blocks' vss bars
 set nmos_row [lindex [dict get $nmos rows] 0]
@@ -1339,8 +1297,7 @@ rect m5 [- -$vtune_x 0.8] [- $vtune_y 0.8] [+ $vtune_x 0.8] [+ $vtune_y 0.8]
 set bottom_pins [list \
     b0  m3 [- [lindex $column(b) 1]] [- [lindex $column(b) 0]] \
     b1  m3 [lindex $column(b) 0] [lindex $column(b) 1] \
-    vbp m3 [- [lindex $inner 1]] [- [lindex $inner 0]] \
-    vdd m3 [- [lindex $column(supply) 1]] [- [lindex $column(supply) 0]]]
+    vbp m3 [- [lindex $inner 1]] [- [lindex $inner 0]]]
 label_port tankp  m5 [- [+ $column(tank) 2.3]] [- $top_edge 1.6] [- 1.0] $top_edge 1
 label_port tankn  m5 1.0 [- $top_edge 1.6] [+ $column(tank) 2.3] $top_edge 2
 label_port vtune  m5 -2.0 [- $vtune_y 0.8] 2.0 [+ $vtune_y 0.8] 3
@@ -1349,7 +1306,9 @@ foreach {name layer x0 x1} $bottom_pins {
     label_port $name $layer $x0 0 $x1 0.5 $index
     incr index
 }
-label_port vss    m4 -4.0 0.5 4.0 2.5 8
+label_port vvar   m4 -2.0 [- $vvar_y 0.25] 2.0 [+ $vvar_y 0.25] 7
+label_port vdd    m3 [- [lindex $column(supply) 1]] 0 [- [lindex $column(supply) 0]] 0.5 8
+label_port vss    m4 -4.0 0.5 4.0 2.5 9
 
 # =============================================================================
 # Output

@@ -16,8 +16,9 @@
 * -----------------------------------------------------------------------------
 
 Xind    tankp tankn vss ind_spiral
-Xcore   tankp tankn vtune b0 b1 vbp vdd vss vco_core
+Xcore   tankp tankn vtune b0 b1 vbp vvar vdd vss vco_core
 Xbias   iref en vbp vdd vss vco_bias
+Xvarb   en vbp vvar vdd vss vco_varbias
 
 * -----------------------------------------------------------------------------
 * Outputs

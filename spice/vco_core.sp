@@ -4,7 +4,7 @@
 *
 * Junction areas follow W/nf fingers with 0.29 um of diffusion at each end.
 
-.subckt vco_core tankp tankn vtune b0 b1 vbp vdd vss
+.subckt vco_core tankp tankn vtune b0 b1 vbp vvar vdd vss
 
 * -----------------------------------------------------------------------------
 * Tail, scaled with the band against its mirror diode (50/0.5, nf 10)
@@ -108,19 +108,6 @@ Xblkne  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * resistor noise under -120 dBc/Hz at 1 MHz
 Xrvp    vgp vvar vss sky130_fd_pr__res_high_po w=1.41 l=3
 Xrvn    vgn vvar vss sky130_fd_pr__res_high_po w=1.41 l=3
-
-* Varactor bias at 0.55 of the VGS of an lvt replica of the pair at the pair's
-* current density, about 0.38 V. It follows the tank common mode over process
-* and temperature and not the supply, so the bands hold at both supply ends.
-* The divider's 1.5 kOhm keeps the node stiff after a VTUNE step.
-* one tail unit, 200 uA, of which some 90 uA reach the 7 um replica
-Xrep    vrep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10
-+       ad=7.25 as=8.7 pd=52.9 ps=63.48
-Xrepd   vrep vrep vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 nf=2
-+       ad=1.015 as=2.03 pd=8.58 ps=17.16
-Xdiva   vrep vvar vss sky130_fd_pr__res_high_po w=1.41 l=8.6
-Xdivb   vvar vss vss sky130_fd_pr__res_high_po w=1.41 l=10.5
-Xcvb    vvar vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * -----------------------------------------------------------------------------
 * Fixed capacitance

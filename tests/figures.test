@@ -1,5 +1,5 @@
 # =============================================================================
-# figures.test   Bench figures: bands, pushing, tuning port, file checks
+# figures.test   Bench figures: bands, pushing, tuning, file checks
 # =============================================================================
 
 package require tcltest 2.5
@@ -288,41 +288,117 @@ proc tonefile {folder name frequency} {
     close $channel
 }
 
-# a flat noise density from 100 kHz to 10 MHz
-proc densityfile {folder name density} {
+# a .noise density at one frequency, as wrdata writes it
+proc densityfile {folder name density {frequency 1e6}} {
     set channel [open [file join $folder $name] w]
-    foreach frequency {1e5 1e6 1e7} {
-        puts $channel [format "%g %g" $frequency $density]
-    }
+    puts $channel [format " %g\t%g" $frequency $density]
     close $channel
 }
 
-# Band 0 gains 200 MHz/V and band 1 100 MHz/V, with 10 nV/rtHz on each gate,
-# uncorrelated: band 0 gives -120 dBc/Hz (gatenoise-1) and band 1 6 dB less.
-proc biasnoise_case {folder high0 high1} {
+# A sweep of one band whose steps rise by the given MHz each, with 10 nV/rtHz
+# on the gates in the middle of every step
+proc tuning_case {folder band rises} {
     file delete -force $folder
     file mkdir $folder
-    foreach band {0 1} high [list $high0 $high1] {
-        tonefile $folder biasnoise_b${band}_vt0.3.txt 2.00e9
-        tonefile $folder biasnoise_b${band}_vt0.4.txt $high
-        densityfile $folder biasnoise_noise_p_b$band.txt 10e-9
-        densityfile $folder biasnoise_noise_n_b$band.txt 10e-9
-        densityfile $folder biasnoise_noise_d_b$band.txt [expr {sqrt(2) * 10e-9}]
+    set frequency 2.0e9
+    set tunes {0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3}
+    foreach vt $tunes rise [list 0 {*}$rises] {
+        set frequency [expr {$frequency + $rise * 1e6}]
+        tonefile $folder tuning_b${band}_vt[format %g $vt].txt $frequency
+    }
+    foreach vt {0.35 0.45 0.55 0.65 0.75 0.85 0.95 1.05 1.15 1.25} {
+        densityfile $folder tuning_noise_vt$vt.txt 10e-9
     }
 }
 
-test biasnoise-1 {the band of higher gain is the worst, in either band} -body {
-    biasnoise_case [file join $scratch bn0] 2.02e9 2.01e9
-    biasnoise_case [file join $scratch bn1] 2.01e9 2.02e9
-    figures::biasnoise [file join $scratch bn0]
-    figures::biasnoise [file join $scratch bn1]
-} -output "*largest at band0*bias_noise_dbc = -120.00*largest at band1*bias_noise_dbc = -120.00*" -match glob
+test biasdbc-1 {200 MHz/V times 10 nV/rtHz is 2 Hz/rtHz, -117 dBc/Hz at 1 MHz} -body {
+    format %.2f [figures::bias_dbc 200e6 10e-9 1e6]
+} -result -116.99
 
-test biasnoise-2 {a missing tuning run fails} -body {
-    biasnoise_case [file join $scratch bn2] 2.02e9 2.01e9
-    file delete [file join $scratch bn2 biasnoise_b1_vt0.4.txt]
-    figures::biasnoise [file join $scratch bn2]
-} -returnCodes error -match glob -result {*biasnoise_b1_vt0.4.txt was not written*}
+test biasdbc-2 {a tenfold offset is 20 dB lower, a doubled gain 6 dB higher} -body {
+    set base [figures::bias_dbc 200e6 10e-9 1e6]
+    list [format %.2f [expr {[figures::bias_dbc 200e6 10e-9 1e7] - $base}]] \
+        [format %.2f [expr {[figures::bias_dbc 400e6 10e-9 1e6] - $base}]]
+} -result {-20.00 6.02}
+
+test biasdbc-3 {a garbled density fails} -body {
+    figures::bias_dbc 200e6 nan 1e6
+} -returnCodes error -match glob -result {*not a number*}
+
+test density-1 {a density at another frequency fails} -setup {
+    file mkdir [file join $scratch density]
+    densityfile [file join $scratch density] other.txt 10e-9 1e5
+} -body {
+    figures::density [file join $scratch density other.txt] 1e6
+} -returnCodes error -match glob -result {*not 1e+06 Hz*}
+
+test density-2 {a sweep of several frequencies fails} -setup {
+    file mkdir [file join $scratch density]
+    set channel [open [file join $scratch density sweep.txt] w]
+    puts $channel "1e5 1e-8\n1e6 1e-8"
+    close $channel
+} -body {
+    figures::density [file join $scratch density sweep.txt] 1e6
+} -returnCodes error -match glob -result {*not one line*}
+
+test tuning-1 {steepest step first: gain, ratio and its noise} -setup {
+    set ::env(SIGNOFF_BAND) 0
+    tuning_case [file join $scratch tn0] 0 {30 20 20 20 20 20 20 20 20 10}
+} -body {
+    figures::tuning [file join $scratch tn0]
+} -output "*kvco_max_mhz_per_v = 300.00*kvco_min_mhz_per_v = 100.00*kvco_spread = 3.000*step 0.3-0.4 V*bias_noise_dbc = -113.47*" -match glob
+
+test tuning-2 {steepest step last, the same figures} -setup {
+    set ::env(SIGNOFF_BAND) 1
+    tuning_case [file join $scratch tn1] 1 {10 20 20 20 20 20 20 20 20 30}
+} -body {
+    figures::tuning [file join $scratch tn1]
+} -output "*kvco_max_mhz_per_v = 300.00*kvco_spread = 3.000*step 1.2-1.3 V*bias_noise_dbc = -113.47*" -match glob
+
+test tuning-3 {bands 2 and 3 print no bias noise and need no noise runs} -setup {
+    set ::env(SIGNOFF_BAND) 3
+    tuning_case [file join $scratch tn3] 3 {20 20 20 20 20 20 20 20 20 20}
+    foreach path [glob [file join $scratch tn3 tuning_noise_*]] {
+        file delete $path
+    }
+} -body {
+    figures::tuning [file join $scratch tn3]
+} -output {^(?!.*bias_noise).*kvco_spread = 1\.000.*$} -match regexp
+
+test tuning-4 {a step that falls leaves the ratio undefined and fails} -setup {
+    set ::env(SIGNOFF_BAND) 2
+    tuning_case [file join $scratch tn4] 2 {20 20 20 -5 20 20 20 20 20 20}
+} -body {
+    figures::tuning [file join $scratch tn4]
+} -returnCodes error -match glob -result {*0.6-0.7 V does not rise*}
+
+test tuning-5 {a band that is not set fails} -setup {
+    unset -nocomplain ::env(SIGNOFF_BAND)
+} -body {
+    figures::tuning [file join $scratch tn0]
+} -returnCodes error -match glob -result {*SIGNOFF_BAND*}
+
+test tuning-6 {a band out of range fails} -setup {
+    set ::env(SIGNOFF_BAND) 4
+} -body {
+    figures::tuning [file join $scratch tn0]
+} -returnCodes error -match glob -result {*SIGNOFF_BAND*}
+
+test tuning-7 {a missing noise run in band 0 fails} -setup {
+    set ::env(SIGNOFF_BAND) 0
+    tuning_case [file join $scratch tn7] 0 {30 20 20 20 20 20 20 20 20 10}
+    file delete [file join $scratch tn7 tuning_noise_vt0.75.txt]
+} -body {
+    figures::tuning [file join $scratch tn7]
+} -returnCodes error -match glob -result {*tuning_noise_vt0.75.txt*}
+
+test tuning-8 {a missing VTUNE point fails} -setup {
+    set ::env(SIGNOFF_BAND) 0
+    tuning_case [file join $scratch tn8] 0 {30 20 20 20 20 20 20 20 20 10}
+    file delete [file join $scratch tn8 tuning_b0_vt1.txt]
+} -body {
+    figures::tuning [file join $scratch tn8]
+} -returnCodes error -match glob -result {*tuning_b0_vt1.txt was not written*}
 
 file delete -force $scratch
 cleanupTests

@@ -19,18 +19,20 @@ proc near {value expected tolerance} {
 
 set top {.subckt irivco_analog vdd vss iref en vtune
 Xind    tankp tankn vss ind_spiral
-Xcore   tankp tankn vtune b0 b1 vbp vdd vss vco_core
+Xcore   tankp tankn vtune b0 b1 vbp vvar vdd vss vco_core
 Xbias   iref en vbp vdd vss vco_bias
+Xvarb   en vbp vvar vdd vss vco_varbias
 .ends irivco_analog
 }
 
 test copy-1 {the tank nodes and the core's supply become ports} -body {
     set copy [model::tank_copy $top]
     list [regexp -line {^\.subckt irivco_analog_tank vdd vss iref en vtune tankp tankn vddcore$} $copy] \
-         [regexp -line {^Xcore\s+tankp tankn vtune b0 b1 vbp vddcore vss vco_core$} $copy] \
+         [regexp -line {^Xcore\s+tankp tankn vtune b0 b1 vbp vvar vddcore vss vco_core$} $copy] \
          [regexp -line {^Xbias\s+iref en vbp vdd vss vco_bias$} $copy] \
+         [regexp -line {^Xvarb\s+en vbp vvar vdd vss vco_varbias$} $copy] \
          [regexp -line {^\.ends irivco_analog_tank$} $copy]
-} -result {1 1 1 1}
+} -result {1 1 1 1 1}
 
 test copy-2 {a top level without the core fails} -body {
     model::tank_copy [string map {vco_core vco_other} $top]

@@ -168,7 +168,7 @@ proc figures::slope {points} {
 proc figures::pushing {folder} {
     set points {}
     foreach supply {1.62 1.71 1.80 1.89 1.98} {
-        set signal [tank [file $folder pushing_vdd${supply}.txt]]
+        set signal [tank [file $folder pushing_vdd[format %g $supply]_b1_vt0.8.txt]]
         set frequency [waveform::frequency $signal]
         puts [format "VDD %.2f V: %.5f GHz" $supply [expr {$frequency / 1e9}]]
         lappend points [list $supply $frequency]
@@ -334,33 +334,123 @@ proc figures::tuneport {folder} {
     puts [format "settle_pct = %.2f" [share $before $final $reached]]
 }
 
-# Phase noise at 1 MHz from the varactor gates and their bias: the noise of
-# the gate nodes at VTUNE 0.35 V times the gain between 0.3 and 0.4 V, in
-# bands 0 and 1 (an estimate). The model bench uses the same two points.
-proc figures::biasnoise {folder} {
-    set figures {}
-    foreach band {0 1} {
-        set low [waveform::frequency [tank [file $folder biasnoise_b${band}_vt0.3.txt]]]
-        set high [waveform::frequency [tank [file $folder biasnoise_b${band}_vt0.4.txt]]]
-        set gain [expr {($high - $low) / 0.1}]
-        set densities {}
-        foreach side {p n d} {
-            set signals [waveform::read [file $folder biasnoise_noise_${side}_b$band.txt]]
-            if {[llength $signals] != 1} {
-                error "figures: biasnoise_noise_${side}_b$band.txt holds [llength $signals] vectors, not one"
-            }
-            lappend densities [waveform::at [lindex $signals 0] 1e6]
-        }
-        lassign $densities positive negative difference
-        set value [gate_noise_dbc $gain $positive $negative $difference 1e6]
-        puts [format "band %d: gain %.1f MHz/V, gate noise %.3f, %.3f nV/rtHz, difference %.3f nV/rtHz, %.2f dBc/Hz" \
-            $band [expr {$gain / 1e6}] [expr {$positive * 1e9}] [expr {$negative * 1e9}] \
-            [expr {$difference * 1e9}] $value]
-        lappend figures band$band $value
+# =============================================================================
+# Tuning curve and bias noise
+# =============================================================================
+
+# points: list of {vtune frequency}, in any order. Returns the steps between
+# neighbours as a list of {from to slope}, slope in Hz/V.
+proc figures::steps {points} {
+    set points [lsort -real -index 0 $points]
+    if {[llength $points] < 2} {
+        error "figures: a step needs two VTUNE points"
     }
-    lassign [waveform::worst max $figures] value where
-    puts "largest at $where"
-    puts [format "bias_noise_dbc = %.2f" $value]
+    set steps {}
+    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+        lassign $a v0 f0
+        lassign $b v1 f1
+        if {$v1 == $v0} {
+            error "figures: two points at VTUNE $v0 V"
+        }
+        lappend steps [list $v0 $v1 [expr {($f1 - $f0) / ($v1 - $v0)}]]
+    }
+    return $steps
+}
+
+# Phase noise at the offset, in dBc/Hz, of a bias noise density (V/rtHz)
+# that moves the frequency with the gain (Hz/V): the frequency noise over
+# the offset, halved into one sideband.
+proc figures::bias_dbc {gain density offset} {
+    foreach value [list $gain $density $offset] {
+        if {![waveform::decimal $value]} {
+            error "figures: \"$value\" is not a number"
+        }
+    }
+    if {$offset <= 0} {
+        error "figures: the offset must be positive"
+    }
+    if {$gain == 0 || $density <= 0} {
+        error "figures: no gain or no noise, so no phase noise"
+    }
+    return [expr {10 * log10(($gain * $density)**2 / (2.0 * $offset**2))}]
+}
+
+# Density of a .noise run at one frequency, which must be the offset: one
+# wrdata line of frequency and density
+proc figures::density {path offset} {
+    set channel [open $path r]
+    set lines [lsearch -all -inline -not [split [string trim [read $channel]] \n] {}]
+    close $channel
+    if {[llength $lines] != 1 || [llength [lindex $lines 0]] != 2} {
+        error "figures: $path is not one line of frequency and density"
+    }
+    lassign [lindex $lines 0] frequency density
+    foreach value [list $frequency $density] {
+        if {![waveform::decimal $value]} {
+            error "figures: $path holds \"$value\", not a number"
+        }
+    }
+    if {abs($frequency - $offset) > 1e-6 * $offset} {
+        error "figures: $path is at [format %g $frequency] Hz, not [format %g $offset] Hz"
+    }
+    return $density
+}
+
+# The band under test comes from the run's parameter band (SIGNOFF_BAND).
+# ngspice writes a VTUNE of 1.0 V from a list as 1, hence the %g in names.
+# Every step's gain is printed with the largest, the least and their ratio;
+# in bands 0 and 1 each step's gain times the gates' common-mode noise in
+# its middle gives the bias noise at 1 MHz (an estimate from .noise).
+proc figures::tuning {folder} {
+    global env
+    if {![info exists env(SIGNOFF_BAND)] || ![waveform::decimal $env(SIGNOFF_BAND)]
+            || $env(SIGNOFF_BAND) != round($env(SIGNOFF_BAND))
+            || round($env(SIGNOFF_BAND)) ni {0 1 2 3}} {
+        error "figures: SIGNOFF_BAND is not set to a band from 0 to 3"
+    }
+    set band [expr {round($env(SIGNOFF_BAND))}]
+    set tunes {0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3}
+
+    set points {}
+    set line [format "band %d:" $band]
+    foreach vt $tunes {
+        set frequency [waveform::frequency [tank [file $folder tuning_b${band}_vt[format %g $vt].txt]]]
+        lappend points [list $vt $frequency]
+        append line [format " %.4f" [expr {$frequency / 1e9}]]
+    }
+    puts "$line GHz at VTUNE $tunes V"
+
+    set slopes {}
+    set noise {}
+    foreach step [steps $points] {
+        lassign $step from to slope
+        set name [format "%.1f-%.1f" $from $to]
+        lappend slopes $name $slope
+        set text [format "step %s V: %.1f MHz/V" $name [expr {$slope / 1e6}]]
+        if {$band < 2} {
+            set middle [format %.2f [expr {($from + $to) / 2.0}]]
+            set density [density [file $folder tuning_noise_vt$middle.txt] 1e6]
+            set value [bias_dbc $slope $density 1e6]
+            lappend noise $name $value
+            append text [format ", gates %.3f nV/rtHz, %.2f dBc/Hz" [expr {$density * 1e9}] $value]
+        }
+        puts $text
+    }
+
+    lassign [waveform::worst max $slopes] largest steepest
+    lassign [waveform::worst min $slopes] least flattest
+    if {$least <= 0} {
+        error "figures: the step $flattest V does not rise, so the gain ratio is undefined"
+    }
+    puts "steepest step $steepest V, flattest $flattest V"
+    puts [format "kvco_max_mhz_per_v = %.2f" [expr {$largest / 1e6}]]
+    puts [format "kvco_min_mhz_per_v = %.2f" [expr {$least / 1e6}]]
+    puts [format "kvco_spread = %.3f" [expr {$largest / $least}]]
+    if {$band < 2} {
+        lassign [waveform::worst max $noise] value where
+        puts "largest bias noise in step $where V"
+        puts [format "bias_noise_dbc = %.2f" $value]
+    }
 }
 
 # =============================================================================
@@ -369,11 +459,11 @@ proc figures::biasnoise {folder} {
 
 if {[info exists argv0] && [::file tail $argv0] eq [::file tail [info script]]} {
     if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh tools/figures.tcl bands|amplitude|startup|pushing|sweep|peakdet|testmode|tuneport|biasnoise FOLDER"
+        puts stderr "usage: tclsh tools/figures.tcl bands|amplitude|startup|pushing|sweep|peakdet|testmode|tuneport|tuning FOLDER"
         exit 2
     }
     lassign $argv bench folder
-    if {$bench ni {bands amplitude startup pushing sweep peakdet testmode tuneport biasnoise}} {
+    if {$bench ni {bands amplitude startup pushing sweep peakdet testmode tuneport tuning}} {
         puts stderr "figures: unknown bench \"$bench\""
         exit 2
     }

@@ -59,7 +59,7 @@ proc model::tank_copy {text} {
     if {[regexp -all -line -- {^\.ends\s+irivco_analog\s*$} $text] != 1} {
         fail "no single .ends irivco_analog line in the top level"
     }
-    set core {^(Xcore\s+(?:\S+\s+){6})vdd(\s+\S+\s+vco_core\s*)$}
+    set core {^(Xcore\s+(?:\S+\s+){7})vdd(\s+\S+\s+vco_core\s*)$}
     if {[regexp -all -line -nocase -- $core $text] != 1} {
         fail "no single Xcore instance of vco_core with its supply on vdd"
     }
@@ -157,7 +157,7 @@ $bands
   foreach vt $tunes
     alter vtune dc = \$vt
     op
-    let vbias = v(xdut.xcore.vvar)
+    let vbias = v(xdut.vvar)
     let vtail = v(xdut.xcore.tail)
     let icore = i(vcore)
     ac lin 1 $probe $probe
@@ -178,7 +178,7 @@ foreach step $down $up
   alter vdd dc = \$step
   alter ven dc = \$step
   op
-  let vbias = v(xdut.xcore.vvar)
+  let vbias = v(xdut.vvar)
   let vtail = v(xdut.xcore.tail)
   let icore = i(vcore)
   echo "supply \$step \$&vbias \$&vtail \$&icore"
@@ -189,7 +189,7 @@ alter ven dc = \$supply
 foreach step $cold $hot
   option temp = \$step
   op
-  let vbias = v(xdut.xcore.vvar)
+  let vbias = v(xdut.vvar)
   let vtail = v(xdut.xcore.tail)
   let icore = i(vcore)
   ac lin 1 $probe $probe
@@ -245,18 +245,9 @@ proc model::transient_deck {header netlist fixture settled bands tunes name} {
 
 Ven     enx   0     {vdd}
 
-* settled start, as in the amplitude bench
-.ic v(xdut.tankp)=0.6 v(xdut.tankn)=0.5
-+   v(xdut.xcore.vgp)={pvgp} v(xdut.xcore.vgn)={pvgn}
-+   v(xdut.xcore.gatep)={pgatep} v(xdut.xcore.gaten)={pgaten}
-+   v(xdut.xcore.vvar)={pvvar} v(vtune)={pvtune}
-+   v(xdut.xcore.bank0p)={pbank0p} v(xdut.xcore.bank0n)={pbank0n}
-+   v(xdut.xcore.bank1p)={pbank1p} v(xdut.xcore.bank1n)={pbank1n}
-
+* settled start from the presets of settled_tank.sp, as in the amplitude
+* bench
 .control
-set core = xdut.xcore
-set tankp = xdut.tankp
-set tankn = xdut.tankn
 set bands = ( $bands )
 set tunes = ( $tunes )
 set name = $name
@@ -275,7 +266,7 @@ proc model::spice {deck log} {
     set channel [open $log r]
     set text [read $channel]
     close $channel
-    if {[regexp -line -nocase {^.*(fatal|error|doAnalyses|timestep too small).*$} $text line]} {
+    if {[regexp -line -nocase {^.*(fatal|error|doAnalyses|timestep too small|non-existent).*$} $text line]} {
         fail "ngspice reported \"[string trim $line]\" on [file tail $deck]"
     }
     return $text
