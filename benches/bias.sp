@@ -6,7 +6,6 @@ Tail gate settling after enable
 Vdd     vdd   0     {vdd}
 Xbias   iref en vbp vdd 0 vco_bias
 Xcore   tankp tankn vtune b0 b1 vbp vvar vdd 0 vco_core
-Xvarb   en vbp vvar vdd 0 vco_varbias
 Xind    tankp tankn 0 ind_spiral
 
 * IREF is drawn out of the pin by the bias generator

@@ -9,7 +9,7 @@
 Xind    tankp tankn vss ind_spiral
 Xcore   tankp tankn vtune b0 b1 vbp vvar vdd vss vco_core
 Xbias   iref en vbp vdd vss vco_bias
-Xvarb   en vbp vvar vdd vss vco_varbias
+Xvarb   en vvar vdd vss vco_varbias
 Cfeedp  tankp vss   24f
 Cfeedn  tankn vss   24f
 .ends core_fixture

@@ -5,13 +5,9 @@
 * Core alone with the tail off, its tank held at the running common mode
 * through the AC sources. The varactor gates are AC-coupled, so the common
 * mode does not move their C-V. Their bias comes from the varactor bias
-* block, fed by the bias block and a stand-in for the core's mirror diode.
+* block.
 Xcore   tankp tankn vtune b0 b1 vdd vvar vdd 0 vco_core
-Xbias   iref en vbpr vdd 0 vco_bias
-Xdiode  vbpr vbpr vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10
-+       ad=7.25 as=8.7 pd=52.9 ps=63.48
-Xvarb   en vbpr vvar vdd 0 vco_varbias
-Iref    iref  0     200u
+Xvarb   en vvar vdd 0 vco_varbias
 Ven     en    0     {vdd}
 Vdd     vdd   0     {vdd}
 Vcm     cm    0     0.55

@@ -21,7 +21,7 @@ set top {.subckt irivco_analog vdd vss iref en vtune
 Xind    tankp tankn vss ind_spiral
 Xcore   tankp tankn vtune b0 b1 vbp vvar vdd vss vco_core
 Xbias   iref en vbp vdd vss vco_bias
-Xvarb   en vbp vvar vdd vss vco_varbias
+Xvarb   en vvar vdd vss vco_varbias
 .ends irivco_analog
 }
 
@@ -30,7 +30,7 @@ test copy-1 {the tank nodes and the core's supply become ports} -body {
     list [regexp -line {^\.subckt irivco_analog_tank vdd vss iref en vtune tankp tankn vddcore$} $copy] \
          [regexp -line {^Xcore\s+tankp tankn vtune b0 b1 vbp vvar vddcore vss vco_core$} $copy] \
          [regexp -line {^Xbias\s+iref en vbp vdd vss vco_bias$} $copy] \
-         [regexp -line {^Xvarb\s+en vbp vvar vdd vss vco_varbias$} $copy] \
+         [regexp -line {^Xvarb\s+en vvar vdd vss vco_varbias$} $copy] \
          [regexp -line {^\.ends irivco_analog_tank$} $copy]
 } -result {1 1 1 1 1}
 
