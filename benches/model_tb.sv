@@ -8,8 +8,6 @@ module model_tb #(
     parameter real VDD_V            = 1.8,
     parameter real TEMP_C           = 27.0,
     parameter real VTUNE_MID_V      = 0.8,
-    parameter real VTUNE_STEEP_V    = 0.35,
-    parameter real VTUNE_STEP_V     = 0.1,
     parameter int  PCLK_PERIODS     = 2000
 );
 
@@ -34,7 +32,7 @@ module model_tb #(
         .pclk        (pclk)
     );
 
-    real low, high, first, last, measured;
+    real first, last, measured;
     real fit_tunes [2] = '{0.3, 1.3};
 
     initial begin
@@ -46,13 +44,13 @@ module model_tb #(
         for (int code = 0; code < 4; code++) begin
             band = code;
 
-            // gain from the model's own output where the tuning is steepest
-            vtune = VTUNE_STEEP_V - VTUNE_STEP_V / 2.0;
-            #1;
-            low = frequency;
-            vtune = VTUNE_STEEP_V + VTUNE_STEP_V / 2.0;
-            #1;
-            high = frequency;
+            // tuning curve in 0.1 V steps, from which the bias noise takes
+            // each step's gain
+            for (int step = 3; step <= 13; step++) begin
+                vtune = 0.1 * step;
+                #1;
+                $display("step band %0d vtune %.3f frequency_hz %.9e", code, vtune, frequency);
+            end
 
             // frequency as the counter sees it, from the prescaled clock
             vtune = VTUNE_MID_V;
@@ -62,9 +60,8 @@ module model_tb #(
             last = $realtime;
             measured = 16.0 * PCLK_PERIODS / ((last - first) * 1e-9);
 
-            $display("band %0d frequency_hz %.6e pclk_hz %.6e amplitude_v %.5f q %.4f rp_ohm %.3f gain_hz_per_v %.6e",
-                     code, frequency, measured, amplitude, q_tank, rp,
-                     (high - low) / VTUNE_STEP_V);
+            $display("band %0d frequency_hz %.6e pclk_hz %.6e amplitude_v %.5f q %.4f rp_ohm %.3f",
+                     code, frequency, measured, amplitude, q_tank, rp);
         end
         // amplitude at the VTUNE ends, against which K_AMPLITUDE is fitted
         for (int code = 0; code < 4; code++) begin

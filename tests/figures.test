@@ -246,30 +246,6 @@ test share-3 {a step that does not move the frequency fails} -body {
 
 # 200 MHz/V with 10 nV/rtHz on each gate, uncorrelated: the sum has 200e-18,
 # a gain of 100 MHz/V gives 2 Hz^2/Hz, and 2 / (2 * 1e12) is -120 dBc/Hz.
-test gatenoise-1 {uncorrelated gates} -body {
-    format %.3f [figures::gate_noise_dbc 200e6 10e-9 10e-9 [expr {sqrt(2) * 10e-9}] 1e6]
-} -result -120.000
-
-# The same noise on both gates, with no difference, counts twice as much
-# power in the sum as uncorrelated noise: 3 dB more.
-test gatenoise-2 {common noise on both gates} -body {
-    format %.3f [figures::gate_noise_dbc 200e6 10e-9 10e-9 0 1e6]
-} -result -116.990
-
-test gatenoise-3 {a tenfold offset is 20 dB lower, a doubled gain 6 dB higher} -body {
-    set base [figures::gate_noise_dbc 200e6 10e-9 10e-9 0 1e6]
-    list [format %.2f [expr {[figures::gate_noise_dbc 200e6 10e-9 10e-9 0 1e7] - $base}]] \
-        [format %.2f [expr {[figures::gate_noise_dbc 400e6 10e-9 10e-9 0 1e6] - $base}]]
-} -result {-20.00 6.02}
-
-test gatenoise-4 {a difference larger than the gates allow fails} -body {
-    figures::gate_noise_dbc 200e6 10e-9 10e-9 30e-9 1e6
-} -returnCodes error -match glob -result {*no common part*}
-
-test gatenoise-5 {a garbled density fails} -body {
-    figures::gate_noise_dbc 200e6 nan 10e-9 0 1e6
-} -returnCodes error -match glob -result {*not a number*}
-
 test tuneport-1 {a missing step file fails} -setup {
     file delete -force [file join $scratch tuneport]
     file mkdir [file join $scratch tuneport]

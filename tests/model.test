@@ -57,7 +57,10 @@ proc sample_log {} {
     lappend lines "supply 1.75 0.362 1.077 0.0063" "supply 1.85 0.363 1.085 0.0064"
     lappend lines "temperature 22 0.364 1.088 0.0064 3.57" "temperature 32 0.362 1.074 0.0064 3.70"
     foreach band {0 1 2 3} {
-        lappend lines "noise $band 2e-11 3e-9 3e-9 1e-9"
+        lappend lines "noise $band 2e-11"
+        foreach vt [model::middles] {
+            lappend lines "gatenoise $band $vt 3e-9"
+        }
     }
     join $lines \n
 }
@@ -65,8 +68,9 @@ proc sample_log {} {
 test parse-1 {every group is read, bands as integers} -body {
     set data [model::parse "ngspice banner\n[sample_log]\nTotal analysis time"]
     list [dict get $data spiral] [llength [dict get $data point]] \
-         [lindex [dict get $data point] end 0] [lindex [dict get $data noise] 2 0]
-} -result {{3.6 25.9} 64 3 2}
+         [lindex [dict get $data point] end 0] [lindex [dict get $data noise] 2 0] \
+         [llength [dict get $data gatenoise]] [lindex [dict get $data gatenoise] end]
+} -result {{3.6 25.9} 64 3 2 40 {3 1.25 3e-9}}
 
 test parse-2 {a field that is not a number fails} -body {
     model::parse [string map {"supply 1.85 0.363" "supply 1.85 nan"} [sample_log]]
@@ -80,6 +84,10 @@ test parse-3 {a missing point fails} -body {
 test parse-4 {a line with a value short fails} -body {
     model::parse [string map {"spiral 3.6 25.9" "spiral 3.6"} [sample_log]]
 } -returnCodes error -match glob -result {*has 1 values*}
+
+test parse-6 {a missing gate noise point fails} -body {
+    model::parse [string map {"gatenoise 1 0.75 3e-9" ""} [sample_log]]
+} -returnCodes error -match glob -result {*39 gatenoise lines, not 40*}
 
 test parse-5 {a band outside 0 to 3 fails} -body {
     model::parse [string map {"noise 2 " "noise 5 "} [sample_log]]
@@ -117,15 +125,15 @@ test gate-2 {too few points fail} -body {
 # =============================================================================
 
 set model_output {VCD info: nothing
-band 0 frequency_hz 2.1e+09 pclk_hz 2.1e+09 amplitude_v 0.9 q 4.2 rp_ohm 110.0 gain_hz_per_v 4.0e+08
-band 1 frequency_hz 2.0e+09 pclk_hz 2.0e+09 amplitude_v 0.9 q 4.2 rp_ohm 110.0 gain_hz_per_v 3.5e+08
-band 2 frequency_hz 1.9e+09 pclk_hz 1.9e+09 amplitude_v 0.9 q 4.2 rp_ohm 110.0 gain_hz_per_v 3.0e+08
-band 3 frequency_hz 1.8e+09 pclk_hz 1.8e+09 amplitude_v 0.9 q 4.2 rp_ohm 110.0 gain_hz_per_v 2.5e+08}
+band 0 frequency_hz 2.1e+09 pclk_hz 2.1e+09 amplitude_v 0.9 q 4.2 rp_ohm 110.0
+band 1 frequency_hz 2.0e+09 pclk_hz 2.0e+09 amplitude_v 0.9 q 4.2 rp_ohm 110.0
+band 2 frequency_hz 1.9e+09 pclk_hz 1.9e+09 amplitude_v 0.9 q 4.2 rp_ohm 110.0
+band 3 frequency_hz 1.8e+09 pclk_hz 1.8e+09 amplitude_v 0.9 q 4.2 rp_ohm 110.0}
 
 test read-1 {four bands are read} -body {
     set model [model::read_model $model_output]
-    list [dict size $model] [dict get $model 2 pclk_hz] [dict get $model 3 gain_hz_per_v]
-} -result {4 1900000000.0 250000000.0}
+    list [dict size $model] [dict get $model 2 pclk_hz] [dict get $model 3 rp_ohm]
+} -result {4 1900000000.0 110.0}
 
 test read-2 {a missing band fails} -body {
     model::read_model [join [lrange [split $model_output \n] 0 3] \n]
@@ -134,6 +142,35 @@ test read-2 {a missing band fails} -body {
 test read-3 {a value under the wrong name fails} -body {
     model::read_model [string map {"band 1 frequency_hz" "band 1 frequency_mhz"} $model_output]
 } -returnCodes error -match glob -result {*frequency_mhz*}
+
+# a tuning curve of every band, 20 MHz a step, in the model bench's lines
+proc step_output {} {
+    set lines {}
+    foreach band {0 1 2 3} {
+        foreach vt $model::steps {
+            lappend lines [format "step band %d vtune %.3f frequency_hz %.9e" $band $vt \
+                [expr {2.0e9 - 0.1e9 * $band + 0.2e9 * $vt}]]
+        }
+    }
+    join $lines \n
+}
+
+test steps-1 {every band's curve is read in order} -body {
+    set curves [model::read_steps "[step_output]\nband 0 frequency_hz 2.1e9"]
+    list [dict size $curves] [llength [dict get $curves 2]] [lindex [dict get $curves 3] end]
+} -result {4 11 {1.3 1960000000.0}}
+
+test steps-2 {a band with a step missing fails} -body {
+    model::read_steps [join [lrange [split [step_output] \n] 0 end-1] \n]
+} -returnCodes error -match glob -result {*no whole tuning curve in band 3*}
+
+test steps-3 {a garbled step line fails} -body {
+    model::read_steps [string map {"band 1 vtune 0.500 frequency_hz" "band 1 vtune 0.500 frequency"} [step_output]]
+} -returnCodes error -match glob -result {*not a step*}
+
+test middles-1 {the gate noise sits in the middle of every step} -body {
+    model::middles
+} -result {0.35 0.45 0.55 0.65 0.75 0.85 0.95 1.05 1.15 1.25}
 
 # =============================================================================
 # Figures

@@ -299,30 +299,6 @@ proc figures::share {before after reached} {
     return [expr {100.0 * ($reached - $before) / $step}]
 }
 
-# Phase noise at the offset, in dBc/Hz, from the noise densities (V/rtHz) of
-# the two varactor gates and of their difference. Each gate moves its own
-# side's C, which is half the tank's, so a gate's gain is half the VTUNE gain.
-# The sum's density comes from the three as 2 Sp + 2 Sn - Sd.
-proc figures::gate_noise_dbc {gain positive negative difference offset} {
-    foreach value [list $gain $positive $negative $difference $offset] {
-        if {![waveform::decimal $value]} {
-            error "figures: \"$value\" is not a number"
-        }
-    }
-    if {$offset <= 0} {
-        error "figures: the offset must be positive"
-    }
-    set sum [expr {2 * $positive**2 + 2 * $negative**2 - $difference**2}]
-    if {$sum <= 0} {
-        error "figures: the gate noise densities give no common part"
-    }
-    set frequency_noise [expr {($gain / 2.0)**2 * $sum}]
-    if {$frequency_noise <= 0} {
-        error "figures: the gate has no gain to frequency"
-    }
-    return [expr {10 * log10($frequency_noise / (2.0 * $offset**2))}]
-}
-
 proc figures::tuneport {folder} {
     set signal [tank [file $folder tuneport_step.txt]]
     foreach {name from to} {before 234e-9 250e-9 reached 442e-9 458e-9 final 734e-9 750e-9} {

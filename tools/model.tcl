@@ -16,9 +16,9 @@ namespace eval model {
     # model is judged there against the transistors.
     variable tunes {-0.2 0.0 0.2 0.3 0.4 0.5 0.6 0.7 0.9 1.0 1.1 1.2 1.3 1.4 1.6 1.8}
     variable mid         0.8
-    # the varactor bias noise is taken where the tuning is steepest, at the
-    # low end of the window, as the biasnoise bench takes it
-    variable steep       0.35
+    # the tuning curve's 0.1 V steps, as the tuning bench reads them; the
+    # gates' bias noise is taken in the middle of each
+    variable steps       {0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3}
     variable probe       2e9
     variable offset      1e6
     variable boltzmann   1.380649e-23
@@ -26,11 +26,10 @@ namespace eval model {
     variable temp_step   5.0
     variable tail_units  {32 34 36 38}
     # Bands and VTUNE points of the transients that fit the amplitude factor
-    # (the VTUNE ends) and scale the model's gain where the tuning is
-    # steepest (0.3 to 0.4 V)
+    # (the VTUNE ends); the same bands scale the model's gain by the
+    # transistors' over the model's steepest step
     variable fit_bands   {0 3}
     variable fit_tunes   {0.3 1.3}
-    variable steep_tunes {0.3 0.4}
 }
 
 proc model::fail {message} {
@@ -67,6 +66,14 @@ proc model::tank_copy {text} {
     regsub -line -- $header $text ".subckt irivco_analog_tank [string trim $ports] tankp tankn vddcore" text
     regsub -line -- {^\.ends\s+irivco_analog\s*$} $text {.ends irivco_analog_tank} text
     return $text
+}
+
+# middle of every step of the tuning curve, as the gate noise is taken there
+proc model::middles {} {
+    variable steps
+    return [lmap low [lrange $steps 0 end-1] high [lrange $steps 1 end] {
+        format %.2f [expr {($low + $high) / 2.0}]
+    }]
 }
 
 # ngspice lines that set BAND to the value of $band
@@ -115,7 +122,7 @@ Cpclk   pclk  0     10f}
 proc model::characterise_deck {header netlist copy supply temp} {
     variable tunes
     variable mid
-    variable steep
+    variable steps
     variable probe
     variable offset
     variable supply_step
@@ -126,6 +133,7 @@ proc model::characterise_deck {header netlist copy supply temp} {
     set cold [expr {$temp - $temp_step}]
     set bands [band_switch]
     set fixture [fixture]
+    set middles [middles]
     return [subst -nocommands {* irivco model characterisation
 .include $header
 .include $netlist
@@ -135,6 +143,11 @@ $fixture
 Vcore   vdd   vddc  0
 Xdut    vdd 0 iref en vtune b0 b1 tm outp outn atest pclk tankp tankn vddc irivco_analog_tank
 Iinj    tankn tankp dc 0 ac 1
+
+* common mode of the varactor gates, which moves the frequency with the
+* whole VTUNE gain
+Bgates  gates 0     v = (v(xdut.xcore.vgp) + v(xdut.xcore.vgn)) / 2
+Rgates  gates 0     1meg
 
 * spiral alone
 Vlp     lp    0     dc 0 ac 1
@@ -199,35 +212,26 @@ foreach step $cold $hot
 end
 option temp = $temp
 
-* noise across the tank near the carrier at mid-tune, at the gates at the
-* offset where the tuning is steepest
+* noise across the tank near the carrier at mid-tune, and the gates' common
+* mode at the offset in the middle of every 0.1 V step
 foreach band 0 1 2 3
 $bands
   alter vtune dc = $mid
   noise v(tankp, tankn) iinj lin 1 $probe $probe
   setplot noise1
   let density = inoise_spectrum
-  set tank = "\$&density"
+  echo "noise \$band \$&density"
   destroy all
-  alter vtune dc = $steep
   alter vtune ac = 1
-  noise v(xdut.xcore.vgp) vtune lin 1 $offset $offset
-  setplot noise1
-  let density = onoise_spectrum
-  set positive = "\$&density"
-  destroy all
-  noise v(xdut.xcore.vgn) vtune lin 1 $offset $offset
-  setplot noise1
-  let density = onoise_spectrum
-  set negative = "\$&density"
-  destroy all
-  noise v(xdut.xcore.vgp, xdut.xcore.vgn) vtune lin 1 $offset $offset
-  setplot noise1
-  let density = onoise_spectrum
-  set difference = "\$&density"
+  foreach vt $middles
+    alter vtune dc = \$vt
+    noise v(gates) vtune lin 1 $offset $offset
+    setplot noise1
+    let density = onoise_spectrum
+    echo "gatenoise \$band \$vt \$&density"
+    destroy all
+  end
   alter vtune ac = 0
-  echo "noise \$band \$tank \$positive \$negative \$difference"
-  destroy all
 end
 .endc
 
@@ -259,16 +263,25 @@ set name = $name
 }]
 }
 
+# ngspice's notes (gmin stepping and the like) go to stderr unbuffered and
+# would land inside the echoed lines, so the two streams are kept apart and
+# both are searched for errors. Returns the standard output.
 proc model::spice {deck log} {
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
+    set notes [file rootname $log].err
+    if {[catch {exec ngspice -b $deck > $log 2> $notes} message]} {
         fail "ngspice failed on [file tail $deck] (see [file tail $log]): [lindex [split $message \n] 0]"
+    }
+    foreach path [list $log $notes] {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        if {[regexp -line -nocase {^.*(fatal|error|doAnalyses|timestep too small|non-existent).*$} $text line]} {
+            fail "ngspice reported \"[string trim $line]\" on [file tail $deck]"
+        }
     }
     set channel [open $log r]
     set text [read $channel]
     close $channel
-    if {[regexp -line -nocase {^.*(fatal|error|doAnalyses|timestep too small|non-existent).*$} $text line]} {
-        fail "ngspice reported \"[string trim $line]\" on [file tail $deck]"
-    }
     return $text
 }
 
@@ -278,11 +291,11 @@ proc model::spice {deck log} {
 
 # Returns a dict: spiral {resistance reactance}, points {band vtune bias tail
 # current zr zi rr ri ...}, supply and temperature {step bias tail current
-# ...}, noise {band tank positive negative difference ...}.
+# ...}, noise {band tank ...} and gatenoise {band vtune density ...}.
 proc model::parse {text} {
     variable tunes
-    set fields {spiral 2 point 9 supply 4 temperature 5 noise 5}
-    set result [dict create spiral {} point {} supply {} temperature {} noise {}]
+    set fields {spiral 2 point 9 supply 4 temperature 5 noise 2 gatenoise 3}
+    set result [dict create spiral {} point {} supply {} temperature {} noise {} gatenoise {}]
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         set tag [lindex $words 0]
@@ -297,7 +310,7 @@ proc model::parse {text} {
         foreach value $values {
             lappend numbers [number $value "the $tag line's value"]
         }
-        if {$tag in {point noise}} {
+        if {$tag in {point noise gatenoise}} {
             set band [lindex $numbers 0]
             if {$band ni {0.0 1.0 2.0 3.0}} {
                 fail "\"$line\" names band $band"
@@ -307,7 +320,7 @@ proc model::parse {text} {
         dict lappend result $tag $numbers
     }
     set expected [dict create spiral 1 point [expr {4 * [llength $tunes]}] \
-                      supply 2 temperature 2 noise 4]
+                      supply 2 temperature 2 noise 4 gatenoise [expr {4 * [llength [middles]]}]]
     dict for {tag count} $expected {
         if {[llength [dict get $result $tag]] != $count} {
             fail "[llength [dict get $result $tag]] $tag lines, not $count"
@@ -556,12 +569,10 @@ proc model::fit {data supply temp} {
 # =============================================================================
 
 # Compiles the model's bench with the fitted parameters and returns a dict
-# band -> {frequency_hz pclk_hz amplitude_v q rp_ohm gain_hz_per_v}.
+# band -> {frequency_hz pclk_hz amplitude_v q rp_ohm}.
 proc model::simulate {root folder parameters supply temp} {
     variable mid
-    variable steep
-    set overrides [list -Pmodel_tb.VDD_V=$supply -Pmodel_tb.TEMP_C=$temp -Pmodel_tb.VTUNE_MID_V=$mid \
-                       -Pmodel_tb.VTUNE_STEEP_V=$steep]
+    set overrides [list -Pmodel_tb.VDD_V=$supply -Pmodel_tb.TEMP_C=$temp -Pmodel_tb.VTUNE_MID_V=$mid]
     set lines [list "module model_parameters;"]
     dict for {name value} $parameters {
         lappend lines [format "    defparam model_tb.vco.%s = %.9e;" $name $value]
@@ -581,7 +592,35 @@ proc model::simulate {root folder parameters supply temp} {
     set channel [open $log r]
     set text [read $channel]
     close $channel
-    return [list [read_model $text] [read_fit $text]]
+    return [list [read_model $text] [read_fit $text] [read_steps $text]]
+}
+
+# The model's tuning curve: a dict band -> list of {vtune frequency}
+proc model::read_steps {text} {
+    variable steps
+    set result [dict create]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] ne "step"} {
+            continue
+        }
+        if {[llength $words] != 7 || [lindex $words 1] ne "band" || [lindex $words 3] ne "vtune"
+                || [lindex $words 5] ne "frequency_hz"} {
+            fail "model line \"$line\" is not a step of the tuning curve"
+        }
+        set band [lindex $words 2]
+        if {$band ni {0 1 2 3}} {
+            fail "model line \"$line\" names band $band"
+        }
+        dict lappend result $band [list [number [lindex $words 4] "a step's VTUNE"] \
+                                       [number [lindex $words 6] "a step's frequency"]]
+    }
+    foreach band {0 1 2 3} {
+        if {![dict exists $result $band] || [llength [dict get $result $band]] != [llength $steps]} {
+            fail "the model's bench gave no whole tuning curve in band $band"
+        }
+    }
+    return $result
 }
 
 # The model's amplitude at the fit points: a dict "band vtune" -> volts
@@ -628,15 +667,15 @@ proc model::amplitude_factor {transistors model} {
 }
 
 proc model::read_model {text} {
-    set names {frequency_hz pclk_hz amplitude_v q rp_ohm gain_hz_per_v}
+    set names {frequency_hz pclk_hz amplitude_v q rp_ohm}
     set result [dict create]
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         if {[lindex $words 0] ne "band"} {
             continue
         }
-        if {[llength $words] != 14} {
-            fail "model line \"$line\" is not a band and six named values"
+        if {[llength $words] != 12} {
+            fail "model line \"$line\" is not a band and five named values"
         }
         set band [lindex $words 1]
         if {$band ni {0 1 2 3} || [dict exists $result $band]} {
@@ -743,47 +782,59 @@ proc model::main {} {
     set data [parse [spice $deck [file join $folder model_characterise.log]]]
     set parameters [fit $data $supply $temp]
 
-    # amplitude factor and gain scale from settled transients
+    # the model's own tuning curve, unscaled, and its steepest step in each
+    # band of the fit
     variable fit_bands
     variable fit_tunes
-    variable steep_tunes
     variable mid
+    dict set parameters K_AMPLITUDE 1.0
+    lassign [simulate $root $folder $parameters $supply $temp] - predicted curves
+    set steepest [dict create]
+    foreach band $fit_bands {
+        set ranked [lsort -real -decreasing -index 2 [figures::steps [dict get $curves $band]]]
+        dict set steepest $band [lindex $ranked 0]
+    }
+
+    # amplitude factor and gain scale from settled transients at the VTUNE
+    # ends and at both ends of those steps
+    set points $fit_tunes
+    dict for {band step} $steepest {
+        lappend points {*}[lrange $step 0 1]
+    }
+    set points [lsort -real -unique [lmap point $points {format %g $point}]]
     set fixture [file join $root benches macro_fixture.sp]
     set settled [file join $root benches settled_tank.sp]
     set deck [file join $folder model_fit.sp]
     write_text $deck [transient_deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $fixture $settled \
-                          $fit_bands [lsort -real -unique [concat $fit_tunes $steep_tunes]] model_fit]
+                          $fit_bands $points model_fit]
     spice $deck [file join $folder model_fit.log]
     set swings_fit [dict create]
-    set steep [dict create]
+    set ratios {}
     foreach band $fit_bands {
-        set tones {}
-        foreach vtune [lsort -real -unique [concat $fit_tunes $steep_tunes]] {
+        set tones [dict create]
+        foreach vtune $points {
             set path [file join $folder [format "model_fit_b%d_vt%s.txt" $band $vtune]]
             if {![file isfile $path]} {
                 fail "the fit deck wrote no [file tail $path]"
             }
             set signal [figures::tank $path]
-            if {$vtune in $fit_tunes} {
+            if {[format %.1f $vtune] in [lmap tune $fit_tunes {format %.1f $tune}]} {
                 dict set swings_fit "$band [format %.1f $vtune]" [waveform::amplitude $signal]
             }
-            if {$vtune in $steep_tunes} {
-                lappend tones [waveform::frequency $signal]
-            }
+            dict set tones [format %.1f $vtune] [waveform::frequency $signal]
         }
-        dict set steep $band [expr {([lindex $tones end] - [lindex $tones 0]) \
-                                    / ([lindex $steep_tunes end] - [lindex $steep_tunes 0])}]
+        lassign [dict get $steepest $band] low high gain
+        set measured [expr {([dict get $tones [format %.1f $high]] - [dict get $tones [format %.1f $low]]) \
+                            / ($high - $low)}]
+        lappend ratios [expr {$measured / $gain}]
+        puts [format "band %d: steepest model step %.1f to %.1f V, %.0f MHz/V, transistors %.0f MHz/V" \
+                  $band $low $high [expr {$gain / 1e6}] [expr {$measured / 1e6}]]
     }
-    dict set parameters K_AMPLITUDE 1.0
-    lassign [simulate $root $folder $parameters $supply $temp] unscaled predicted
+    set gain_scale [expr {[tcl::mathop::+ {*}$ratios] / [llength $ratios]}]
+    puts [format "gain of the transistors over the model's: %s, scale %.4f" $ratios $gain_scale]
     set amplitude_scale [amplitude_factor $swings_fit [dict filter $predicted script {point value} {
         expr {[lindex $point 0] in $fit_bands}
     }]]
-    set ratios [lmap band $fit_bands {
-        expr {[dict get $steep $band] / [dict get $unscaled $band gain_hz_per_v]}
-    }]
-    set gain_scale [expr {[tcl::mathop::+ {*}$ratios] / [llength $ratios]}]
-    puts [format "steepest gain of the transistors over the model's: %s, scale %.4f" $ratios $gain_scale]
     dict set parameters K_AMPLITUDE $amplitude_scale
     puts [format "amplitude factor %.4f from %s" $amplitude_scale $swings_fit]
 
@@ -817,24 +868,42 @@ proc model::main {} {
         dict set amplitudes $band [dict get $model $band amplitude_v]
     }
 
-    # phase noise, Leeson's estimate with the gates' bias noise added
+    # phase noise, Leeson's estimate with the gates' bias noise added: the
+    # worst step of the model's scaled gain times the gates' noise in its
+    # middle, as the tuning bench takes it
+    set gates [dict create]
+    foreach line [dict get $data gatenoise] {
+        lassign $line band vtune density
+        dict set gates "$band [format %.2f $vtune]" $density
+    }
     set worst {}
     foreach noise [dict get $data noise] {
-        lassign $noise band tank positive negative difference
+        lassign $noise band tank
         set values [dict get $model $band]
         set rp [dict get $values rp_ohm]
         set factor [expr {$tank**2 * $rp / (4.0 * $boltzmann * ($temp + 273.15))}]
         set tank_dbc [leeson [dict get $values pclk_hz] [dict get $values q] $rp \
                           [dict get $values amplitude_v] $factor $temp $offset]
-        set gain [expr {$gain_scale * [dict get $values gain_hz_per_v]}]
-        set bias_dbc [figures::gate_noise_dbc $gain $positive $negative $difference $offset]
+        set bias_dbc {}
+        foreach step [figures::steps [dict get $curves $band]] {
+            lassign $step low high gain
+            set key "$band [format %.2f [expr {($low + $high) / 2.0}]]"
+            if {![dict exists $gates $key]} {
+                fail "no gate noise at band $band, VTUNE [lindex $key 1] V"
+            }
+            set value [figures::bias_dbc [expr {$gain_scale * $gain}] [dict get $gates $key] $offset]
+            if {$bias_dbc eq {} || $value > $bias_dbc} {
+                set bias_dbc $value
+                set where [format "%.1f to %.1f V, %.0f MHz/V scaled" $low $high \
+                               [expr {$gain_scale * $gain / 1e6}]]
+            }
+        }
         set total [expr {10.0 * log10(10**($tank_dbc / 10.0) + 10**($bias_dbc / 10.0))}]
-        puts [format "band %d: model %.5f GHz, transistors %.5f GHz, amplitude %.3f V against %.3f V, Q %.2f, noise factor %.2f, steepest gain %.0f MHz/V (model %.0f, scaled), tank %.1f and bias %.1f dBc/Hz (estimate)" \
+        puts [format "band %d: model %.5f GHz, transistors %.5f GHz, amplitude %.3f V against %.3f V, Q %.2f, noise factor %.2f, tank %.1f and bias %.1f dBc/Hz at the step %s (estimate)" \
                   $band [expr {[dict get $values pclk_hz] / 1e9}] \
                   [expr {[dict get $transistors $band] / 1e9}] \
                   [dict get $values amplitude_v] [dict get $swings $band] \
-                  [dict get $values q] $factor [expr {$gain / 1e6}] \
-                  [expr {[dict get $values gain_hz_per_v] / 1e6}] $tank_dbc $bias_dbc]
+                  [dict get $values q] $factor $tank_dbc $bias_dbc $where]
         if {$worst eq {} || $total > $worst} {
             set worst $total
         }
