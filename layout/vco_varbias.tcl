@@ -13,62 +13,76 @@
 # Device sizes (spice/vco_varbias.sp)
 # =============================================================================
 
-# MOSFETs: finger width, length and fingers of one schematic instance
-set size(bg)       {w 8     l 4    nf 2}
+# MOSFETs: total width, length and fingers of one schematic instance
+set size(bg)       {w 16    l 4    nf 2}
 set size(bg4)      {w 4     l 4    nf 1}
-set size(cref)     {w 5     l 4    nf 20}
-set size(amp1)     {w 8     l 4    nf 2}
+set size(shift)    {w 4     l 4    nf 1}
+set size(cref)     {w 100   l 4    nf 20}
+set size(amp1)     {w 16    l 4    nf 2}
 set size(load1)    {w 4     l 4    nf 1}
-set size(tail1)    {w 1     l 2    nf 4}
-set size(cbg)      {w 10    l 10   nf 4}
+set size(tail1)    {w 4     l 2    nf 4}
+set size(cbg)      {w 40    l 10   nf 4}
 set size(biasc)    {w 1     l 1    nf 1}
-set size(biasn)    {w 1     l 2    nf 2}
+set size(biasn)    {w 2     l 2    nf 2}
 set size(kickn)    {w 4     l 1    nf 1}
 set size(kickp)    {w 0.42  l 20   nf 1}
 set size(start)    {w 0.42  l 1    nf 1}
-set size(amp2)     {w 8     l 4    nf 8}
+set size(amp2)     {w 64    l 4    nf 8}
 set size(cas)      {w 4     l 1    nf 1}
 set size(load2)    {w 32    l 8    nf 1}
-set size(tail2)    {w 1     l 2    nf 8}
-set size(ca)       {w 5     l 10   nf 2}
-set size(repn)     {w 6.1   l 0.6  nf 5}
-set size(repp)     {w 5.667 l 0.5  nf 12}
-set size(shift)    {w 4     l 4    nf 1}
-set size(reps)     {w 1     l 2    nf 6}
-set size(cfilter)  {w 5     l 4    nf 20}
+set size(tail2)    {w 8     l 2    nf 8}
+set size(ca)       {w 10    l 10   nf 2}
+set size(repn)     {w 30.5  l 0.6  nf 5}
+set size(repp)     {w 68.04 l 0.5  nf 12}
+set size(reps)     {w 6     l 2    nf 6}
+set size(cfilter)  {w 100   l 4    nf 20}
 set size(bypass_n) {w 0.42  l 0.15 nf 1}
 set size(bypass_p) {w 0.42  l 0.15 nf 1}
-set size(outn)     {w 5     l 0.6  nf 20}
-set size(outp)     {w 5     l 0.5  nf 80}
-set size(switch)   {w 5     l 0.35 nf 120}
+set size(outn)     {w 100   l 0.6  nf 20}
+set size(outp)     {w 400   l 0.5  nf 80}
+set size(switch)   {w 600   l 0.35 nf 120}
 set size(inv_p)    {w 1     l 0.15 nf 1}
 set size(inv_n)    {w 0.42  l 0.15 nf 1}
 set size(timer)    {w 1     l 20   nf 1}
 set size(timer_n)  {w 1     l 4    nf 1}
-set size(rampc)    {w 7     l 10   nf 2}
-set size(poncap)   {w 7     l 10   nf 4}
+set size(rampc)    {w 14    l 10   nf 2}
+set size(poncap)   {w 28    l 10   nf 4}
 set size(hold)     {w 0.42  l 2    nf 1}
 
-# Every res_high_po is 0.35 um wide. A snake of n legs of leg length l
-# extracts as n (l + 0.13) - 4.29 um, for l on the 0.01 um grid; off that
-# grid the generator draws it shorter. The legs below are rounded from the
-# schematic's length, and the divider's upper leg has room for 469 um.
-set size(r1a)      {l 365   legs 10}
-set size(r1b)      {l 350.3 legs 10}
-set size(r0)       {l 31.5  legs 2}
-set size(r3)       {l 167.6 legs 6}
-set size(rbg)      {l 2     legs 1}
-set size(rsh)      {l 184   legs 6}
-set size(rdiva)    {l 357   legs 14}
-set size(rdivb)    {l 462   legs 14}
-set size(rbrk)     {l 2     legs 1}
-set size(rfilter)  {l 1540  legs 35}
-set size(rdegn)    {l 20    legs 2}
-set size(rdegp)    {l 26    legs 2}
+# res_high_po of 0.35 um: length and legs of its snake. A snake of n legs
+# of length l extracts as n (l + 0.13) - 4.29 um for l on the 0.01 um
+# grid, and off that grid the generator draws it short, so the legs are
+# rounded from these lengths, which are the drawn ones. The upper divider
+# leg has room for 469 um.
+set size(r1a)      {l 365.01  legs 10}
+set size(r1b)      {l 350.31  legs 10}
+set size(r0)       {l 31.51   legs 2}
+set size(r3)       {l 167.61  legs 6}
+set size(rbg)      {l 2       legs 1}
+set size(rsh)      {l 183.99  legs 6}
+set size(rdiva)    {l 357.05  legs 14}
+set size(rdivb)    {l 462.05  legs 14}
+set size(rbrk)     {l 2       legs 1}
+set size(rfilter)  {l 1539.91 legs 35}
+set size(rdegn)    {l 19.99   legs 2}
+set size(rdegp)    {l 25.99   legs 2}
 set rdiva_max      469
 
 # MIM across the upper divider leg
 set size(cdiv)     {w 30 l 30}
+
+# =============================================================================
+# Arrangement
+# =============================================================================
+
+# fingers in each unit of the interleaved input pairs
+set arrange(amp1_unit) 1
+set arrange(amp2_unit) 2
+# schematic instances drawn as one device: the servo's three nbias
+# capacitors, the native followers in one row, two pfet followers a row
+set arrange(ca)        3
+set arrange(outn)      8
+set arrange(outp)      2
 
 set nfet     sky130_fd_pr__nfet_01v8
 set nfet_lvt sky130_fd_pr__nfet_01v8_lvt
@@ -93,6 +107,12 @@ proc fet {type w l nf side} {
     }
     set down [mos $type $w $l $nf {topc 0 botc 1}]
     return [dict replace $down side down shift [expr {-[dict get $up shift]}]]
+}
+
+# finger width of a schematic size
+proc finger {key} {
+    global size
+    return [expr {double([dict get $size($key) w]) / [dict get $size($key) nf]}]
 }
 
 # m1 strap over the gate contacts of a one-sided fet whose diffusion is
@@ -232,7 +252,8 @@ proc pnp_array {x y} {
 # (nearest first), or straight to the rail on its own net; gates go up to
 # the tracks of `above`. A drain on its own gate is tied to the gate strap.
 # units:
-#   {type key drain gate source}    a fet of size(key)
+#   {type key drain gate source ?fingers?}
+#                                   a fet of size(key), or a unit of it
 #   {res key first last ?flip?}     a resistor; heads as for `heads`
 #   {pnp}                           the PNP array
 #   {gap um} or {at x}
@@ -249,7 +270,7 @@ proc device_row {kind x0 bottom units below above} {
             gap - at {}
             pnp { set tallest [max $tallest [+ [* 4 $pnp_pitch] 6.7]] }
             res { set tallest [max $tallest [lindex [snake [lindex $unit 1]] 2]] }
-            default { set tallest [max $tallest [expr {[dict get $size([lindex $unit 1]) w] + 0.5}]] }
+            default { set tallest [max $tallest [+ [finger [lindex $unit 1]] 0.5]] }
         }
     }
 
@@ -330,9 +351,13 @@ proc device_row {kind x0 bottom units below above} {
             continue
         }
 
-        lassign $unit type key drain gate source
+        lassign $unit type key drain gate source fingers
         dict with size($key) {}
-        set device [fet $type $w $l $nf up]
+        if {$fingers eq ""} {
+            set fingers $nf
+        }
+        set w [finger $key]
+        set device [fet $type $w $l $fingers up]
         set half [/ [dict get $device width] 2.0]
         set own_well [expr {$kind eq "r" && [string match *pfet* $type]}]
         if {$own_well} {
@@ -456,7 +481,18 @@ load vco_varbias -quiet
 set track_pitch 0.56
 set pnp_pitch   6.44
 set x_left      -90.0
-set y_rows      6.0
+set y_rows      0.6
+
+# The drawn length of every resistor goes to the log. The upper divider leg
+# may grow to rdiva_max within the filter resistors' height.
+foreach key {r1a r1b r0 r3 rbg rsh rdiva rdivb rbrk rfilter rdegn rdegp} {
+    dict with size($key) {}
+    set drawn [expr {$legs == 1 ? $l : $legs * ([leg $l $legs] + 0.13) - 4.29}]
+    puts "$key: $legs x [leg $l $legs] um, [format %.2f $drawn] um"
+}
+if {[leg $rdiva_max [dict get $size(rdiva) legs]] > [lindex [snake rfilter] 2]} {
+    error "rdiva: no room for $rdiva_max um"
+}
 
 # x of the vertical m3 bar of every net that leaves its row; vss and vdd
 # go to the met4 straps at the edges instead
@@ -470,33 +506,35 @@ array set bar {
     kick     -83.8
     vbg      -83.0
     ramp     -82.2
+    nsource  -80.0
+    vvar     -79.2
     vtimn    -67.0
     da       -64.8
     vtimp    -62.0
     bgout    -60.0
     va       -52.0
+    pdrain   -46.0
+    replica  -45.0
     d2       -44.0
     vb       -42.0
+    psource  -41.5
     vref     -33.0
     vcas     -23.0
     poweron  -16.0
-    pdrain   -46.0
-    replica  -45.0
     sensed    41.5
-    nsource  -80.0
-    vvar     -79.2
-    psource  -41.5
     pbias     87.8
     pquiet    88.6
 }
 
-# supply straps at both edges, and the rails along the bottom
-set strap(vss) 92.7
-set strap(vdd) 90.9
+# Supply straps at both edges, and the rails along the bottom. The lowest
+# row stands over the rails and taps vdd, so vdd is the lower rail and its
+# straps run outside those of vss.
+set strap(vss) 90.9
+set strap(vdd) 92.7
 set bar(vss)   -$strap(vss)
 set bar(vdd)   -$strap(vdd)
-set rail(vss)  {0.3 2.3}
-set rail(vdd)  {2.8 4.8}
+set rail(vdd)  {0.3 2.3}
+set rail(vss)  {2.8 4.8}
 
 # =============================================================================
 # Timer and logic rows
@@ -518,8 +556,8 @@ set p2 [device_row p $x_left $y_rows [list \
     [list $pfet_lvt timer poweron vtimp pond] \
     {at 87.5} \
     [list $pfet bypass_p pbias release pquiet] \
-    ] {vtimp ramp {ponb ponc pond} poweron enb hold release {nbias pbias} {nquiet pquiet}} \
-    {vtimp en ramp poweron hold release}]
+    ] {{enb vtimp poweron} {hold ponb ponc pond} {release nbias pbias} {ramp nquiet pquiet}} \
+    {{en ramp vtimp} poweron hold release}]
 
 set n2 [device_row n $x_left [+ [dict get $p2 y_top] 0.6] [list \
     [list $nfet bypass_n nbias hold nquiet] \
@@ -537,8 +575,8 @@ set n2 [device_row n $x_left [+ [dict get $p2 y_top] 0.6] [list \
     [list $nfet poncap vss poweron vss] \
     {at 87.5} \
     [list $nfet bypass_n pbias hold pquiet] \
-    ] {vtimp enb ramp hold holdmid release {nbias pbias} {nquiet pquiet}} \
-    {vtimn en enb ramp poweron hold}]
+    ] {{ramp holdmid vtimp} {nbias enb pbias} {nquiet hold pquiet} release} \
+    {{en ramp} {enb vtimn} poweron hold}]
 
 # =============================================================================
 # Amplifier, servo and bandgap rows
@@ -547,12 +585,10 @@ set n2 [device_row n $x_left [+ [dict get $p2 y_top] 0.6] [list \
 # Both input pairs are interleaved about their centres, the first as ABBA
 # single fingers, the servo's as ABBABAAB two-finger units. The vbn mirror
 # (tails, diode, replica sink) stands in one row between them.
-set size(amp1_unit) {w 8 l 4 nf 1}
-set size(amp2_unit) {w 8 l 4 nf 2}
-set a1 [list $nfet_lvt amp1_unit da vb tail1]
-set b1 [list $nfet_lvt amp1_unit bgout va tail1]
-set a2 [list $nfet_lvt amp2_unit d2c vref tail2]
-set b2 [list $nfet_lvt amp2_unit nbiasc sensegate tail2]
+set a1 [list $nfet_lvt amp1 da vb tail1 $arrange(amp1_unit)]
+set b1 [list $nfet_lvt amp1 bgout va tail1 $arrange(amp1_unit)]
+set a2 [list $nfet_lvt amp2 d2c vref tail2 $arrange(amp2_unit)]
+set b2 [list $nfet_lvt amp2 nbiasc sensegate tail2 $arrange(amp2_unit)]
 
 set n1 [device_row n $x_left [+ [dict get $n2 y_top] 0.6] [list \
     [list $nfet_lvt kickn kick va vss] \
@@ -583,7 +619,7 @@ set p1 [device_row p $x_left [+ [dict get $n1 y_top] 1.0] [list \
     [list $pfet_lvt shift pbias vbg vdd] \
     [list $pfet_lvt timer vtimn vbg vdd] \
     [list $pfet_lvt cbg vdd vbg vdd] \
-    ] {{kick pbias} da {bgout vcas} {va vb vref} vtimn} \
+    ] {{kick bgout vcas pbias} {da va vb vref} vtimn} \
     {{vss da} vbg}]
 
 # =============================================================================
@@ -598,14 +634,7 @@ set r [device_row r $x_left [+ [dict get $p1 y_top] 0.6] [list \
     {pnp} \
     {res rsh pbias pdrain} {res rdiva replica sensed} {res rdivb sensed vss} \
     {res rfilter pbias pquiet flip} \
-    ] {va vb vq2 vref pbias pdrain replica sensed nbias d2 vdd} {{nquiet pquiet} d2}]
-
-foreach row [list $p2 $n2 $n1 $p1 $r] name {p2 n2 n1 p1 r} {
-    puts "ROW $name [dict get $row x0] [dict get $row x1] rail [dict get $row y_rail] top [dict get $row y_top]"
-    foreach {key xs} [dict get $row pins] {
-        puts "PIN $name $key [format %.2f [tcl::mathfunc::min {*}$xs]] [format %.2f [tcl::mathfunc::max {*}$xs]]"
-    }
-}
+    ] {{va pbias} {d2 vb vq2} {nbias vref} {pdrain sensed} {vdd replica}} {{nquiet d2 pquiet}}]
 
 # =============================================================================
 # Filter capacitors
@@ -625,7 +654,6 @@ set cap_rows {
     {cfilter nquiet cfilter pquiet}  {cfilter nquiet cfilter pquiet}
     {cfilter nquiet cfilter pquiet}  {cfilter nquiet cfilter pquiet}
 }
-set size(ca_row) {w 5 l 10 nf 6}
 set comb_x  87.0
 set tap_gap 0.45
 
@@ -643,11 +671,11 @@ foreach {row_a row_b} $cap_rows {
     array unset strap_of
     foreach row [list $row_a $row_b] y [list $y_a $y_b] side {up down} {
         foreach {key net} $row column {left right} {
-            if {$key eq "ca"} {
-                set key ca_row
-            }
             dict with size($key) {}
-            set device [fet $pfet $w $l $nf $side]
+            if {[info exists arrange($key)]} {
+                set nf [* $nf $arrange($key)]
+            }
+            set device [fet $pfet [finger $key] $l $nf $side]
             set sign [expr {$column eq "left" ? -1 : 1}]
             set x [* $sign [lindex [dict get $device strips] end]]
             place [dict get $device def] $x [- $y [dict get $device shift]]
@@ -748,7 +776,7 @@ set bus(vdd)     [+ $y_nvt 1.5]
 set bus(replica) $y_nvt
 
 dict with size(outn) {}
-set outn [fet $nfet_nvt $w $l [* 8 $nf] up]
+set outn [fet $nfet_nvt [finger outn] $l [* $arrange(outn) $nf] up]
 set x_outn [- [lindex [dict get $outn strips] end] 80.0]
 place [dict get $outn def] $x_outn [- $y_nvt [dict get $outn shift]]
 set k 0
@@ -764,7 +792,7 @@ rect m1 [- $comb_x 0.15] [- $comb_low 0.13] [+ $comb_x 0.15] [+ $y_gate 0.13]
 set outn_end [+ $x_outn [lindex [dict get $outn strips] end]]
 
 dict with size(repn) {}
-set repn [fet $nfet_nvt $w $l $nf up]
+set repn [fet $nfet_nvt [finger repn] $l $nf up]
 set x_repn [+ $outn_end 2.0 [lindex [dict get $repn strips] end]]
 place [dict get $repn def] $x_repn [- $y_nvt [dict get $repn shift]]
 set k 0
@@ -803,8 +831,8 @@ set y_well [+ $y_gate 2.0]
 set x_outp 22.0
 set tap_left -42.0
 dict with size(outp) {}
-set outp_up [fet $pfet_lvt $w $l [* 2 $nf] up]
-set outp_down [fet $pfet_lvt $w $l [* 2 $nf] down]
+set outp_up [fet $pfet_lvt [finger outp] $l [* $arrange(outp) $nf] up]
+set outp_down [fet $pfet_lvt [finger outp] $l [* $arrange(outp) $nf] down]
 set span [lindex [dict get $outp_up strips] end]
 set gates [dict get $outp_up gates]
 set half [dict get $outp_up pad_half]
@@ -838,7 +866,7 @@ rect m1 [- $comb_x 0.15] $comb_low [+ $comb_x 0.15] $y1
 # switches: nsource on the left, psource on the right, drains on vvar
 set y_sw [+ $y_tap 0.085 $tap_gap 2.5]
 dict with size(switch) {}
-set switch [fet $pfet_lvt $w $l $nf up]
+set switch [fet $pfet_lvt [finger switch] $l $nf up]
 set sw_span [lindex [dict get $switch strips] end]
 set sw_gates [dict get $switch gates]
 set sw_half [dict get $switch pad_half]
@@ -880,6 +908,7 @@ rect nwell [- -$sw_end 0.7] [- $y_top_tap 0.5] [+ $sw_end 0.7] $well_top
 
 # replica pfet in its own well, its source and well on replica
 dict with size(repp) {}
+set w [finger repp]
 set repp [fet $pfet_lvt $w $l $nf up]
 set x_repp -55.0
 set y_repp [+ [lindex $vvar_taps 1] 1.1 [/ $w 2.0]]
@@ -999,7 +1028,7 @@ rect m4 [- -$strap(vss) 0.7] [lindex $rail(vss) 0] [+ $strap(vss) 0.7] [lindex $
 rect m4 [- -$strap(vdd) 0.7] [lindex $rail(vdd) 0] [+ $strap(vdd) 0.7] [lindex $rail(vdd) 1]
 
 # en from the bottom edge
-rect m3 [- $bar(en) 0.15] 0 [+ $bar(en) 0.15] [lindex $touches(en) 0]
+rect m3 [- $bar(en) 0.15] 0 [+ $bar(en) 0.15] [lindex [lsort -real $touches(en)] 0]
 
 # =============================================================================
 # Ports

@@ -3,6 +3,8 @@
 * =============================================================================
 *
 * Junction areas follow W/nf fingers with 0.29 um of diffusion at each end.
+* Resistor lengths are those that the drawn snakes extract as, within 0.1 um
+* of the round design values.
 
 .subckt vco_varbias en vvar vdd vss
 
@@ -36,10 +38,10 @@ Xq2h    vss vss vq2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * R1b is 4% under R1a, so that the state with both emitters off, where
 * the resistors alone would balance the amplifier, cannot hold.
-Xr1a    va vss vss sky130_fd_pr__res_high_po w=0.35 l=365
-Xr1b    vb vss vss sky130_fd_pr__res_high_po w=0.35 l=350.3
-Xr0     vb vq2 vss sky130_fd_pr__res_high_po w=0.35 l=31.5
-Xr3     vref vss vss sky130_fd_pr__res_high_po w=0.35 l=167.6
+Xr1a    va vss vss sky130_fd_pr__res_high_po w=0.35 l=365.01
+Xr1b    vb vss vss sky130_fd_pr__res_high_po w=0.35 l=350.31
+Xr0     vb vq2 vss sky130_fd_pr__res_high_po w=0.35 l=31.51
+Xr3     vref vss vss sky130_fd_pr__res_high_po w=0.35 l=167.61
 * 10 pF with R3, a pole near 100 kHz ahead of the servo
 Xcrefa  vss vref vss vss sky130_fd_pr__pfet_01v8 w=100 l=4 nf=20
 +       ad=14.5 as=15.95 pd=105.8 ps=116.38
@@ -114,21 +116,22 @@ Xcac    vss nbias vss vss sky130_fd_pr__pfet_01v8 w=10 l=10 nf=2
 * replica followers, 1:26 native and 1:47 pfet against the output
 Xrepn   vdd nbias replica vss sky130_fd_pr__nfet_03v3_nvt w=30.5 l=0.6 nf=5
 +       ad=5.307 as=5.307 pd=38.34 ps=38.34
-Xrepp   pdrain pbias replica replica sky130_fd_pr__pfet_01v8_lvt w=68 l=0.5 nf=12
-+       ad=9.86 as=11.5033 pd=71.48 ps=83.3933
+* 68 um before layout; the generator draws 5.67 um fingers
+Xrepp   pdrain pbias replica replica sky130_fd_pr__pfet_01v8_lvt w=68.04 l=0.5 nf=12
++       ad=9.8658 as=11.5101 pd=71.52 ps=83.44
 * The pfet is a diode through a 0.2 V shift (1.1 uA in 180 kOhm), so that
 * it stays saturated where the lvt pfet needs under 0.1 V of gate drive
 * (ff, 125 C).
 Xshift  pbias vbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1
 +       ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xrsh    pbias pdrain vss sky130_fd_pr__res_high_po w=0.35 l=184
+Xrsh    pbias pdrain vss sky130_fd_pr__res_high_po w=0.35 l=183.99
 Xreps   pdrain vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=6
 +       ad=0.87 as=1.16 pd=7.74 ps=10.32
 
 * divider Ra/Rb; the MIM across Ra keeps the divider's own noise out of
 * the servo at 1 MHz
-Xrdiva  replica sensed vss sky130_fd_pr__res_high_po w=0.35 l=357
-Xrdivb  sensed vss vss sky130_fd_pr__res_high_po w=0.35 l=462
+Xrdiva  replica sensed vss sky130_fd_pr__res_high_po w=0.35 l=357.05
+Xrdivb  sensed vss vss sky130_fd_pr__res_high_po w=0.35 l=462.05
 Xcdiv   replica sensed sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * loop break for the stability bench, as Xrbg
 Xrbrk   sensed sensegate vss sky130_fd_pr__res_high_po w=0.35 l=2
@@ -139,8 +142,8 @@ Xrbrk   sensed sensegate vss sky130_fd_pr__res_high_po w=0.35 l=2
 
 * 1.5 MOhm and 27 pF a side, 3.9 kHz; each resistor adds 0.3 nV/rtHz at
 * vvar at 1 MHz
-Xrfn    nbias nquiet vss sky130_fd_pr__res_high_po w=0.35 l=1540
-Xrfp    pbias pquiet vss sky130_fd_pr__res_high_po w=0.35 l=1540
+Xrfn    nbias nquiet vss sky130_fd_pr__res_high_po w=0.35 l=1539.91
+Xrfp    pbias pquiet vss sky130_fd_pr__res_high_po w=0.35 l=1539.91
 * pfets in accumulation, their wells on vss
 Xcna    vss nquiet vss vss sky130_fd_pr__pfet_01v8 w=100 l=4 nf=20
 +       ad=14.5 as=15.95 pd=105.8 ps=116.38
@@ -234,8 +237,8 @@ Xswn    vvar enb nsource vvar sky130_fd_pr__pfet_01v8_lvt w=600 l=0.35 nf=120
 +       ad=87 as=88.45 pd=634.8 ps=645.38
 Xswp    vvar enb psource vvar sky130_fd_pr__pfet_01v8_lvt w=600 l=0.35 nf=120
 +       ad=87 as=88.45 pd=634.8 ps=645.38
-Xdegn   nsource vvar vss sky130_fd_pr__res_high_po w=0.35 l=20
-Xdegp   psource vvar vss sky130_fd_pr__res_high_po w=0.35 l=26
+Xdegn   nsource vvar vss sky130_fd_pr__res_high_po w=0.35 l=19.99
+Xdegp   psource vvar vss sky130_fd_pr__res_high_po w=0.35 l=25.99
 
 * -----------------------------------------------------------------------------
 * Enable and filter release
