@@ -5,7 +5,9 @@
 * Included at the end of a deck that places the macro, or a fixture with its
 * node names, as xdut with VTUNE on the node vtune. The deck's own .control
 * block sets bands, tunes and name, and may set supplies (EN and the band
-* pins follow each) and outputs (vectors written beside the tank).
+* pins follow each), outputs (vectors written beside the tank) and step, the
+* largest time step (5 ps; 10 ps reads the frequency 1.5 MHz low at 1.8 GHz,
+* which a difference of neighbouring points does not see).
 *
 * The AC-coupled bias nodes (varactor gates and their bias, the pfet pair's
 * gates, the off bank plates, VTUNE behind the loop filter's 1 kOhm) carry
@@ -47,6 +49,9 @@ if $?supplies = 0
 end
 if $?outputs = 0
   set outputs = ( )
+end
+if $?step = 0
+  set step = 5p
 end
 save xdut.tankp xdut.tankn $outputs vtune
 foreach node $core_slow
@@ -113,12 +118,12 @@ foreach supply $supplies
       reset
 
       * shift of each node's mean under the swing, over 3 to 6 ns; the run
-      * keeps only those points, at a step of 5 ps, so a plain mean of the
+      * keeps only those points, at the largest step, so a plain mean of the
       * points serves and no measure prints a figure
       alter vb0 dc = $b0
       alter vb1 dc = $b1
       alter vtune dc = $vt
-      tran 5p 6n 3n 5p
+      tran $step 6n 3n $step
       foreach node $core_slow
         let preset = 2*op{$node} - mean(v(xdut.xcore.{$node}))
         alterparam p{$node} = $&preset
@@ -138,7 +143,7 @@ foreach supply $supplies
       alter vb0 dc = $b0
       alter vb1 dc = $b1
       alter vtune dc = $vt
-      tran 5p 40n 30n 5p
+      tran $step 40n 30n $step
       wrdata {$name}_{$case}.txt v(xdut.tankp) v(xdut.tankn)
       if $#outputs gt 0
         wrdata {$name}_out_{$case}.txt $outputs

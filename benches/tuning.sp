@@ -43,8 +43,11 @@ if $band lt 2
   alter vtune ac = 0
 end
 
+* the gains are differences of neighbouring points, so the coarser step
+* serves and halves the run
 set bands = ( $band )
 set tunes = ( 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 )
+set step = 10p
 set name = tuning
 .endc
 
