@@ -60,7 +60,7 @@ set size(r0)       {l 31.51   legs 2}
 set size(r3)       {l 167.61  legs 6}
 set size(rbg)      {l 2       legs 1}
 set size(rsh)      {l 183.99  legs 6}
-set size(rdiva)    {l 357.05  legs 14}
+set size(rdiva)    {l 462.05  legs 14}
 set size(rdivb)    {l 462.05  legs 14}
 set size(rbrk)     {l 2       legs 1}
 set size(rfilter)  {l 1539.91 legs 35}

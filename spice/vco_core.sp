@@ -72,40 +72,58 @@ Xrgn    gaten vss vss sky130_fd_pr__res_high_po w=0.69 l=8
 * -----------------------------------------------------------------------------
 
 * Well on VTUNE, source and drain on VSS, so the channel never inverts and C
-* falls monotonically as VTUNE rises. In accumulation the model's loss grows
-* with the square of L (Q near 9 at L 0.5), so the gates take only part of
-* the swing through the blocks below.
-* 3 um fingers; four instances a side because of the kit's width bins.
-Xvarpa  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
-+       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarpb  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
-+       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarpc  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
-+       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarpd  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
-+       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarna  vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
-+       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarnb  vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
-+       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarnc  vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
-+       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
-Xvarnd  vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=1000 l=0.5 nf=333
-+       ad=145.44 as=145.44 pd=1099.86 ps=1099.86
+* falls monotonically as VTUNE rises. The model's accumulation loss grows
+* with the square of L, so most of the gate area has L 0.25, which pays for
+* the deeper accumulation at VTUNE 0.3 V under the 1.23 V gate bias.
+* 3 um fingers, three instances a side for the kit's width bins.
+Xvarpa  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=470 l=0.25 nf=157
++       ad=68.58 as=68.58 pd=518.8 ps=518.8
+Xvarpb  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=470 l=0.25 nf=157
++       ad=68.58 as=68.58 pd=518.8 ps=518.8
+Xvarpc  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=470 l=0.25 nf=157
++       ad=68.58 as=68.58 pd=518.8 ps=518.8
+Xvarna  vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=470 l=0.25 nf=157
++       ad=68.58 as=68.58 pd=518.8 ps=518.8
+Xvarnb  vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=470 l=0.25 nf=157
++       ad=68.58 as=68.58 pd=518.8 ps=518.8
+Xvarnc  vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=470 l=0.25 nf=157
++       ad=68.58 as=68.58 pd=518.8 ps=518.8
+* one L 0.45 section a side
+Xvarpd  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=190 l=0.45 nf=63
++       ad=27.99 as=27.99 pd=211.6 ps=211.6
+Xvarnd  vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=190 l=0.45 nf=63
++       ad=27.99 as=27.99 pd=211.6 ps=211.6
 
-* five 30 um units a side, about 9.4 pF
+* thirteen 30 um units and one 23.24 um unit a side, about 25 pF
 Xblkpa  tankp vgp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xblkpb  tankp vgp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xblkpc  tankp vgp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xblkpd  tankp vgp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xblkpe  tankp vgp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xblkpf  tankp vgp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xblkpg  tankp vgp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xblkph  tankp vgp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xblkpi  tankp vgp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xblkpj  tankp vgp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xblkpk  tankp vgp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xblkpl  tankp vgp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xblkpm  tankp vgp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xblkpn  tankp vgp sky130_fd_pr__cap_mim_m3_1 w=23.24 l=23.24
 Xblkna  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xblknb  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xblknc  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xblknd  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xblkne  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* 1 kOhm a side keeps the gate time constant near 60 ns and the
-* resistor noise under -120 dBc/Hz at 1 MHz
+Xblknf  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xblkng  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xblknh  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xblkni  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xblknj  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xblknk  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xblknl  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xblknm  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xblknn  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=23.24 l=23.24
+* 1 kOhm a side, a gate time constant near 40 ns
 Xrvp    vgp vvar vss sky130_fd_pr__res_high_po w=1.41 l=3
 Xrvn    vgn vvar vss sky130_fd_pr__res_high_po w=1.41 l=3
 
@@ -114,20 +132,20 @@ Xrvn    vgn vvar vss sky130_fd_pr__res_high_po w=1.41 l=3
 * -----------------------------------------------------------------------------
 
 * trims the bands onto the specification's range
-Xcfp    tankp vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-Xcfn    tankn vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+Xcfp    tankp vss sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
+Xcfn    tankn vss sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
 
 * -----------------------------------------------------------------------------
 * Band bank
 * -----------------------------------------------------------------------------
 
-* 19.5 x 19.5 um units, 0.76 pF each; LSB one unit a side, MSB two
-Xc0p    tankp bank0p sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
-Xc0n    tankn bank0n sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
-Xc1pa   tankp bank1p sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
-Xc1pb   tankp bank1p sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
-Xc1na   tankn bank1n sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
-Xc1nb   tankn bank1n sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+* 18.46 x 18.46 um units, 0.68 pF each; LSB one unit a side, MSB two
+Xc0p    tankp bank0p sky130_fd_pr__cap_mim_m3_1 w=18.46 l=18.46
+Xc0n    tankn bank0n sky130_fd_pr__cap_mim_m3_1 w=18.46 l=18.46
+Xc1pa   tankp bank1p sky130_fd_pr__cap_mim_m3_1 w=18.46 l=18.46
+Xc1pb   tankp bank1p sky130_fd_pr__cap_mim_m3_1 w=18.46 l=18.46
+Xc1na   tankn bank1n sky130_fd_pr__cap_mim_m3_1 w=18.46 l=18.46
+Xc1nb   tankn bank1n sky130_fd_pr__cap_mim_m3_1 w=18.46 l=18.46
 
 * series switches, Q above 40 at 1.62 V and 125 C
 Xsw0    bank0p b0 bank0n vss sky130_fd_pr__nfet_01v8 w=175 l=0.15 nf=35

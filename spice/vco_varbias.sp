@@ -130,7 +130,7 @@ Xreps   pdrain vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=6
 
 * divider Ra/Rb; the MIM across Ra keeps the divider's own noise out of
 * the servo at 1 MHz
-Xrdiva  replica sensed vss sky130_fd_pr__res_high_po w=0.35 l=357.05
+Xrdiva  replica sensed vss sky130_fd_pr__res_high_po w=0.35 l=462.05
 Xrdivb  sensed vss vss sky130_fd_pr__res_high_po w=0.35 l=462.05
 Xcdiv   replica sensed sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * loop break for the stability bench, as Xrbg
