@@ -123,29 +123,29 @@ Xblknk  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xblknl  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xblknm  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xblknn  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=23.24 l=23.24
-* 1 kOhm a side, a gate time constant near 40 ns
-Xrvp    vgp vvar vss sky130_fd_pr__res_high_po w=1.41 l=3
-Xrvn    vgn vvar vss sky130_fd_pr__res_high_po w=1.41 l=3
+* 620 Ohm a side, where their noise and the tank loss they add balance
+Xrvp    vgp vvar vss sky130_fd_pr__res_high_po w=2.27 l=3
+Xrvn    vgn vvar vss sky130_fd_pr__res_high_po w=2.27 l=3
 
 * -----------------------------------------------------------------------------
 * Fixed capacitance
 * -----------------------------------------------------------------------------
 
 * trims the bands onto the specification's range
-Xcfp    tankp vss sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
-Xcfn    tankn vss sky130_fd_pr__cap_mim_m3_1 w=19.9 l=19.9
+Xcfp    tankp vss sky130_fd_pr__cap_mim_m3_1 w=26.8 l=26.8
+Xcfn    tankn vss sky130_fd_pr__cap_mim_m3_1 w=26.8 l=26.8
 
 * -----------------------------------------------------------------------------
 * Band bank
 * -----------------------------------------------------------------------------
 
-* 18.46 x 18.46 um units, 0.68 pF each; LSB one unit a side, MSB two
-Xc0p    tankp bank0p sky130_fd_pr__cap_mim_m3_1 w=18.46 l=18.46
-Xc0n    tankn bank0n sky130_fd_pr__cap_mim_m3_1 w=18.46 l=18.46
-Xc1pa   tankp bank1p sky130_fd_pr__cap_mim_m3_1 w=18.46 l=18.46
-Xc1pb   tankp bank1p sky130_fd_pr__cap_mim_m3_1 w=18.46 l=18.46
-Xc1na   tankn bank1n sky130_fd_pr__cap_mim_m3_1 w=18.46 l=18.46
-Xc1nb   tankn bank1n sky130_fd_pr__cap_mim_m3_1 w=18.46 l=18.46
+* 19.4 x 19.4 um units, 0.75 pF each; LSB one unit a side, MSB two
+Xc0p    tankp bank0p sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+Xc0n    tankn bank0n sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+Xc1pa   tankp bank1p sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+Xc1pb   tankp bank1p sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+Xc1na   tankn bank1n sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+Xc1nb   tankn bank1n sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
 
 * series switches, Q above 40 at 1.62 V and 125 C
 Xsw0    bank0p b0 bank0n vss sky130_fd_pr__nfet_01v8 w=175 l=0.15 nf=35
