@@ -5,9 +5,10 @@
 * Included at the end of a deck that places the macro, or a fixture with its
 * node names, as xdut with VTUNE on the node vtune. The deck's own .control
 * block sets bands, tunes and name, and may set supplies (EN and the band
-* pins follow each), outputs (vectors written beside the tank) and step, the
+* pins follow each), outputs (vectors written beside the tank), step, the
 * largest time step (5 ps; 10 ps reads the frequency 1.5 MHz low at 1.8 GHz,
-* which a difference of neighbouring points does not see).
+* which a difference of neighbouring points does not see), and read_from and
+* read_to, the window read (30 to 40 ns after the kick).
 *
 * The AC-coupled bias nodes (varactor gates and their bias, the pfet pair's
 * gates, the off bank plates, VTUNE behind the loop filter's 1 kOhm) carry
@@ -52,6 +53,10 @@ if $?outputs = 0
 end
 if $?step = 0
   set step = 5p
+end
+if $?read_from = 0
+  set read_from = 30n
+  set read_to = 40n
 end
 save xdut.tankp xdut.tankn $outputs vtune
 foreach node $core_slow
@@ -139,11 +144,11 @@ foreach supply $supplies
       destroy all
       reset
 
-      * reading, 30 to 40 ns after the kick
+      * reading
       alter vb0 dc = $b0
       alter vb1 dc = $b1
       alter vtune dc = $vt
-      tran $step 40n 30n $step
+      tran $step $read_to $read_from $step
       wrdata {$name}_{$case}.txt v(xdut.tankp) v(xdut.tankn)
       if $#outputs gt 0
         wrdata {$name}_out_{$case}.txt $outputs

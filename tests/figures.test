@@ -377,4 +377,23 @@ test tuning-8 {a missing VTUNE point fails} -setup {
 } -returnCodes error -match glob -result {*tuning_b0_vt1.txt was not written*}
 
 file delete -force $scratch
+# =============================================================================
+# Long reading of the bottom band edge
+# =============================================================================
+
+test bands-long-1 {the long reading prints the bottom edge's frequency} -setup {
+    file delete -force [file join $scratch long]
+    file mkdir [file join $scratch long]
+    tonefile [file join $scratch long] bands_long_b3_vt0.3.txt 1.8e9
+} -body {
+    figures::bands_long [file join $scratch long]
+} -match glob -output "fmin_long_ghz = 1.8000*"
+
+test bands-long-2 {a missing long run fails} -setup {
+    file delete -force [file join $scratch long]
+    file mkdir [file join $scratch long]
+} -body {
+    figures::bands_long [file join $scratch long]
+} -returnCodes error -match glob -result {*not written*}
+
 cleanupTests

@@ -75,6 +75,12 @@ proc figures::bands {folder} {
     puts [format "overlap_mhz = %.2f" [expr {[overlap $ranges] / 1e6}]]
 }
 
+# bottom band edge read 390 to 400 ns after the kick
+proc figures::bands_long {folder} {
+    set signal [tank [file $folder bands_long_b3_vt0.3.txt]]
+    puts [format "fmin_long_ghz = %.5f" [expr {[waveform::frequency $signal] / 1e9}]]
+}
+
 # Smallest peak-to-peak swing of OUTP and OUTN over the runs, as a share of
 # the supply under test (SIGNOFF_VDD)
 proc figures::outputs {folder pattern bands tunes} {
@@ -439,7 +445,7 @@ if {[info exists argv0] && [::file tail $argv0] eq [::file tail [info script]]} 
         exit 2
     }
     lassign $argv bench folder
-    if {$bench ni {bands amplitude startup pushing sweep peakdet testmode tuneport tuning}} {
+    if {$bench ni {bands bands_long amplitude startup pushing sweep peakdet testmode tuneport tuning}} {
         puts stderr "figures: unknown bench \"$bench\""
         exit 2
     }
