@@ -27,15 +27,20 @@ set size(tail_off)  {w 1    l 0.15 nf 1}
 set size(inv_p)     {w 1    l 0.15 nf 1}
 set size(inv_n)     {w 0.42 l 0.15 nf 1}
 
-# Varactors: instances a side, each behind its block MIM units
-set size(varactor)  {count 4 w 1000 l 0.5 nf 333}
+# Varactors a side, a section for each length: the total width and
+# fingers of its instances
+set size(varactor)  {
+    short {w 1410 l 0.25 nf 470}
+    long  {w 190  l 0.45 nf 63}
+}
 
 # MIM capacitors (w x l in um, each at most 30 x 30) and units a side
-set size(coupling)    {w 28   l 28}
-set size(block)       {w 30   l 30}
-set size(block_units) 5
-set size(fixed)       {w 6.5  l 6.5}
-set size(bank)        {w 19.5 l 19.5}
+set size(coupling)    {w 28    l 28}
+set size(block)       {w 30    l 30}
+set size(block_units) 13
+set size(block_last)  {w 23.24 l 23.24}
+set size(fixed)       {w 19.9  l 19.9}
+set size(bank)        {w 18.46 l 18.46}
 set size(bank_lsb)    1
 set size(bank_msb)    2
 
@@ -55,9 +60,10 @@ set arrange(pair_p)    6
 # tail segments a row, fingers a segment
 set arrange(tail_cols) 6
 set arrange(tail_nf)   10
-# varactor fingers a row, tiles a side, and source and drain contact length
-# in percent of the finger: short contacts couple less to the gates
-set arrange(var_cols)    18
+# varactor fingers a row in each section, tiles a side, and source and
+# drain contact length in percent of the finger: short contacts couple less
+# to the gates
+set arrange(var_cols)    {short 10 long 9}
 set arrange(var_tiles)   4
 set arrange(var_contact) 15
 # bank switch segments, mirrored about the axis; an odd band 0 count puts
@@ -422,206 +428,272 @@ proc tail_block {y0 tail_bars supply_taps} {
 # Varactors
 # =============================================================================
 
-# Rows of the tallest tile and the row pitch, which comes from the
-# generator as the finger pitch does; varactor fingers have short source and
-# drain contacts.
-proc varactor_shape {} {
+# Each varactor section with its finger width and length, fingers a row,
+# rows of each tile, the row pitch, which comes from the generator as the
+# finger pitch does, and the height of its lowest gate row above the block's
+# foot. The sections stack upwards in the order of size(varactor), 1.2 um
+# apart, since each has its own row pitch. Varactor fingers have short
+# source and drain contacts.
+proc varactor_sections {} {
     global size arrange
-    dict with size(varactor) {}
-    set total_rows [expr {$count * $nf / $arrange(var_cols)}]
-    set tallest [expr {($total_rows + $arrange(var_tiles) - 1) / $arrange(var_tiles)}]
+    set tiles $arrange(var_tiles)
     set cover $arrange(var_contact)
-    set shape [list w [expr {double($w) / $nf}] l $l nf $arrange(var_cols) poverlap 1 \
-        guard 0 diffcov $cover viasrc $cover viadrn $cover]
-    lassign [generate sky130_fd_pr__pfet_01v8 [concat $shape m 2]] - - two
-    lassign [generate sky130_fd_pr__pfet_01v8 [concat $shape m 3]] - - three
-    return [list $tallest [- $three $two]]
+    set sections {}
+    set y 3.2
+    foreach {name sizes} $size(varactor) {
+        dict with sizes {}
+        set columns [dict get $arrange(var_cols) $name]
+        if {$nf % $columns != 0} {
+            error "varactors: $nf $name fingers do not fill rows of $columns"
+        }
+        set total_rows [/ $nf $columns]
+        set rows {}
+        for {set t 0} {$t < $tiles} {incr t} {
+            lappend rows [expr {$total_rows / $tiles + ($t < $total_rows % $tiles ? 1 : 0)}]
+        }
+        set finger [expr {double($w) / $nf}]
+        set shape [list w $finger l $l nf $columns poverlap 1 guard 0 \
+            diffcov $cover viasrc $cover viadrn $cover]
+        lassign [generate sky130_fd_pr__pfet_01v8 [concat $shape m 2]] - - two
+        lassign [generate sky130_fd_pr__pfet_01v8 [concat $shape m 3]] - - three
+        set dy [- $three $two]
+        set tallest [max {*}$rows]
+        lappend sections [dict create finger $finger l $l columns $columns rows $rows \
+            tallest $tallest dy $dy bottom $y]
+        set y [+ $y [* $tallest $dy] 1.2]
+    }
+    return $sections
 }
 
-# Every varactor finger of one side, as tiles of var_cols fingers by some rows
-# whose poly contact rows are shared, with an n-tap column on each side of a
-# tile so that no p+ diffusion is more than 15 um from a well tap, and the
-# block MIM units in two columns over them. side is -1 for the tankp half, 1
-# for tankn; x_inner is the |x| of the block's inner edge. The gate rows run
-# out in m2 to the nearest of three m3 bars of the gate node (both ends and
-# the gap between the MIM columns), which also carry the MIMs' bottom plates;
-# via2 keeps clear of the MIMs themselves. Sources and drains leave in m2 to vss bars at both
-# ends, the well taps down to an m2 vtune bar.
+# Block MIM units in rows of two from y_first up, an odd last unit alone.
+# Each row is {bottom unit ...}, a unit {w l}, and the row pitch follows its
+# tallest unit. Returns the rows and the top of the highest plate.
+proc block_rows {y_first} {
+    global size
+    set units [lrepeat $size(block_units) $size(block)]
+    lappend units $size(block_last)
+    set rows {}
+    set y $y_first
+    set top $y_first
+    for {set n 0} {$n < [llength $units]} {incr n 2} {
+        set row [lrange $units $n [+ $n 1]]
+        set tallest 0
+        foreach unit $row {
+            set tallest [max $tallest [dict get $unit l]]
+        }
+        lappend rows [list $y {*}$row]
+        set top [+ $y $tallest 0.4]
+        set y [+ $top 4.0]
+    }
+    return [list $rows $top]
+}
+
+# height of a varactor block over its foot
+proc varactor_height {} {
+    set sections [varactor_sections]
+    set last [lindex $sections end]
+    set y_top [+ [dict get $last bottom] [* [dict get $last tallest] [dict get $last dy]]]
+    lassign [block_rows [+ [dict get [lindex $sections 0] bottom] 1.0]] - mim_top
+    return [max [+ $y_top 2.8] [+ $mim_top 3.4]]
+}
+
+# Every varactor finger of one side, section over section, each as tiles of
+# its fingers a row by some rows, with an n-tap column on each side of a tile
+# so that no p+ diffusion is more than 15 um from a well tap, and the block
+# MIM units in two columns over them. A tile stands in a slot as wide as the
+# widest tile of that slot, so the tap columns run through all sections.
+# side is -1 for the tankp half, 1 for tankn; x_inner is the |x| of the
+# block's inner edge. The gate rows run out in m2 to the nearest of three m3
+# bars of the gate node (both ends and the gap between the MIM columns),
+# which also carry the MIMs' bottom plates; via2 keeps clear of the MIMs
+# themselves. Sources and drains leave in m2 to vss bars at both ends, the
+# well taps down to an m2 vtune bar.
 proc varactor_block {side x_inner y0} {
     global size arrange
-    dict with size(varactor) {}
-    set fingers [* $count $nf]
-    set columns $arrange(var_cols)
     set tiles $arrange(var_tiles)
-    if {$fingers % $columns != 0} {
-        error "varactors: $fingers fingers do not fill rows of $columns"
-    }
-    set finger [expr {double($w) / $nf}]
-    set total_rows [/ $fingers $columns]
-    set rows {}
-    for {set t 0} {$t < $tiles} {incr t} {
-        lappend rows [expr {$total_rows / $tiles + ($t < $total_rows % $tiles ? 1 : 0)}]
-    }
-    lassign [varactor_shape] tallest dy
     set cover $arrange(var_contact)
     set contact [list diffcov $cover viasrc $cover viadrn $cover]
+    set sections [varactor_sections]
+
+    # tiles of every section and the width of every slot
+    set slots [lrepeat $tiles 0.0]
+    set cells {}
+    foreach section $sections {
+        dict with section {}
+        set section_cells {}
+        foreach count_rows $rows t [lsearch -all $rows *] {
+            set tile [mos sky130_fd_pr__pfet_01v8 $finger $l $columns \
+                [list m $count_rows poverlap 1 {*}$contact]]
+            set span [- [lindex [dict get $tile strips] end] [lindex [dict get $tile strips] 0]]
+            lset slots $t [max [lindex $slots $t] $span]
+            lappend section_cells $tile
+        }
+        lappend cells $section_cells
+    }
 
     # The gate bars at both ends must stay 2.3 um outside the two MIM
     # columns, so narrow tiles are spread apart at the tap columns.
-    set plate_x [+ [dict get $size(block) w] 1.86]
+    set widest [max [dict get $size(block) w] [dict get $size(block_last) w]]
+    set plate_x [+ $widest 1.86]
     set pitch_x [+ $plate_x 2.0]
-    set spans {}
-    foreach count_rows $rows {
-        set tile [mos sky130_fd_pr__pfet_01v8 $finger $l $columns [list m $count_rows poverlap 1 {*}$contact]]
-        lappend spans [- [lindex [dict get $tile strips] end] [lindex [dict get $tile strips] 0]]
-    }
     set needed [* 2 [+ $pitch_x 2.0]]
-    set drawn [+ [+ {*}$spans] [* 2.4 [- $tiles 1]]]
+    set drawn [+ [+ {*}$slots] [* 2.4 [- $tiles 1]]]
     set spread [expr {$tiles > 1 ? max(0.0, ($needed - $drawn) / ($tiles - 1)) : 0.0}]
     set spread [expr {ceil($spread / 0.01) * 0.01}]
 
-    # across, from the inner edge out: vss bar, ring, well, taps and tiles
+    # across, from the inner edge out: vss bar, ring, well, taps and slots
     set vss_in [list $x_inner [+ $x_inner 2.0]]
     set ring_in [+ $x_inner 3.0]
     set well_in [+ $x_inner 4.0]
     set taps [list [+ $well_in 0.6]]
-    set tiles_drawn {}
-    foreach count_rows $rows {
-        set tile [mos sky130_fd_pr__pfet_01v8 $finger $l $columns [list m $count_rows poverlap 1 {*}$contact]]
-        set span [- [lindex [dict get $tile strips] end] [lindex [dict get $tile strips] 0]]
-        set gap [expr {[llength $tiles_drawn] == 0 ? 0.0 : $spread / 2.0}]
-        set xc [+ [lindex $taps end] 1.2 $gap [/ $span 2.0]]
-        set gap [expr {[llength $tiles_drawn] == $tiles - 1 ? 0.0 : $spread / 2.0}]
-        lappend taps [+ $xc [/ $span 2.0] 1.2 $gap]
-        lappend tiles_drawn [list $tile $count_rows $xc]
+    set centres {}
+    foreach slot $slots {
+        set gap [expr {[llength $centres] == 0 ? 0.0 : $spread / 2.0}]
+        set xc [+ [lindex $taps end] 1.2 $gap [/ $slot 2.0]]
+        lappend centres $xc
+        set gap [expr {[llength $centres] == $tiles ? 0.0 : $spread / 2.0}]
+        lappend taps [+ $xc [/ $slot 2.0] 1.2 $gap]
     }
     set well_out [+ [lindex $taps end] 0.6]
     set ring_out [+ $well_out 1.0]
     set vss_out [list [+ $ring_out 1.0] [+ $ring_out 3.0]]
 
-    # up, from the bottom: ring, well, vtune bar, tiles, well, ring
+    # up, from the bottom: ring, well, vtune bar, sections, well, ring
+    set last [lindex $sections end]
     set ring_low [+ $y0 0.5]
     set well_low [+ $y0 1.5]
     set y_vtune [+ $y0 2.3]
-    set y_bottom [+ $y0 3.2]
-    set y_top [+ $y_bottom [* $tallest $dy]]
+    set y_bottom [+ $y0 [dict get [lindex $sections 0] bottom]]
+    set y_top [+ $y0 [dict get $last bottom] [* [dict get $last tallest] [dict get $last dy]]]
     set well_high [+ $y_top 1.0]
     set ring_high [+ $y_top 2.0]
 
-    # tiles, bottom-aligned so that their rows line up
-    set first_gate {}
-    set last_gate {}
+    # tiles, bottom-aligned in each section so that their rows line up
     set gate_spans {}
-    foreach item $tiles_drawn {
-        lassign $item tile count_rows xc
-        set x [* $side $xc]
-        place [dict get $tile def] $x [+ $y_bottom [/ [* $count_rows $dy] 2.0]]
-        set gates [dict get $tile gates]
-        set half [dict get $tile pad_half]
-        set span_gates [expr {abs([lindex $gates end] - [lindex $gates 0]) / 2.0 + $half}]
-        if {$first_gate eq ""} {
-            set first_gate [- $xc $span_gates]
-        }
-        set last_gate [+ $xc $span_gates]
-        lappend gate_spans [- $xc $span_gates] [+ $xc $span_gates]
+    foreach section $sections section_cells $cells {
+        dict with section {}
+        set base [+ $y0 $bottom]
 
-        # shared gate rows: m1 over the contacts, via1 every third finger
-        for {set g 0} {$g <= $count_rows} {incr g} {
-            set y [+ $y_bottom [* $g $dy]]
-            rect m1 [- $x $span_gates] [- $y 0.13] [+ $x $span_gates] [+ $y 0.13]
-            for {set k 1} {$k < $columns} {incr k 3} {
-                via via1 [+ $x [lindex $gates $k]] $y 0 0 h h
+        # Under L 0.26 the generator alternates the poly contacts between the
+        # finger ends and shares none between rows, so the m1 of a gate row
+        # covers the contacts of the rows on both sides.
+        set strap [expr {$l < 0.26 ? ($dy - $finger) / 2.0 - 0.2 : 0.13}]
+        set spans {}
+        foreach tile $section_cells count_rows $rows xc $centres {
+            set x [* $side $xc]
+            place [dict get $tile def] $x [+ $base [/ [* $count_rows $dy] 2.0]]
+            set gates [dict get $tile gates]
+            set half [dict get $tile pad_half]
+            set span_gates [expr {abs([lindex $gates end] - [lindex $gates 0]) / 2.0 + $half}]
+            lappend spans [- $xc $span_gates] [+ $xc $span_gates]
+
+            # gate rows: m1 over the contacts, via1 every third finger
+            for {set g 0} {$g <= $count_rows} {incr g} {
+                set y [+ $base [* $g $dy]]
+                rect m1 [- $x $span_gates] [- $y $strap] [+ $x $span_gates] [+ $y $strap]
+                for {set k 1} {$k < $columns} {incr k 3} {
+                    via via1 [+ $x [lindex $gates $k]] $y 0 0 h h
+                }
+            }
+
+            # sources and drains: every strip to the vss strap of its row
+            for {set r 0} {$r < $count_rows} {incr r} {
+                set y [expr {$base + ($r + 0.5) * $dy}]
+                foreach strip [dict get $tile strips] {
+                    via via1 [+ $x $strip] $y 0 0 v h
+                }
             }
         }
+        lappend gate_spans $spans
 
-        # sources and drains: every strip to the vss strap of its row
-        for {set r 0} {$r < $count_rows} {incr r} {
-            set y [expr {$y_bottom + ($r + 0.5) * $dy}]
-            foreach strip [dict get $tile strips] {
-                via via1 [+ $x $strip] $y 0 0 v h
+        # m2 straps: source and drain rows, no wider than their vias since
+        # they cross every gate, out to the vss bars
+        for {set r 0} {$r < $tallest} {incr r} {
+            set y [expr {$base + ($r + 0.5) * $dy}]
+            rect m2 [* $side [lindex $vss_in 0]] [- $y 0.2] [* $side [lindex $vss_out 1]] [+ $y 0.2]
+            foreach bar [list $vss_in $vss_out] {
+                via via2 [* $side [/ [+ {*}$bar] 2.0]] $y 1.6 0.28
             }
+            via via1 [* $side $ring_in] $y 0.26 0.26
+            via via1 [* $side $ring_out] $y 0.26 0.26
         }
     }
+    set first_gate [min {*}[lmap spans $gate_spans {lindex $spans 0}]]
+    set last_gate [max {*}[lmap spans $gate_spans {lindex $spans end}]]
 
-    # m2 straps: source and drain rows, no wider than their vias since they
-    # cross every gate, out to the vss bars
-    for {set r 0} {$r < $tallest} {incr r} {
-        set y [expr {$y_bottom + ($r + 0.5) * $dy}]
-        rect m2 [* $side [lindex $vss_in 0]] [- $y 0.2] [* $side [lindex $vss_out 1]] [+ $y 0.2]
-        foreach bar [list $vss_in $vss_out] {
-            via via2 [* $side [/ [+ {*}$bar] 2.0]] $y 1.6 0.28
-        }
-        via via1 [* $side $ring_in] $y 0.26 0.26
-        via via1 [* $side $ring_out] $y 0.26 0.26
-    }
-
-    # Block MIM units in two columns, the first two rows over the middle of
-    # the tiles and any further rows stacked above them, past the well. An
-    # odd last unit sits alone on the centre line of the block.
-    dict with size(block) {}
-    set units $size(block_units)
-    set plate_y [+ $l 0.4]
-    set pitch_y [+ $plate_y 4.0]
+    # Block MIM units in two columns from the foot of the tiles up, through
+    # any further rows above the well. A narrower unit keeps its plate
+    # against the gap between the columns, and an odd last unit sits alone
+    # on the centre line of the block.
     set mid_x [expr {($first_gate + $last_gate) / 2.0}]
-    set mid_y [expr {($y_bottom + $y_top) / 2.0 - 1.2}]
     set mim_x0 [- $mid_x $pitch_x]
     set mim_x1 [+ $mid_x $pitch_x]
-    set mim_y0 [expr {$mid_y - $pitch_y + 2.0}]
-    set full_rows {}
-    set single {}
-    for {set n 0; set j 0} {$n < $units} {incr j} {
-        set yc [expr {$mid_y + ($j - 0.5) * $pitch_y}]
-        if {$units - $n == 1} {
-            set single $yc
-            mim $w $l [* $side $mid_x] $yc [expr {$side > 0}]
-            incr n
+    set mim_y0 [+ $y_bottom 1.0]
+    lassign [block_rows $mim_y0] mim_rows mim_y1
+    set bars [list [+ $first_gate 0.6] $mid_x [- $last_gate 0.6]]
+    set gap_top $mim_y0
+    set straps {}
+    foreach row $mim_rows {
+        set units [lassign $row row_y]
+        if {[llength $units] == 1} {
+            set unit [lindex $units 0]
+            dict with unit {}
+            set gap_top [+ $row_y [/ [+ $l 0.4] 2.0]]
+            mim $w $l [* $side $mid_x] $gap_top [expr {$side > 0}]
             continue
         }
-        lappend full_rows $yc
-        foreach i {0 1} {
-            set xc [expr {$mid_x + ($i - 0.5) * $pitch_x}]
+        set tops {}
+        foreach unit $units direction {-1 1} {
+            dict with unit {}
+            set half_x [/ [+ $w 1.86] 2.0]
+            set xc [+ $mid_x [* $direction [+ 1.0 $half_x]]]
+            set yc [+ $row_y [/ [+ $l 0.4] 2.0]]
             mim $w $l [* $side $xc] $yc [expr {$side > 0}]
-            incr n
+            lappend tops [+ $row_y $l 0.4]
+            if {$yc <= $y_top} {
+                lappend straps $direction [+ $xc [* $direction [- $half_x 0.5]]] $yc
+            }
         }
+        set gap_top [min {*}$tops]
     }
-    set mim_y1 [expr {$mid_y + ($j - 1) * $pitch_y - 2.0}]
 
     # gate node bars: both ends of the tiles and the gap between the MIM
     # columns, joined to the plates in m3; the via2 are all clear of the MIMs
-    set bars [list [+ $first_gate 0.6] $mid_x [- $last_gate 0.6]]
+    foreach section $sections spans $gate_spans {
+        dict with section {}
+        set base [+ $y0 $bottom]
 
-    # Gate rows in m2 stop at the nearest bar, not across the tap gaps, to
-    # keep the gate node off the well.
-    foreach {a b} $gate_spans {
-        set centre [/ [+ $a $b] 2.0]
-        set nearest [lindex $bars 0]
-        foreach bar $bars {
-            if {abs($bar - $centre) < abs($nearest - $centre)} {
-                set nearest $bar
+        # Gate rows in m2 stop at the nearest bar, not across the tap gaps,
+        # to keep the gate node off the well.
+        foreach {a b} $spans {
+            set centre [/ [+ $a $b] 2.0]
+            set nearest [lindex $bars 0]
+            foreach bar $bars {
+                if {abs($bar - $centre) < abs($nearest - $centre)} {
+                    set nearest $bar
+                }
+            }
+            set x0 [min $a [- $nearest 0.3]]
+            set x1 [max $b [+ $nearest 0.3]]
+            for {set g 0} {$g <= $tallest} {incr g} {
+                set y [+ $base [* $g $dy]]
+                rect m2 [* $side $x0] [- $y 0.2] [* $side $x1] [+ $y 0.2]
             }
         }
-        set x0 [min $a [- $nearest 0.3]]
-        set x1 [max $b [+ $nearest 0.3]]
-        for {set g 0} {$g <= $tallest} {incr g} {
-            set y [+ $y_bottom [* $g $dy]]
-            rect m2 [* $side $x0] [- $y 0.2] [* $side $x1] [+ $y 0.2]
+        foreach bar $bars {
+            for {set g 0} {$g <= $tallest} {incr g} {
+                via via2 [* $side $bar] [+ $base [* $g $dy]] 0.28 0.28
+            }
         }
     }
-    set gap_top [expr {$single ne "" ? $single : $mid_y + ([llength $full_rows] - 1) * $pitch_y - 2.0}]
-    rect m3 [* $side [- $mid_x 1.0]] $mim_y0 [* $side [+ $mid_x 1.0]] $gap_top
     foreach bar $bars {
         set x [* $side $bar]
         rect m3 [- $x 0.3] [- $y_bottom 0.3] [+ $x 0.3] [+ $y_top 0.3]
-        for {set g 0} {$g <= $tallest} {incr g} {
-            via via2 $x [+ $y_bottom [* $g $dy]] 0.28 0.28
-        }
     }
-    foreach yc $full_rows {
-        if {$yc > $y_top} {
-            continue
-        }
-        rect m3 [* $side [lindex $bars 0]] [- $yc 1.0] [* $side [+ $mim_x0 1.5]] [+ $yc 1.0]
-        rect m3 [* $side [- $mim_x1 1.5]] [- $yc 1.0] [* $side [lindex $bars 2]] [+ $yc 1.0]
+    rect m3 [* $side [- $mid_x 1.0]] $mim_y0 [* $side [+ $mid_x 1.0]] $gap_top
+    foreach {direction edge yc} $straps {
+        set bar [lindex $bars [expr {$direction < 0 ? 0 : 2}]]
+        rect m3 [* $side $bar] [- $yc 1.0] [* $side $edge] [+ $yc 1.0]
     }
 
     # vss bars, up past the well beside any stacked MIM row
@@ -983,15 +1055,15 @@ foreach side {-1 1} {
 }
 
 # -----------------------------------------------------------------------------
-# Varactors beside the centre column, level with the switches at the top
+# Varactors beside the centre column, level with the switches at the top,
+# or standing on their feed resistors where the block is taller
 # -----------------------------------------------------------------------------
 
-# block MIM rows stacked above the tiles raise the block's top
-lassign [varactor_shape] tallest dy
-set mim_rows [expr {($size(block_units) + 1) / 2}]
-set pitch_y [+ [dict get $size(block) l] 4.4]
-set above [expr {max(0.0, ($mim_rows - 1) * $pitch_y - $tallest * $dy / 2.0 - 2.6)}]
-set var_y0 [expr {[dict get $switch y1] - 3.2 - $tallest * $dy - 6.5 - $above}]
+# feed resistor heads 2 um under the block and on the vvar track
+set vvar_y 3.25
+lassign [generate [resistor_type [dict get $size(var_feed) w]] [list {*}$size(var_feed) guard 0]] - - height
+set var_floor [+ $vvar_y [- $height 2.16] 2.0]
+set var_y0 [max $var_floor [- [dict get $switch y1] [varactor_height]]]
 set left [varactor_block -1 $column(varactor) $var_y0]
 set right [varactor_block 1 $column(varactor) $var_y0]
 set x_edge [dict get $right x_outer]
@@ -1159,7 +1231,6 @@ foreach side {-1 1} {
 # node through a resistor under its varactor block
 # -----------------------------------------------------------------------------
 
-set vvar_y 3.25
 set feed_x [lindex [dict get $right gate_bars] 0]
 rect m4 [- -$feed_x 0.3] [- $vvar_y 0.25] [+ $feed_x 0.3] [+ $vvar_y 0.25]
 

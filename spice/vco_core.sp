@@ -76,18 +76,18 @@ Xrgn    gaten vss vss sky130_fd_pr__res_high_po w=0.69 l=8
 * with the square of L, so most of the gate area has L 0.25, which pays for
 * the deeper accumulation at VTUNE 0.3 V under the 1.23 V gate bias.
 * 3 um fingers, three instances a side for the kit's width bins.
-Xvarpa  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=470 l=0.25 nf=157
-+       ad=68.58 as=68.58 pd=518.8 ps=518.8
-Xvarpb  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=470 l=0.25 nf=157
-+       ad=68.58 as=68.58 pd=518.8 ps=518.8
-Xvarpc  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=470 l=0.25 nf=157
-+       ad=68.58 as=68.58 pd=518.8 ps=518.8
-Xvarna  vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=470 l=0.25 nf=157
-+       ad=68.58 as=68.58 pd=518.8 ps=518.8
-Xvarnb  vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=470 l=0.25 nf=157
-+       ad=68.58 as=68.58 pd=518.8 ps=518.8
-Xvarnc  vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=470 l=0.25 nf=157
-+       ad=68.58 as=68.58 pd=518.8 ps=518.8
+Xvarpa  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=471 l=0.25 nf=157
++       ad=68.73 as=68.73 pd=519.82 ps=519.82
+Xvarpb  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=471 l=0.25 nf=157
++       ad=68.73 as=68.73 pd=519.82 ps=519.82
+Xvarpc  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=468 l=0.25 nf=156
++       ad=67.86 as=68.73 pd=513.24 ps=519.82
+Xvarna  vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=471 l=0.25 nf=157
++       ad=68.73 as=68.73 pd=519.82 ps=519.82
+Xvarnb  vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=471 l=0.25 nf=157
++       ad=68.73 as=68.73 pd=519.82 ps=519.82
+Xvarnc  vss vgn vss vtune sky130_fd_pr__pfet_01v8 w=468 l=0.25 nf=156
++       ad=67.86 as=68.73 pd=513.24 ps=519.82
 * one L 0.45 section a side
 Xvarpd  vss vgp vss vtune sky130_fd_pr__pfet_01v8 w=190 l=0.45 nf=63
 +       ad=27.99 as=27.99 pd=211.6 ps=211.6
