@@ -27,7 +27,7 @@ set size(tail_off)  {w 1    l 0.15 nf 1}
 set size(inv_p)     {w 1    l 0.15 nf 1}
 set size(inv_n)     {w 0.42 l 0.15 nf 1}
 
-# Varactors a side, a section for each length: the total width and
+# Varactors a side, one section for each length, with the total width and
 # fingers of its instances
 set size(varactor)  {
     short {w 1410 l 0.25 nf 470}
