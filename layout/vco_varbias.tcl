@@ -30,13 +30,13 @@ set size(start)    {w 0.42  l 1    nf 1}
 set size(amp2)     {w 64    l 4    nf 8}
 set size(cas)      {w 4     l 1    nf 1}
 set size(load2)    {w 32    l 8    nf 1}
-set size(tail2)    {w 8     l 2    nf 8}
+set size(tail2)    {w 10    l 2    nf 10}
 set size(ca)       {w 10    l 10   nf 2}
 set size(repn)     {w 30.5  l 0.6  nf 5}
 set size(repp)     {w 68.04 l 0.5  nf 12}
 set size(reps)     {w 6     l 2    nf 6}
 set size(cfilter)  {w 100   l 4    nf 20}
-set size(bypass_n) {w 0.42  l 0.15 nf 1}
+set size(bypass_n) {w 1     l 0.15 nf 1}
 set size(bypass_p) {w 0.42  l 0.15 nf 1}
 set size(outn)     {w 100   l 0.6  nf 20}
 set size(outp)     {w 400   l 0.5  nf 80}
@@ -59,7 +59,7 @@ set size(r1b)      {l 350.31  legs 10}
 set size(r0)       {l 31.51   legs 2}
 set size(r3)       {l 167.61  legs 6}
 set size(rbg)      {l 2       legs 1}
-set size(rsh)      {l 183.99  legs 6}
+set size(rsh)      {l 300.03  legs 8}
 set size(rdiva)    {l 462.05  legs 14}
 set size(rdivb)    {l 462.05  legs 14}
 set size(rbrk)     {l 2       legs 1}

@@ -103,8 +103,10 @@ Xl2a    d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=1
 +       ad=9.28 as=9.28 pd=64.58 ps=64.58
 Xl2b    nbias d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=1
 +       ad=9.28 as=9.28 pd=64.58 ps=64.58
-Xt2     tail2 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=8
-+       ad=1.16 as=1.45 pd=10.32 ps=12.9
+* While hold is high the servo also drives the filter capacitors, and
+* its tail current then sets how much of EN's kick is left at release.
+Xt2     tail2 vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=10
++       ad=1.45 as=1.74 pd=12.9 ps=15.48
 * dominant pole of the servo
 Xcaa    vss nbias vss vss sky130_fd_pr__pfet_01v8 w=10 l=10 nf=2
 +       ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -119,12 +121,14 @@ Xrepn   vdd nbias replica vss sky130_fd_pr__nfet_03v3_nvt w=30.5 l=0.6 nf=5
 * 68 um before layout; the generator draws 5.67 um fingers
 Xrepp   pdrain pbias replica replica sky130_fd_pr__pfet_01v8_lvt w=68.04 l=0.5 nf=12
 +       ad=9.8658 as=11.5101 pd=71.52 ps=83.44
-* The pfet is a diode through a 0.2 V shift (1.1 uA in 180 kOhm), so that
+* The pfet is a diode through a 0.3 V shift (1 uA in 300 kOhm), so that
 * it stays saturated where the lvt pfet needs under 0.1 V of gate drive
-* (ff, 125 C).
+* (ff, 125 C). The shift also keeps the replica's drain within 0.65 V of
+* the output pfets', whose 0.5 um channels carry more current at more
+* drain voltage. A 0.2 V shift let the followers draw 133 uA at tt.
 Xshift  pbias vbg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1
 +       ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xrsh    pbias pdrain vss sky130_fd_pr__res_high_po w=0.35 l=183.99
+Xrsh    pbias pdrain vss sky130_fd_pr__res_high_po w=0.35 l=300.03
 Xreps   pdrain vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=6
 +       ad=0.87 as=1.16 pd=7.74 ps=10.32
 
@@ -178,13 +182,17 @@ Xcpg    vss pquiet vss vss sky130_fd_pr__pfet_01v8 w=100 l=4 nf=20
 Xcph    vss pquiet vss vss sky130_fd_pr__pfet_01v8 w=100 l=4 nf=20
 +       ad=14.5 as=15.95 pd=105.8 ps=116.38
 
-* bypass while hold is high; minimum size for little charge at release
-Xbypnn  nbias hold nquiet vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Bypass while hold is high. The nfets are 1 um wide because at 0.42 um
+* their narrow-channel threshold left pquiet (0.72 V at ss, -40 C) on a
+* 400 kOhm bypass, still millivolts from pbias at release. The pfets keep
+* the minimum size, and the charge of all four at release moves the
+* filter nodes by microvolts.
+Xbypnn  nbias hold nquiet vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xbypnp  nbias release nquiet vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xbyppn  pbias hold pquiet vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xbyppn  pbias hold pquiet vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xbyppp  pbias release pquiet vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 +       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
