@@ -6,8 +6,8 @@
 * VTUNE reaches each node through 3 of the 13 units (5.6 pF), a little over
 * the varactors' own 3.7 pF of gate area, so that a 0.1 V step kicks some
 * 1.1 pC into the pair.
-Xfeedp  gatep vvar  0 sky130_fd_pr__res_high_po w=2.27 l=3
-Xfeedn  gaten vvar  0 sky130_fd_pr__res_high_po w=2.27 l=3
+Xfeedp  gatep vvar  0 sky130_fd_pr__res_high_po w=2.85 l=4.1
+Xfeedn  gaten vvar  0 sky130_fd_pr__res_high_po w=2.85 l=4.1
 Xcpa    gatep vtune sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xcpb    gatep vtune sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xcpc    gatep vtune sky130_fd_pr__cap_mim_m3_1 w=30 l=30

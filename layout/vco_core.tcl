@@ -39,8 +39,8 @@ set size(coupling)    {w 28    l 28}
 set size(block)       {w 30    l 30}
 set size(block_units) 13
 set size(block_last)  {w 23.24 l 23.24}
-set size(fixed)       {w 19.9  l 19.9}
-set size(bank)        {w 18.46 l 18.46}
+set size(fixed)       {w 16.8  l 16.8}
+set size(bank)        {w 19.4  l 19.4}
 set size(bank_lsb)    1
 set size(bank_msb)    2
 
@@ -48,7 +48,7 @@ set size(bank_msb)    2
 set size(gate_res)    {w 0.69 l 8}
 set size(divider)     {w 0.35 l 50}
 set size(bank_bias)   {w 0.35 l 60}
-set size(var_feed)    {w 1.41 l 3}
+set size(var_feed)    {w 2.85 l 4.1}
 
 # =============================================================================
 # Arrangement

@@ -124,16 +124,16 @@ Xblknl  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xblknm  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xblknn  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=23.24 l=23.24
 * 620 Ohm a side, where their noise and the tank loss they add balance
-Xrvp    vgp vvar vss sky130_fd_pr__res_high_po w=2.27 l=3
-Xrvn    vgn vvar vss sky130_fd_pr__res_high_po w=2.27 l=3
+Xrvp    vgp vvar vss sky130_fd_pr__res_high_po w=2.85 l=4.1
+Xrvn    vgn vvar vss sky130_fd_pr__res_high_po w=2.85 l=4.1
 
 * -----------------------------------------------------------------------------
 * Fixed capacitance
 * -----------------------------------------------------------------------------
 
 * trims the bands onto the specification's range
-Xcfp    tankp vss sky130_fd_pr__cap_mim_m3_1 w=26.8 l=26.8
-Xcfn    tankn vss sky130_fd_pr__cap_mim_m3_1 w=26.8 l=26.8
+Xcfp    tankp vss sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8
+Xcfn    tankn vss sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8
 
 * -----------------------------------------------------------------------------
 * Band bank
