@@ -20,6 +20,12 @@ module irivco_vco #(
     parameter real C_LSB_F          = 6.4194e-13,
     parameter real C_MSB_F          = 1.3242e-12,
 
+    // Capacitance a side that the swing adds over the small-signal fit,
+    // fitted from settled transients at the VTUNE ends. The gates take most
+    // of the tank's swing, and the varactor's C-V seen through it is flatter
+    // than the averaging of gate_large gives.
+    parameter real C_SWING_F        = 0.0,
+
     // varactor branch a side: MIM block in series with the gate node, whose
     // capacitance against the gate-to-well voltage Vgw is
     // C_GATE_MIN + C_GATE_SPAN (1 + tanh((Vgw - V_MID) / V_WIDTH)) / 2 + C_GATE_SLOPE Vgw
@@ -148,7 +154,7 @@ module irivco_vco #(
                        / (C_BLOCK_F + gate_capacitance(bias - vtune));
             gate_large(omega, bias - vtune, gate_swing);
             branch(omega, gate_g, gate_c);
-            c_side = C_REST_F + C_LSB_F * band[0] + C_MSB_F * band[1] + branch_c;
+            c_side = C_REST_F + C_LSB_F * band[0] + C_MSB_F * band[1] + branch_c + C_SWING_F;
 
             // w^2 = 1/(L C) - (Rs/L)^2 with the two sides in series
             omega = $sqrt(2.0 / (L_H * c_side) - (rs / L_H) ** 2);

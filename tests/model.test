@@ -250,4 +250,23 @@ test factor-3 {a zero amplitude fails} -body {
     model::amplitude_factor {"0 0.3" 0.0} {"0 0.3" 0.8}
 } -returnCodes error -match glob -result {*amplitudes 0.0 and 0.8*}
 
+# A tank of 2 nH with 1 pF a side (0.5 pF in series) rings at 5.033 GHz,
+# and 1 pF more a side lowers it to 3.559 GHz.
+test swing-1 {the capacitance a side that the transistors carry over the model} -body {
+    set pi [expr {acos(-1)}]
+    set model [expr {1.0 / (2 * $pi * sqrt(2e-9 * 0.5e-12))}]
+    set measured [expr {1.0 / (2 * $pi * sqrt(2e-9 * 1.0e-12))}]
+    set curves [dict create 0 [list [list 0.3 $model] [list 1.3 $model]]]
+    set value [model::swing_capacitance [dict create "0 0.3" $measured "0 1.3" $measured] $curves 2e-9]
+    near [expr {$value / 1e-12}] 1.0 1e-9
+} -result 1
+
+test swing-2 {a fit point off the model's curve fails} -body {
+    model::swing_capacitance {"0 0.35" 2e9} {0 {{0.3 2e9} {1.3 2.2e9}}} 2e-9
+} -returnCodes error -match glob -result {*no point at band 0, VTUNE 0.35*}
+
+test swing-3 {a zero frequency fails} -body {
+    model::swing_capacitance {"0 0.3" 0.0} {0 {{0.3 2e9}}} 2e-9
+} -returnCodes error -match glob -result {*frequencies 0.0 and 2e9*}
+
 cleanupTests

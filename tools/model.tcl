@@ -666,6 +666,38 @@ proc model::amplitude_factor {transistors model} {
     return [expr {$sum / [dict size $transistors]}]
 }
 
+# Tank capacitance a side that the transistors carry over the model's, the
+# mean over the fit points: 2/L (1/w_transistors^2 - 1/w_model^2), the two
+# sides in series. transistors: dict "band vtune" -> Hz; curves: the model's
+# tuning curves, dict band -> list of {vtune Hz}.
+proc model::swing_capacitance {transistors curves inductance} {
+    if {![dict size $transistors]} {
+        fail "no transistor frequencies to fit the swing's capacitance"
+    }
+    set sum 0.0
+    dict for {point measured} $transistors {
+        lassign $point band vtune
+        set predicted {}
+        if {[dict exists $curves $band]} {
+            foreach step [dict get $curves $band] {
+                lassign $step tune frequency
+                if {abs($tune - $vtune) < 1e-6} {
+                    set predicted $frequency
+                }
+            }
+        }
+        if {$predicted eq ""} {
+            fail "the model's tuning curve has no point at band $band, VTUNE $vtune V"
+        }
+        if {$predicted <= 0 || $measured <= 0} {
+            fail "fit point $point has frequencies $measured and $predicted Hz"
+        }
+        set sum [expr {$sum + 2.0 / $inductance / (2.0 * acos(-1))**2
+                       * (1.0 / $measured**2 - 1.0 / $predicted**2)}]
+    }
+    return [expr {$sum / [dict size $transistors]}]
+}
+
 proc model::read_model {text} {
     set names {frequency_hz pclk_hz amplitude_v q rp_ohm}
     set result [dict create]
@@ -787,6 +819,7 @@ proc model::main {} {
     variable fit_bands
     variable fit_tunes
     variable mid
+    dict set parameters C_SWING_F 0.0
     dict set parameters K_AMPLITUDE 1.0
     lassign [simulate $root $folder $parameters $supply $temp] - predicted curves
     set steepest [dict create]
@@ -809,6 +842,7 @@ proc model::main {} {
                           $fit_bands $points model_fit]
     spice $deck [file join $folder model_fit.log]
     set swings_fit [dict create]
+    set tones_fit [dict create]
     set ratios {}
     foreach band $fit_bands {
         set tones [dict create]
@@ -822,6 +856,9 @@ proc model::main {} {
                 dict set swings_fit "$band [format %.1f $vtune]" [waveform::amplitude $signal]
             }
             dict set tones [format %.1f $vtune] [waveform::frequency $signal]
+            if {[format %.1f $vtune] in [lmap tune $fit_tunes {format %.1f $tune}]} {
+                dict set tones_fit "$band [format %.1f $vtune]" [waveform::frequency $signal]
+            }
         }
         lassign [dict get $steepest $band] low high gain
         set measured [expr {([dict get $tones [format %.1f $high]] - [dict get $tones [format %.1f $low]]) \
@@ -832,6 +869,13 @@ proc model::main {} {
     }
     set gain_scale [expr {[tcl::mathop::+ {*}$ratios] / [llength $ratios]}]
     puts [format "gain of the transistors over the model's: %s, scale %.4f" $ratios $gain_scale]
+
+    # capacitance under the swing, then the amplitude factor on the model
+    # that carries it
+    set swing_capacitance [swing_capacitance $tones_fit $curves [dict get $parameters L_H]]
+    dict set parameters C_SWING_F $swing_capacitance
+    puts [format "capacitance under the swing %.4g F a side" $swing_capacitance]
+    lassign [simulate $root $folder $parameters $supply $temp] - predicted
     set amplitude_scale [amplitude_factor $swings_fit [dict filter $predicted script {point value} {
         expr {[lindex $point 0] in $fit_bands}
     }]]
