@@ -991,6 +991,12 @@ proc dims {key} {
     return [list [dict get $size($key) w] [dict get $size($key) l]]
 }
 
+# bottom plate outline of a sized MIM unit
+proc outline {key} {
+    global size
+    return [list [+ [dict get $size($key) w] 1.86] [+ [dict get $size($key) l] 0.4]]
+}
+
 # =============================================================================
 # Floor plan
 # =============================================================================
@@ -1254,97 +1260,193 @@ foreach side {-1 1} {
 }
 
 # -----------------------------------------------------------------------------
-# MIM row over a routing channel: coupling, bank units and fixed capacitor,
-# mirrored about the axis, each bottom plate dropping in m4 to a channel
-# track (inner units on upper tracks, so that no drop crosses a track)
+# MIM stack between the varactor blocks, mirrored about the axis: the
+# coupling unit on the switches over the pfet gate line, the bank units a
+# row each, the fixed unit beside the last
 # -----------------------------------------------------------------------------
 
-set channel [+ [max [dict get $switch y1] [dict get $left y1]] 0.5]
-set track_y [dict create gate [+ $channel 2.8] bank0 [+ $channel 1.8] bank1 [+ $channel 0.8] \
-    vss [+ $channel 0.8]]
-set mim_y0 [+ $channel 4.0]
-set units [list coupling gate]
-for {set i 0} {$i < $size(bank_lsb)} {incr i} { lappend units bank bank0 }
-for {set i 0} {$i < $size(bank_msb)} {incr i} { lappend units bank bank1 }
-lappend units fixed vss
+# The first unit of each bit stands over that bit's bank line, so that the
+# line ends in its bottom plate and the next line passes outside it. Further
+# units of a bit stand in the inner column, bridged in m3 to the one below.
+# The fixed unit abuts the inner vss bar of its varactor block.
+set bar_top    [dict get $switch y_high]
+set stack_in   2.0
+set stack_out  [lindex [dict get $left vss_in] 0]
+set row_gap    4.0
+set line_width 1.0
 
-set mim_top 0
-foreach side {-1 1} {
-    set x 2.0
-    set drops {}
-    foreach {kind net} $units {
-        dict with size($kind) {}
-        set half_x [+ [/ $w 2.0] 0.93]
-        set xc [* $side [+ $x $half_x]]
-        set yc [+ $mim_y0 [/ $l 2.0] 0.2]
-        lassign [mim $w $l $xc $yc [expr {$side > 0}]] drop
-        set mim_top [max $mim_top [+ $yc [/ $l 2.0] 2.6]]
-        set y_track [dict get $track_y $net]
-        rect m4 [- $drop 0.24] [- $y_track 0.25] [+ $drop 0.24] [- $yc [/ $l 2.0] 0.1]
-        lappend drops $net $drop
-        set x [+ $x [* 2 $half_x] 2.0]
-    }
-    set mim_extent $x
+lassign [outline coupling] coupling_w coupling_h
+lassign [outline bank] bank_w bank_h
+lassign [outline fixed] fixed_w fixed_h
 
-    # tracks: gate to the pfet gate line, banks to the switch bars, vss out
-    # to the varactor block's outer vss bar
-    set gate_line [* $side [middle [dict get $pmos outer]]]
-    set bank0_bar [* $side [middle [dict get $switch_bars bank0]]]
-    set bank1_bar [* $side [middle [dict get $switch_bars bank1]]]
-    set vss_bar [* $side [middle [dict get $left vss_out]]]
-    set ends [dict create gate $gate_line bank0 $bank0_bar bank1 $bank1_bar vss $vss_bar]
-    foreach net {gate bank0 bank1 vss} {
-        set xs [list [dict get $ends $net]]
-        foreach {name drop} $drops {
-            if {$name eq $net} { lappend xs $drop }
+# rows from the bottom up: {kind net inner outer bottom}, in |x|, the
+# coupling unit's plate 1.34 um over the bank line jogs (capm.11)
+set y [+ $bar_top 4.0]
+set rows [list [list coupling gate $stack_in [+ $stack_in $coupling_w] $y]]
+set y [+ $y $coupling_h $row_gap]
+set edge [+ $stack_in $coupling_w]
+set lines {}
+foreach bit {0 1} count [list $size(bank_lsb) $size(bank_msb)] {
+    set line_x0 [+ $edge 2.0]
+    set line_x1 [+ $line_x0 $line_width]
+    dict set lines $bit [list $line_x0 $line_x1]
+    for {set k 0} {$k < $count} {incr k} {
+        if {$k == 0} {
+            set unit_out [+ $line_x1 0.5]
+            set unit_in [- $unit_out $bank_w]
+            set edge $unit_out
+        } else {
+            set unit_in $stack_in
+            set unit_out [+ $stack_in $bank_w]
         }
-        set xs [lsort -real $xs]
-        set y [dict get $track_y $net]
-        rect m4 [- [lindex $xs 0] 0.3] [- $y 0.25] [+ [lindex $xs end] 0.3] [+ $y 0.25]
+        if {$unit_out > $stack_out - 1.0 || $unit_in < $stack_in} {
+            error "MIM stack: bank unit $k of bit $bit does not fit between $stack_in and $stack_out"
+        }
+        lappend rows [list bank bank$bit $unit_in $unit_out $y]
+        set y [+ $y $bank_h $row_gap]
+    }
+}
+lassign [lindex $rows end] - - - last_outer last_y
+if {$last_outer + 1.2 + $fixed_w <= $stack_out} {
+    set fixed_y $last_y
+} else {
+    set fixed_y $y
+}
+lappend rows [list fixed vss [- $stack_out $fixed_w] $stack_out $fixed_y]
+
+# A unit bridged to the one above has its stripe on the inner side, where
+# the bridge runs clear of its tab.
+set bridged {}
+foreach lower [lrange $rows 0 end-1] upper [lrange $rows 1 end] {
+    if {[lindex $lower 1] eq [lindex $upper 1]} {
+        lassign $lower - - unit_in - bottom
+        lappend bridged $bottom
+        if {$unit_in + 1.6 > [lindex $upper 3] || $unit_in < [lindex $upper 2]} {
+            error "MIM stack: no bridge between the [lindex $lower 1] units"
+        }
+    }
+}
+
+set gate_line_x [+ [dict get $nmos x1] 1.4]
+set stack_top 0
+foreach side {-1 1} {
+    set units {}
+    foreach row $rows {
+        lassign $row kind net unit_in unit_out bottom
+        dict with size($kind) {}
+        set toward_axis [expr {$bottom in $bridged && $kind eq "bank"}]
+        set mirrored [expr {($side < 0) != $toward_axis}]
+        set yc [+ $bottom [/ [+ $l 0.4] 2.0]]
+        lassign [mim $w $l [* $side [/ [+ $unit_in $unit_out] 2.0]] $yc $mirrored] - plate0 plate1
+        set plate [lsort -real [list [abs $plate0] [abs $plate1]]]
+        set top [+ $bottom $l 0.4]
+        lappend units [dict create kind $kind net $net inner $unit_in outer $unit_out \
+            bottom $bottom top $top tab [+ $top 2.4] plate $plate]
+        set stack_top [max $stack_top [+ $top 2.4]]
+    }
+    dict set stacks $side $units
+
+    # pfet gate line from the top of the pair's outer bar up into the
+    # coupling unit's bottom plate
+    set first [lindex $units 0]
+    set line_y [- [dict get $first bottom] 0.6]
+    set pad [list [- [dict get $pmos y_high] 3.0] [- [dict get $pmos y_high] 0.5]]
+    lassign [dict get $pmos outer] outer0 outer1
+    via via3 [* $side [middle [list $outer0 $outer1]]] [middle $pad] 0.6 2.0
+    rect m4 [* $side $outer0] [lindex $pad 0] [* $side [+ $gate_line_x 0.3]] [lindex $pad 1]
+    rect m4 [* $side [- $gate_line_x 0.3]] [lindex $pad 0] [* $side [+ $gate_line_x 0.3]] [+ $line_y 0.3]
+    rect m3 [* $side [- $gate_line_x 0.4]] [- $line_y 0.4] [* $side [+ $gate_line_x 0.4]] [+ [dict get $first bottom] 0.1]
+    via via3 [* $side $gate_line_x] $line_y 0.4 0.4
+
+    # Bank lines leave the switch bars in nested jogs, the outer bar lower,
+    # and end in the bottom plate of their bit's first unit.
+    foreach bit {1 0} jog [list [+ $bar_top 0.4] [+ $bar_top 1.8]] {
+        lassign [dict get $switch_bars bank$bit] bar0 bar1
+        lassign [dict get $lines $bit] line_x0 line_x1
+        foreach unit $units {
+            if {[dict get $unit net] eq "bank$bit"} {
+                set end [+ [dict get $unit bottom] 0.1]
+                break
+            }
+        }
+        rect m3 [* $side $bar0] $bar_top [* $side $bar1] [+ $jog 0.8]
+        rect m3 [* $side $bar0] $jog [* $side $line_x1] [+ $jog 0.8]
+        rect m3 [* $side $line_x0] $jog [* $side $line_x1] $end
     }
 
-    # switch bars up into the channel
-    foreach {name net} {bank0 bank0 bank1 bank1} {
-        set bar_x [dict get $switch_bars $name]
-        set y [dict get $track_y $net]
-        rect m3 [* $side [lindex $bar_x 0]] [dict get $switch y_high] [* $side [lindex $bar_x 1]] [+ $y 0.3]
-        via via3 [* $side [middle $bar_x]] $y 0.6 0.32
+    # bridges between the units of one bit
+    foreach lower [lrange $units 0 end-1] upper [lrange $units 1 end] {
+        if {[dict get $lower net] eq [dict get $upper net]} {
+            set unit_in [dict get $lower inner]
+            rect m3 [* $side $unit_in] [- [dict get $lower top] 0.1] \
+                [* $side [+ $unit_in 1.6]] [+ [dict get $upper bottom] 0.1]
+        }
     }
 
-    # pfet gate line down to the pfet pair's outer bar
-    set line [dict get $pmos outer]
-    set y [dict get $track_y gate]
-    rect m4 [* $side [lindex $line 0]] [dict get $pmos y_low] [* $side [lindex $line 1]] [+ $y 0.25]
-    via via3 $gate_line [middle [list [dict get $pmos y_low] [dict get $pmos y_high]]] 0.6 \
-        [- [dict get $pmos y_high] [dict get $pmos y_low] 1.0]
-
-    # outer vss bar up to the vss track
-    set y [dict get $track_y vss]
-    rect m3 [* $side [lindex [dict get $left vss_out] 0]] [dict get $left ring_high] \
-        [* $side [lindex [dict get $left vss_out] 1]] [+ $y 0.3]
-    via via3 $vss_bar $y 1.6 0.32
+    # fixed unit onto the vss bar
+    set fixed [lindex $units end]
+    rect m3 [* $side [- $stack_out 0.5]] [dict get $fixed bottom] [* $side [+ $stack_out 0.5]] [dict get $fixed top]
 }
 
 # -----------------------------------------------------------------------------
-# Tank: m5 plate over each half's MIM row, the spine down to the pairs and
-# the plate over the block units, leaving at the top edge toward the spiral
+# Tank: m5 over the top plates of each half's stack, the spine down to the
+# pairs and the plate over the block units, joined by a strip along the top
+# edge toward the spiral
 # -----------------------------------------------------------------------------
 
-set top_edge [+ $mim_top 1.0]
+set top_edge [max [dict get $left y1] [+ $stack_top 1.0]]
+set strip_low [- $top_edge 3.0]
+set inset     1.5
 foreach side {-1 1} block [list $left $right] {
-    rect m5 [* $side 1.0] $mim_y0 [* $side $mim_extent] $top_edge
+    lassign [dict get $block mim] x0 y0 x1 y1
+    rect m5 [* $side 1.0] $strip_low [* $side [+ $x0 1.0]] $top_edge
 
-    # spine over the pairs' tank bars
+    # Inside the top plates, whose m4 shields the bottom plate from the m5
+    # edges, and over the tab's via4 at full width, joined to the unit above
+    # where another net lies between them. The units under the strip reach
+    # up into it.
+    set units [dict get $stacks $side]
+    foreach unit $units {
+        lassign [dict get $unit plate] a b
+        set unit_top [dict get $unit top]
+        set reach [+ $strip_low 0.5]
+        foreach other $units {
+            lassign [dict get $other plate] c d
+            if {[dict get $other bottom] > $unit_top && $c < $b && $d > $a} {
+                set reach [+ $unit_top 2.3]
+            }
+        }
+        rect m5 [* $side [+ $a $inset]] [+ [dict get $unit bottom] 0.6 $inset] \
+            [* $side [- $b $inset]] [+ $unit_top 0.7]
+        rect m5 [* $side [+ $a 0.38]] [+ $unit_top 0.7] [* $side [- $b 0.38]] $reach
+    }
+    foreach lower $units {
+        foreach upper $units {
+            if {[dict get $upper bottom] <= [dict get $lower top] ||
+                [dict get $upper bottom] > [dict get $lower tab] + $row_gap ||
+                [dict get $upper net] eq [dict get $lower net]} {
+                continue
+            }
+            set a [max [lindex [dict get $lower plate] 0] [lindex [dict get $upper plate] 0]]
+            set b [min [lindex [dict get $lower plate] 1] [lindex [dict get $upper plate] 1]]
+            if {$b - $a >= 2 * $inset + 1.6} {
+                rect m5 [* $side [+ $a $inset]] [- [dict get $lower tab] 0.5] \
+                    [* $side [- $b $inset]] [+ [dict get $upper bottom] 1.0 $inset]
+            }
+        }
+    }
+
+    # spine over the pairs' tank bars, up into the coupling unit's plate
     set spine [list [- $column(tank) 0.3] [+ $column(tank) 2.3]]
-    rect m5 [* $side [lindex $spine 0]] [dict get $pmos y_low] [* $side [lindex $spine 1]] [+ $mim_y0 1.0]
+    rect m5 [* $side [lindex $spine 0]] [dict get $pmos y_low] [* $side [lindex $spine 1]] \
+        [+ [dict get [lindex $units 0] bottom] 1.0 $inset]
     foreach pair [list $pmos $nmos] {
         stack 3 5 [* $side [+ $column(tank) 0.1]] [+ [dict get $pair y_low] 0.3] \
             [* $side [+ $column(tank) 1.9]] [- [dict get $pair y_high] 0.3]
     }
 
-    # block MIM units over the varactors, up to the plate
-    lassign [dict get $block mim] x0 y0 x1 y1
-    rect m5 [* $side $x0] $y0 [* $side $x1] [+ $mim_y0 1.0]
+    # block MIM units over the varactors, up to the top edge
+    rect m5 [* $side $x0] $y0 [* $side $x1] $top_edge
 }
 
 # -----------------------------------------------------------------------------
