@@ -20,10 +20,11 @@ module irivco_vco #(
     parameter real C_LSB_F          = 6.4194e-13,
     parameter real C_MSB_F          = 1.3242e-12,
 
-    // Capacitance a side that the swing adds over the small-signal fit,
-    // fitted from settled transients at the VTUNE ends. The gates take most
-    // of the tank's swing, and the varactor's C-V seen through it is flatter
-    // than the averaging of gate_large gives.
+    // The gates take most of the tank's swing, and the transistors' tuning
+    // curve under it is flatter than gate_large's averaging of the fitted
+    // C-V gives. A factor on the gates' swing and a capacitance a side are
+    // fitted together from settled transients at the VTUNE ends.
+    parameter real K_SWING          = 1.0,
     parameter real C_SWING_F        = 0.0,
 
     // varactor branch a side: MIM block in series with the gate node, whose
@@ -150,7 +151,7 @@ module irivco_vco #(
         amplitude = 0.0;
         omega     = 2.0 * PI * 2.0e9;
         for (int pass = 0; pass < PASSES; pass++) begin
-            gate_swing = amplitude / 2.0 * C_BLOCK_F
+            gate_swing = K_SWING * amplitude / 2.0 * C_BLOCK_F
                        / (C_BLOCK_F + gate_capacitance(bias - vtune));
             gate_large(omega, bias - vtune, gate_swing);
             branch(omega, gate_g, gate_c);

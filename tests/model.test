@@ -269,4 +269,13 @@ test swing-3 {a zero frequency fails} -body {
     model::swing_capacitance {"0 0.3" 0.0} {0 {{0.3 2e9}}} 2e-9
 } -returnCodes error -match glob -result {*frequencies 0.0 and 2e9*}
 
+test swing-4 {the capacitance that fits leaves no error} -body {
+    set pi [expr {acos(-1)}]
+    set model [expr {1.0 / (2 * $pi * sqrt(2e-9 * 0.5e-12))}]
+    set measured [expr {1.0 / (2 * $pi * sqrt(2e-9 * 1.0e-12))}]
+    set curves [dict create 0 [list [list 0.3 $model]]]
+    list [near [model::swing_error [dict create "0 0.3" $measured] $curves 2e-9 1e-12] 0.0 1e-9] \
+         [expr {[model::swing_error [dict create "0 0.3" $measured] $curves 2e-9 0.0] > 0.3}]
+} -result {1 1}
+
 cleanupTests

@@ -666,29 +666,30 @@ proc model::amplitude_factor {transistors model} {
     return [expr {$sum / [dict size $transistors]}]
 }
 
+# The model's frequency at one point of its tuning curves, a dict band ->
+# list of {vtune Hz}
+proc model::curve_point {curves band vtune} {
+    if {[dict exists $curves $band]} {
+        foreach step [dict get $curves $band] {
+            lassign $step tune frequency
+            if {abs($tune - $vtune) < 1e-6} {
+                return $frequency
+            }
+        }
+    }
+    fail "the model's tuning curve has no point at band $band, VTUNE $vtune V"
+}
+
 # Tank capacitance a side that the transistors carry over the model's, the
 # mean over the fit points: 2/L (1/w_transistors^2 - 1/w_model^2), the two
-# sides in series. transistors: dict "band vtune" -> Hz; curves: the model's
-# tuning curves, dict band -> list of {vtune Hz}.
+# sides in series. transistors: dict "band vtune" -> Hz.
 proc model::swing_capacitance {transistors curves inductance} {
     if {![dict size $transistors]} {
         fail "no transistor frequencies to fit the swing's capacitance"
     }
     set sum 0.0
     dict for {point measured} $transistors {
-        lassign $point band vtune
-        set predicted {}
-        if {[dict exists $curves $band]} {
-            foreach step [dict get $curves $band] {
-                lassign $step tune frequency
-                if {abs($tune - $vtune) < 1e-6} {
-                    set predicted $frequency
-                }
-            }
-        }
-        if {$predicted eq ""} {
-            fail "the model's tuning curve has no point at band $band, VTUNE $vtune V"
-        }
+        set predicted [curve_point $curves {*}$point]
         if {$predicted <= 0 || $measured <= 0} {
             fail "fit point $point has frequencies $measured and $predicted Hz"
         }
@@ -696,6 +697,54 @@ proc model::swing_capacitance {transistors curves inductance} {
                        * (1.0 / $measured**2 - 1.0 / $predicted**2)}]
     }
     return [expr {$sum / [dict size $transistors]}]
+}
+
+# rms of the model's relative frequency error at the fit points once the
+# capacitance a side is added to its tank
+proc model::swing_error {transistors curves inductance capacitance} {
+    set pi [expr {acos(-1)}]
+    set sum 0.0
+    dict for {point measured} $transistors {
+        set predicted [curve_point $curves {*}$point]
+        set side [expr {2.0 / ($inductance * (2.0 * $pi * $predicted)**2) + $capacitance}]
+        set corrected [expr {1.0 / (2.0 * $pi * sqrt($inductance * $side / 2.0))}]
+        set sum [expr {$sum + ($corrected / $measured - 1.0)**2}]
+    }
+    return [expr {sqrt($sum / [dict size $transistors])}]
+}
+
+# Gate swing factor and tank capacitance that fit the model's tuning curves
+# to the transistors at the fit points: a grid of factors, then a finer one
+# about the best, the capacitance in closed form at each. Returns the factor,
+# the capacitance, the rms error and the model's curves with both.
+proc model::swing_fit {root folder parameters supply temp transistors} {
+    set inductance [dict get $parameters L_H]
+    set factors [lmap step {0 1 2 3 4 5 6 7 8 9 10 11 12} {expr {0.6 + 0.2 * $step}}]
+    set best {}
+    foreach pass {coarse fine} {
+        foreach factor $factors {
+            dict set parameters K_SWING $factor
+            dict set parameters C_SWING_F 0.0
+            set curves [lindex [simulate $root $folder $parameters $supply $temp] 2]
+            set capacitance [swing_capacitance $transistors $curves $inductance]
+            set error [swing_error $transistors $curves $inductance $capacitance]
+            if {$best eq {} || $error < [lindex $best 2]} {
+                set best [list $factor $capacitance $error]
+            }
+        }
+        set centre [lindex $best 0]
+        set factors {}
+        foreach step {-5 -4 -3 -2 -1 0 1 2 3 4 5} {
+            if {$centre + 0.04 * $step > 0} {
+                lappend factors [expr {$centre + 0.04 * $step}]
+            }
+        }
+    }
+    lassign $best factor capacitance error
+    dict set parameters K_SWING $factor
+    dict set parameters C_SWING_F $capacitance
+    set curves [lindex [simulate $root $folder $parameters $supply $temp] 2]
+    return [list $factor $capacitance $error $curves]
 }
 
 proc model::read_model {text} {
@@ -819,6 +868,7 @@ proc model::main {} {
     variable fit_bands
     variable fit_tunes
     variable mid
+    dict set parameters K_SWING 1.0
     dict set parameters C_SWING_F 0.0
     dict set parameters K_AMPLITUDE 1.0
     lassign [simulate $root $folder $parameters $supply $temp] - predicted curves
@@ -843,7 +893,7 @@ proc model::main {} {
     spice $deck [file join $folder model_fit.log]
     set swings_fit [dict create]
     set tones_fit [dict create]
-    set ratios {}
+    set measured_gains [dict create]
     foreach band $fit_bands {
         set tones [dict create]
         foreach vtune $points {
@@ -863,18 +913,27 @@ proc model::main {} {
         lassign [dict get $steepest $band] low high gain
         set measured [expr {([dict get $tones [format %.1f $high]] - [dict get $tones [format %.1f $low]]) \
                             / ($high - $low)}]
-        lappend ratios [expr {$measured / $gain}]
+        dict set measured_gains $band $measured
         puts [format "band %d: steepest model step %.1f to %.1f V, %.0f MHz/V, transistors %.0f MHz/V" \
                   $band $low $high [expr {$gain / 1e6}] [expr {$measured / 1e6}]]
     }
-    set gain_scale [expr {[tcl::mathop::+ {*}$ratios] / [llength $ratios]}]
-    puts [format "gain of the transistors over the model's: %s, scale %.4f" $ratios $gain_scale]
 
-    # capacitance under the swing, then the amplitude factor on the model
-    # that carries it
-    set swing_capacitance [swing_capacitance $tones_fit $curves [dict get $parameters L_H]]
+    # gate swing factor and capacitance under the swing, then the gain scale
+    # and the amplitude factor on the model that carries them
+    lassign [swing_fit $root $folder $parameters $supply $temp $tones_fit] \
+        swing_factor swing_capacitance swing_error curves
+    dict set parameters K_SWING $swing_factor
     dict set parameters C_SWING_F $swing_capacitance
-    puts [format "capacitance under the swing %.4g F a side" $swing_capacitance]
+    puts [format "gate swing factor %.2f and %.4g F a side under the swing, rms error %.3f%% at %s" \
+              $swing_factor $swing_capacitance [expr {100.0 * $swing_error}] [dict keys $tones_fit]]
+    set ratios {}
+    foreach band $fit_bands {
+        lassign [dict get $steepest $band] low high
+        set gain [expr {([curve_point $curves $band $high] - [curve_point $curves $band $low]) / ($high - $low)}]
+        lappend ratios [expr {[dict get $measured_gains $band] / $gain}]
+    }
+    set gain_scale [expr {[tcl::mathop::+ {*}$ratios] / [llength $ratios]}]
+    puts [format "gain of the transistors over the fitted model's: %s, scale %.4f" $ratios $gain_scale]
     lassign [simulate $root $folder $parameters $supply $temp] - predicted
     set amplitude_scale [amplitude_factor $swings_fit [dict filter $predicted script {point value} {
         expr {[lindex $point 0] in $fit_bands}
