@@ -12,20 +12,20 @@
 # =============================================================================
 
 # MOSFETs: total width, length and fingers of one schematic instance
-set size(pair_n)    {w 240  l 0.15 nf 48}
-set size(pair_p)    {w 300  l 0.15 nf 60}
-set size(tail)      {w 800  l 0.5  nf 160}
-set size(tail_b0)   {w 100  l 0.5  nf 20}
-set size(tail_b1)   {w 200  l 0.5  nf 40}
-set size(diode)     {w 50   l 0.5  nf 10}
-set size(switch_b0) {w 175  l 0.15 nf 35}
-set size(switch_b1) {w 350  l 0.15 nf 70}
-set size(pulldown)  {w 4    l 0.15 nf 1}
-set size(tg_n)      {w 2    l 0.15 nf 1}
-set size(tg_p)      {w 2    l 0.15 nf 1}
-set size(tail_off)  {w 1    l 0.15 nf 1}
-set size(inv_p)     {w 1    l 0.15 nf 1}
-set size(inv_n)     {w 0.42 l 0.15 nf 1}
+set size(pair_n)    {w 240   l 0.15 nf 48}
+set size(pair_p)    {w 300   l 0.15 nf 60}
+set size(tail)      {w 800   l 0.5  nf 160}
+set size(tail_b0)   {w 100   l 0.5  nf 20}
+set size(tail_b1)   {w 200   l 0.5  nf 40}
+set size(diode)     {w 50    l 0.5  nf 10}
+set size(switch_b0) {w 262.5 l 0.15 nf 35}
+set size(switch_b1) {w 525   l 0.15 nf 70}
+set size(pulldown)  {w 4     l 0.15 nf 1}
+set size(tg_n)      {w 2     l 0.15 nf 1}
+set size(tg_p)      {w 2     l 0.15 nf 1}
+set size(tail_off)  {w 1     l 0.15 nf 1}
+set size(inv_p)     {w 1     l 0.15 nf 1}
+set size(inv_n)     {w 0.42  l 0.15 nf 1}
 
 # Varactors a side, one section for each length, with the total width and
 # fingers of its instances
@@ -39,8 +39,8 @@ set size(coupling)    {w 28    l 28}
 set size(block)       {w 30    l 30}
 set size(block_units) 13
 set size(block_last)  {w 23.24 l 23.24}
-set size(fixed)       {w 16.8  l 16.8}
-set size(bank)        {w 19.4  l 19.4}
+set size(fixed)       {w 18.1  l 18.1}
+set size(bank)        {w 19.1  l 19.1}
 set size(bank_lsb)    1
 set size(bank_msb)    2
 
@@ -48,7 +48,7 @@ set size(bank_msb)    2
 set size(gate_res)    {w 0.69 l 8}
 set size(divider)     {w 0.35 l 50}
 set size(bank_bias)   {w 0.35 l 60}
-set size(var_feed)    {w 2.85 l 4.1}
+set size(var_feed)    {w 2.85 l 4.9}
 
 # =============================================================================
 # Arrangement
@@ -855,7 +855,9 @@ proc switch_block {y0} {
         {sky130_fd_pr__nfet_01v8 pulldown bank0n b0 vss} \
         {sky130_fd_pr__nfet_01v8 pulldown bank1n b1 vss}] \
         -$bus_end $bus_end [+ $y0 1.7]]
-    set y [+ [dict get $tracks top] 5.025]
+    # The row centre sits half a finger over the pull-down gate tracks, so
+    # that its lower gate buses keep clear of them at any finger width.
+    set y [+ [dict get $tracks top] $pad 2.25]
     dict unset tracks width
     dict unset tracks top
     set buses [dict create bank1p 1.8 bank0p 0.6 bank0n -0.6 bank1n -1.8]

@@ -123,35 +123,35 @@ Xblknk  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xblknl  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xblknm  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xblknn  tankn vgn sky130_fd_pr__cap_mim_m3_1 w=23.24 l=23.24
-* 620 Ohm a side, where their noise and the tank loss they add balance
-Xrvp    vgp vvar vss sky130_fd_pr__res_high_po w=2.85 l=4.1
-Xrvn    vgn vvar vss sky130_fd_pr__res_high_po w=2.85 l=4.1
+* 700 Ohm a side, where their noise and the tank loss they add balance
+Xrvp    vgp vvar vss sky130_fd_pr__res_high_po w=2.85 l=4.9
+Xrvn    vgn vvar vss sky130_fd_pr__res_high_po w=2.85 l=4.9
 
 * -----------------------------------------------------------------------------
 * Fixed capacitance
 * -----------------------------------------------------------------------------
 
 * trims the bands onto the specification's range
-Xcfp    tankp vss sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8
-Xcfn    tankn vss sky130_fd_pr__cap_mim_m3_1 w=16.8 l=16.8
+Xcfp    tankp vss sky130_fd_pr__cap_mim_m3_1 w=18.1 l=18.1
+Xcfn    tankn vss sky130_fd_pr__cap_mim_m3_1 w=18.1 l=18.1
 
 * -----------------------------------------------------------------------------
 * Band bank
 * -----------------------------------------------------------------------------
 
-* 19.4 x 19.4 um units, 0.75 pF each; LSB one unit a side, MSB two
-Xc0p    tankp bank0p sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-Xc0n    tankn bank0n sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-Xc1pa   tankp bank1p sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-Xc1pb   tankp bank1p sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-Xc1na   tankn bank1n sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
-Xc1nb   tankn bank1n sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
+* 19.1 x 19.1 um units, about 0.74 pF each; LSB one unit a side, MSB two
+Xc0p    tankp bank0p sky130_fd_pr__cap_mim_m3_1 w=19.1 l=19.1
+Xc0n    tankn bank0n sky130_fd_pr__cap_mim_m3_1 w=19.1 l=19.1
+Xc1pa   tankp bank1p sky130_fd_pr__cap_mim_m3_1 w=19.1 l=19.1
+Xc1pb   tankp bank1p sky130_fd_pr__cap_mim_m3_1 w=19.1 l=19.1
+Xc1na   tankn bank1n sky130_fd_pr__cap_mim_m3_1 w=19.1 l=19.1
+Xc1nb   tankn bank1n sky130_fd_pr__cap_mim_m3_1 w=19.1 l=19.1
 
 * series switches, Q above 40 at 1.62 V and 125 C
-Xsw0    bank0p b0 bank0n vss sky130_fd_pr__nfet_01v8 w=175 l=0.15 nf=35
-+       ad=26.1 as=26.1 pd=190.44 ps=190.44
-Xsw1    bank1p b1 bank1n vss sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=70
-+       ad=50.75 as=52.2 pd=370.3 ps=380.88
+Xsw0    bank0p b0 bank0n vss sky130_fd_pr__nfet_01v8 w=262.5 l=0.15 nf=35
++       ad=39.15 as=39.15 pd=280.44 ps=280.44
+Xsw1    bank1p b1 bank1n vss sky130_fd_pr__nfet_01v8 w=525 l=0.15 nf=70
++       ad=76.125 as=78.3 pd=545.3 ps=560.88
 
 * pull-downs hold both plates at VSS when on
 Xpd0p   bank0p b0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
