@@ -2,12 +2,12 @@
 * varbias_gates.sp   Varactor gate nodes and VTUNE as the block's load
 * =============================================================================
 
-* 620 Ohm feed a side and 13 MIM units of 30 um (24.4 pF) to AC ground.
+* 700 Ohm feed a side and 13 MIM units of 30 um (24.4 pF) to AC ground.
 * VTUNE reaches each node through 3 of the 13 units (5.6 pF), a little over
 * the varactors' own 3.7 pF of gate area, so that a 0.1 V step kicks some
 * 1.1 pC into the pair.
-Xfeedp  gatep vvar  0 sky130_fd_pr__res_high_po w=2.85 l=4.1
-Xfeedn  gaten vvar  0 sky130_fd_pr__res_high_po w=2.85 l=4.1
+Xfeedp  gatep vvar  0 sky130_fd_pr__res_high_po w=2.85 l=4.9
+Xfeedn  gaten vvar  0 sky130_fd_pr__res_high_po w=2.85 l=4.9
 Xcpa    gatep vtune sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xcpb    gatep vtune sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xcpc    gatep vtune sky130_fd_pr__cap_mim_m3_1 w=30 l=30
