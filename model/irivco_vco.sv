@@ -23,7 +23,8 @@ module irivco_vco #(
     // The gates take most of the tank's swing, and the transistors' tuning
     // curve under it is flatter than gate_large's averaging of the fitted
     // C-V gives. A factor on the gates' swing and a capacitance a side are
-    // fitted together from settled transients at the VTUNE ends.
+    // fitted together from settled transients at the VTUNE ends. The factor
+    // comes out near 2 to 3 and is a fit, not a measured swing.
     parameter real K_SWING          = 1.0,
     parameter real C_SWING_F        = 0.0,
 

@@ -719,7 +719,7 @@ proc model::swing_error {transistors curves inductance capacitance} {
 # the capacitance, the rms error and the model's curves with both.
 proc model::swing_fit {root folder parameters supply temp transistors} {
     set inductance [dict get $parameters L_H]
-    set factors [lmap step {0 1 2 3 4 5 6 7 8 9 10 11 12} {expr {0.6 + 0.2 * $step}}]
+    set factors [lmap step {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17} {expr {0.6 + 0.2 * $step}}]
     set best {}
     foreach pass {coarse fine} {
         foreach factor $factors {
