@@ -39,8 +39,8 @@ set size(coupling)    {w 28    l 28}
 set size(block)       {w 30    l 30}
 set size(block_units) 13
 set size(block_last)  {w 23.24 l 23.24}
-set size(fixed)       {w 18.1  l 18.1}
-set size(bank)        {w 19.1  l 19.1}
+set size(fixed)       {w 17.7  l 17.7}
+set size(bank)        {w 19.17 l 19.17}
 set size(bank_lsb)    1
 set size(bank_msb)    2
 

@@ -132,20 +132,20 @@ Xrvn    vgn vvar vss sky130_fd_pr__res_high_po w=2.85 l=4.9
 * -----------------------------------------------------------------------------
 
 * trims the bands onto the specification's range
-Xcfp    tankp vss sky130_fd_pr__cap_mim_m3_1 w=18.1 l=18.1
-Xcfn    tankn vss sky130_fd_pr__cap_mim_m3_1 w=18.1 l=18.1
+Xcfp    tankp vss sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7
+Xcfn    tankn vss sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7
 
 * -----------------------------------------------------------------------------
 * Band bank
 * -----------------------------------------------------------------------------
 
-* 19.1 x 19.1 um units, about 0.74 pF each; LSB one unit a side, MSB two
-Xc0p    tankp bank0p sky130_fd_pr__cap_mim_m3_1 w=19.1 l=19.1
-Xc0n    tankn bank0n sky130_fd_pr__cap_mim_m3_1 w=19.1 l=19.1
-Xc1pa   tankp bank1p sky130_fd_pr__cap_mim_m3_1 w=19.1 l=19.1
-Xc1pb   tankp bank1p sky130_fd_pr__cap_mim_m3_1 w=19.1 l=19.1
-Xc1na   tankn bank1n sky130_fd_pr__cap_mim_m3_1 w=19.1 l=19.1
-Xc1nb   tankn bank1n sky130_fd_pr__cap_mim_m3_1 w=19.1 l=19.1
+* 19.17 x 19.17 um units, about 0.74 pF each; LSB one unit a side, MSB two
+Xc0p    tankp bank0p sky130_fd_pr__cap_mim_m3_1 w=19.17 l=19.17
+Xc0n    tankn bank0n sky130_fd_pr__cap_mim_m3_1 w=19.17 l=19.17
+Xc1pa   tankp bank1p sky130_fd_pr__cap_mim_m3_1 w=19.17 l=19.17
+Xc1pb   tankp bank1p sky130_fd_pr__cap_mim_m3_1 w=19.17 l=19.17
+Xc1na   tankn bank1n sky130_fd_pr__cap_mim_m3_1 w=19.17 l=19.17
+Xc1nb   tankn bank1n sky130_fd_pr__cap_mim_m3_1 w=19.17 l=19.17
 
 * series switches, Q above 40 at 1.62 V and 125 C
 Xsw0    bank0p b0 bank0n vss sky130_fd_pr__nfet_01v8 w=262.5 l=0.15 nf=35
