@@ -764,3 +764,146 @@ at ss. In the whole macro, with the drawn buffer's tap driving psin, it read
 its dummy), which gives 16 (signoff sim of the macro's prescaler bench,
 commit 885fb81). The narrow-header fault now removes the header's four
 added fingers (24 to 8 um), which stage 1 miscounts at ss, 2.3 GHz (20).
+
+23. Varactor gate bias from its own block
+=========================================
+
+The varactor gates were biased from a divider on an lvt replica inside the
+core, through 1 kOhm feeds. At 1 MHz the gates saw the thermal noise of some
+2.2 kOhm, which no decoupling reachable on chip filters (design note 20).
+The bias now comes from vco_varbias: a bandgap of 0.62 V, a servo that holds
+a replica of the output followers at twice that (Ra = Rb), and a native nfet
+follower over an lvt pfet follower in series, 123 uA at tt, whose output
+impedance at 1 MHz is 232 Ohm at the least favourable corner. Two 1.5 MOhm,
+27 pF filters (3.9 kHz) keep the servo's and the bandgap's noise off the
+followers' gates. While EN is low the followers idle at a few uA with vvar
+within 5 mV of its level, and after EN a timer bypasses the filters for 6 to
+9 us, so that vvar is within 0.15 mV of its final value 10 us after EN at
+every corner (row varbias_settle). The block's own configuration signs it
+off on its folded extracted view.
+
+The level was first set near 1.09 V. The core's new varactor (note 24) needs
+1.23 V, and the longer upper divider leg that gives it failed four of the
+block's rows on the extracted view (signoff run of vco_varbias.toml, commit
+2fa9d20): the current at tt (0.1554 mA against at most 0.15), the start-up at
+ss, -40 C (112 us against 100), and the settling after EN at ss, 125 C (11.9
+us and 0.154 mV against 10 us and 0.15 mV).
+
+Cause. The output pfets carry vvar across them, so the higher level gave them
+0.14 V more drain voltage than the replica's, and their 0.5 um channels drew
+9 uA more. The filter node pquiet moved from 0.58 to 0.72 V, where the minimum
+nfet of the bypass pair was almost off (some 400 kOhm on 27 pF), so it was
+still millivolts away at release. The smaller divider ratio slowed the servo,
+which drives the bypassed filter, by about 11%, so more of EN's kick was left
+at release, and in the drawing 14.7 fF between the enb and nbias bars adds to
+that kick.
+
+Fix. The shift resistor of the replica's pfet is 300 um (from 184 um), which
+returns the replica's drain voltage toward the output's and the followers to
+123.3 uA; the bypass nfets are 1 um wide; the servo's tail is 4.5 uA (from
+3.6 uA), which costs 2.4 degrees of its phase margin (66.6 degrees at the
+least). The block then reads 1.2268 to 1.2331 V, 7.17 us and 0.104 mV of
+settling, 24 us of start-up, 0.1467 mA and 2.35 nV/rtHz at vvar (limit 2.5)
+(signoff run of vco_varbias.toml on commit 9c8eb77, extracted block). A first
+drawing of the longer shift resistor as a snake of seven legs put its far
+head where the pdrain net has no track, so it has eight.
+
+24. Varactor for a flatter, quieter tuning
+==========================================
+
+With the gates near 0.38 V the steep part of the varactor's C-V fell at the
+bottom of the VTUNE window: 653 MHz/V in band 0 at ss, -40 C against under
+100 MHz/V at 1.3 V, and the bias noise there was 10 dB over the tank's own
+(note 20). The gates now sit at 1.23 V, which moves the steep part toward
+mid-window, but it puts the varactor deeper in accumulation at VTUNE 0.3 V,
+where the model's channel loss is highest. The varactor is therefore made
+mostly of L 0.25 um channels (1410 um a side, 3 um fingers) with one L 0.45
+um section of 190 um, behind thirteen 30 um and one 23.24 um block MIM
+units (about 25 pF a side), so that the gates take most of the tank's
+swing. The feeds are 700 Ohm a side.
+
+The first sizing kept the old 1.09 V level of the bias block. Its bands
+were far too high and too spread: 1.989 GHz at the bottom at ff, 125 C and
+2.386 GHz at the top at ss, -40 C (bands bench, schematic). At 1.09 V the
+L 0.25 channels are not yet deep in accumulation at VTUNE 0.3 V at ff, so
+the bottom edge rose most where it is already highest. The level was raised
+to 1.23 V (Ra = Rb, note 23) and the fixed MIM enlarged.
+
+With 1 kOhm feeds the bias noise missed at ss, 125 C in band 0: -117.9
+dBc/Hz at the old level (436 MHz/V between 0.4 and 0.5 V) and -119.4
+dBc/Hz at 1.23 V with the bands moved down (tuning bench, schematic). A
+.noise breakdown of the gates' common mode at the old level (VTUNE 0.45 V)
+gave 4.12 nV/rtHz, of which the two feeds' thermal noise was two thirds of the power
+(2.39 nV/rtHz each), the bias block's eight native followers a fifth, its
+pfet followers and the core's mirror diode most of the rest. The feeds were
+lowered to 610 and then 700 Ohm, which costs amplitude (on the schematic at
+ss, 125 C the amplitude bench read 0.5942 V with 1 kOhm and a 27.3 um fixed
+MIM, 0.5673 V with 680 Ohm and 0.5553 V with 500 Ohm and a 26.8 um one).
+
+A section of L 0.25 in place of the L 0.45 one (the same gate area) read
+1 to 2% more amplitude on the schematic, but 9% less on the extracted core
+(0.463 against 0.5102 V at ss, 125 C) and a 41 MHz gap between bands 0 and
+1 at ff, -40 C, so the L 0.45 section was kept. The cause of the difference
+between the two views was not found.
+
+25. Core redrawn for the new varactor
+=====================================
+
+The fourteen block units a side stand in two columns of seven over the
+varactor tiles, so the block is taller than the centre column. The first
+drawing kept the MIM row of the coupling, bank and fixed units above the
+blocks, and the extracted core then read the top band edge 9.5% under the
+schematic (2.0166 GHz at ss, -40 C against 2.2286 GHz on a schematic with
+500 Ohm feeds) and its amplitude at ss, 125 C in band 3 at VTUNE 0.3 V 20%
+under it (0.4568 against 0.5676 V, core bench).
+
+Cause. The extraction adds about 0.36 pF from each gate node to VSS (the
+block units' bottom plates and the gate bars), which the gate's small
+varactor sees in full, 0.6 pF from each tank node to other nets, and the
+long lines from the MIM row down to the pairs and the switches: 180 fF on
+each pfet gate and 140 to 225 fF on each bank node. Deleting the
+capacitance of those six nets from the netlist raised the amplitude from
+0.5075 to 0.5337 V and the top edge at ss, -40 C by 70 MHz.
+
+Fix. The fixed MIM was cut back from 26.8 to 17.7 um, the MIM units moved
+into the space between the block columns above the switch block (the cell
+is 265.7 x 256.6 um instead of 265.7 x 292.1 um), and the bank switches
+were widened by half (7.5 um fingers), which read 1.8% more amplitude and
+5 MHz more overlap at ff, -40 C. The switch row had been placed a fixed
+5.025 um above the pull-down row's gate track, so its taller fingers
+shorted b0 to b1 until the row was placed from its own height. The gate
+strap of the L 0.25 tiles covers both rows of poly contacts, because below
+L 0.26 the kit's generator alternates them between the finger ends.
+
+The extracted core was then re-centred with the fixed MIM and the bank
+units against the margins of the plan (signoff sim of the bands and
+amplitude benches on the extracted blocks, commit 660cc89): the top edge
+2.1632 GHz (ff, -40 C), the bottom 1.8359 GHz (ff, 125 C), 8.90 MHz of
+overlap (ff, -40 C) and 0.5065 V of amplitude with the row's ten mismatch
+samples (ss, 125 C).
+
+26. Model tuning curve under a large gate swing
+===============================================
+
+With the new varactor the model's mid-tune frequency read 1.63% high at
+ff, 1.98 V, 125 C against the transistors (model bench on the schematic),
+over the 1.5% row. Its tuning curve was too steep: in band 0 it read 0.4%
+low at VTUNE 0.3 V and 3.8% high at 1.3 V, and at ss, -40 C 2.5% low and
+3.2% high.
+
+Cause. The gates now take some 90% of the tank's swing, so the large-signal
+C of the gate node, not its small-signal C-V, sets the frequency. The
+model's averaging of the fitted C-V over the swing (gate_large) flattens the
+curve less than the transistors do. The fitted C-V itself is within 0.9%
+of the characterised points.
+
+Fix. The model carries a factor on the gates' swing, K_SWING, and a
+capacitance a side, C_SWING_F, fitted together from the settled transients
+at VTUNE 0.3 and 1.3 V in bands 0 and 3 that K_AMPLITUDE already uses: a
+grid of factors, the capacitance in closed form at each, and the least rms
+frequency error. The factors come out between 2.1 and 3.2, which is a fit
+and not a measured swing. The row then reads 0.87% at ff, 0.88% at ss and
+0.17% at tt (model bench by signoff sim on the extracted blocks of commit
+1115e08, outside CI, with the model of commit 1c58985, whose grid of
+factors ended at 3.2). The gain scale of the bias-noise term is taken on
+the fitted curves.
