@@ -96,8 +96,9 @@ SWEEP_RUN ?= the sweep runs of make plots
 datasheet:
 	$(TCLSH) tools/datasheet.tcl -run "$(RUN)" \
 	    -limits "signoff/irivco.limits.toml signoff/irivco.toml signoff/irivco_core.limits.toml \
-	             signoff/vco_bias.toml signoff/vco_buffer.toml signoff/irivco_peakdet.limits.toml \
-	             signoff/peak_detector.toml signoff/irivco_prescaler.limits.toml" \
-	    -values "$(foreach config,irivco irivco_core vco_bias vco_buffer peak_detector prescaler,$(SIGNOFF_OUT)/$(config)/spec/values.csv)" \
+	             signoff/vco_bias.toml signoff/vco_varbias.toml signoff/vco_buffer.toml \
+	             signoff/irivco_peakdet.limits.toml signoff/peak_detector.toml \
+	             signoff/irivco_prescaler.limits.toml" \
+	    -values "$(foreach config,irivco irivco_core vco_bias vco_varbias vco_buffer peak_detector prescaler,$(SIGNOFF_OUT)/$(config)/spec/values.csv)" \
 	    -sweeps "$(wildcard build/plots/sweep_*.post.log)" -sweep-run "$(SWEEP_RUN)" \
 	    -out doc/datasheet_results.rst -kvco doc/datasheet_kvco.rst -readme README.md

@@ -286,21 +286,26 @@ assembled.
 ==========
 
 vco_core is drawn by layout/vco_core.tcl in Magic from the kit's device
-generators and measures 265.7 x 191.8 um, with the origin at the middle of
+generators and measures 265.7 x 256.6 um, with the origin at the middle of
 its bottom edge. The pairs are split into common-centroid fingers with
 dummies, the tail is an array with dummies, and the varactors, blocks and
-bank are mirrored about the vertical axis between tankp and tankn. The spiral
+bank are mirrored about the vertical axis between tankp and tankn. Each
+side's varactor tiles sit at the foot of two columns of seven block MIM
+units, and the coupling, bank and fixed MIM units stand between the two
+columns above the switch row. The spiral
 is placed above the core, where the tank leaves on met5. The core's pins are
 labelled on metal in the top cell as listed below.
 
 +--------+-------+--------------------------+
 | Pin    | Layer | Place (x, y in um)       |
 +========+=======+==========================+
-| tankp  | met5  | -11.55, 191.03 (top)     |
+| tankp  | met5  | -11.55, 255.75 (top)     |
 +--------+-------+--------------------------+
-| tankn  | met5  | 11.55, 191.03 (top)      |
+| tankn  | met5  | 11.55, 255.75 (top)      |
 +--------+-------+--------------------------+
 | vtune  | met5  | 0.0, 4.5 (bottom)        |
++--------+-------+--------------------------+
+| vvar   | met4  | 0.0, 3.25 (bottom)       |
 +--------+-------+--------------------------+
 | vss    | met4  | 0.0, 1.5 (bottom)        |
 +--------+-------+--------------------------+
@@ -333,6 +338,10 @@ as met4 rails along the edges.
 | vco_bias      | 40.0 x 40.0  | IREF steering and dummy diode in two rings under a 1000   |
 |               |              | um snake of res_high_po; tail gate settling after EN      |
 +---------------+--------------+-----------------------------------------------------------+
+| vco_varbias   | 186.8 x      | device rows, a row of resistor snakes and PNPs, the       |
+|               | 212.4        | filter capacitor array and the followers; level, noise,   |
+|               |              | drive, settling after EN, start-up and loop margins       |
++---------------+--------------+-----------------------------------------------------------+
 | vco_buffer    | 52.0 x 40.0  | P and N halves mirrored about the axis, tap and dummy     |
 |               |              | alike; output swing at 2.3 GHz and tank load              |
 +---------------+--------------+-----------------------------------------------------------+
@@ -344,6 +353,8 @@ as met4 rails along the edges.
 +---------------+--------------+-----------------------------------------------------------+
 
 .. image:: vco_bias_layout.png
+
+.. image:: vco_varbias_layout.png
 
 .. image:: vco_buffer_layout.png
 
@@ -389,7 +400,12 @@ units that BAND selects, and the varactor branch: the MIM block in series with
 the gate node, whose capacitance is a tanh of the gate-to-well voltage (the
 gate bias less VTUNE) and whose loss follows a Q that is a straight line in
 the same voltage. Both are averaged over the sine at the gate, weighted by
-cos^2 as the fundamental of the charge. The gate bias moves with the supply
+cos^2 as the fundamental of the charge. The gates take some 90% of the
+tank's swing, and the transistors' tuning curve under it is flatter than
+this averaging gives, so a factor on the gate's swing (K_SWING, 2.1 to 3.2)
+and a capacitance a side (C_SWING_F) are fitted at each corner from the
+settled transients at VTUNE 0.3 and 1.3 V in bands 0 and 3. They are fits
+and not measured quantities. The gate bias moves with the supply
 and the temperature by its characterised slopes. The amplitude is
 K (4/pi) I_tail Rp, with the tail current scaled by the band and Rp from the
 spiral's loss and the varactor branches, limited by the headroom (the tail

@@ -278,3 +278,60 @@ built yet, so no test covers them so far.
 |       | diode.                              |        | plate and wide met3 and met4 legs for the   | the tail's metal within 0.5 mV (design note    |
 |       |                                     |        | supply.                                     | 15); rows amplitude and core_amplitude.        |
 +-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
+
+6. Cases of the review of the drawn blocks and of the tuning-network plan
+=========================================================================
+
+The table lists the cases of the review of the drawn-blocks landing (R6-1
+to R6-5) and of the review of the tuning network's plan (R7-1 to R7-3 and
+R7-5). The cases R6-6 and R7-4 concern the macro's assembly with the
+spiral's feed, which is not built yet, so no test covers them so far.
+
++-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
+| ID    | Failing case                        | Sev.   | Fix                                         | Test or run                                    |
++=======+=====================================+========+=============================================+================================================+
+| R6-1  | The varactor bias sets the phase    | high   | Varactor bias from its own block,           | Row bias_noise (tuning bench) at every corner  |
+|       | noise: bias_noise -111.8 dBc/Hz at  |        | vco_varbias: a bandgap, a filtered servo    | and both temperature ends in bands 0 and 1;    |
+|       | ss, -40 C, band 0, 10 dB over the   |        | and complementary followers of 232 Ohm at 1 | the model's phase_noise; rows                  |
+|       | tank's own term.                    |        | MHz (design note 23). Gates at 1.23 V on a  | varbias_servo_margin and                       |
+|       |                                     |        | short-channel varactor with a lower peak    | varbias_bandgap_margin (loop gain and phase    |
+|       |                                     |        | gain, and 700 Ohm feeds (note 24).          | margin of the block's two amplifiers at every  |
+|       |                                     |        |                                             | corner, 60 degrees or more); the .noise        |
+|       |                                     |        |                                             | breakdown of note 24.                          |
++-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
+| R6-2  | Kvco varies 8.1:1 inside band 0 at  | high   | The steep part of the C-V moved toward      | Rows peak_gain (bands 0 and 1, ss and tt, -40  |
+|       | ss, -40 C.                          |        | mid-window by the 1.23 V gate bias, paid    | C) and kvco_spread (bands 0, 1 and 3, every    |
+|       |                                     |        | for by L 0.25 channels (note 24).           | corner, both temperature ends), read settled   |
+|       |                                     |        |                                             | in 0.1 V steps; the datasheet's Kvco table.    |
++-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
+| R6-3  | bias_noise's out_of_reach held      | medium | The row is met, so it has no out_of_reach   | signoff run of irivco in CI prints no error on |
+|       | sentences where signoff takes       |        | and no pending row.                         | the row.                                       |
+|       | files.                              |        |                                             |                                                |
++-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
+| R6-4  | The bands, pushing and sweep        | medium | The three benches start from the presets of | Bench bands_long (bottom edge read 390 to 400  |
+|       | benches read the tank before the    |        | benches/settled_tank.sp and read 30 to 40   | ns after the kick) against the bands bench at  |
+|       | bias nodes settle.                  |        | ns after the kick.                          | ff, 125 C, by hand (design note 27).           |
++-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
+| R6-5  | The plots and the Kvco table came   | low    | Redrawn on five drawn blocks with the new   | make plots; the datasheet's figures name their |
+|       | from the core alone.                |        | tuning network.                             | runs.                                          |
++-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
+| R7-1  | Noise, loading and power budgets    | high   | Peak gain held to 400 MHz/V as a row of its | Rows peak_gain, bias_noise, power and          |
+|       | cannot all hold at the peak gain    |        | own; the old replica branch's current went  | amplitude; rows varbias_noise and              |
+|       | that a spread of 4 allows.          |        | to the bias block (0.147 mA at tt).         | varbias_current of the bias block.             |
++-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
+| R7-2  | bias_noise read one fixed step on   | high   | The tuning bench takes the worst product of | Rows bias_noise, peak_gain and kvco_spread     |
+|       | vgp and vgn, and the settled start  |        | gain and the gates' common-mode noise over  | from one tuning bench; tests/settled_tank.test |
+|       | could miss new gate nodes.          |        | every settled 0.1 V step in bands 0 and 1.  | runs the settled start on a stand-in whose     |
+|       |                                     |        | The settled start presets the core's gate   | gate node is renamed and expects ngspice's     |
+|       |                                     |        | nodes by name, and a missing one stops the  | error.                                         |
+|       |                                     |        | run.                                        |                                                |
++-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
+| R7-3  | A flatter curve costs amplitude.    | high   | Short varactor channels, the MIM units      | Rows amplitude and core_amplitude; schematic   |
+|       |                                     |        | moved next to the pairs and switches, and   | and extracted runs of note 24 and 25;          |
+|       |                                     |        | wider bank switches (notes 24 and 25).      | crossing_amplitude's figure (design note 9).   |
++-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
+| R7-5  | A quiet reference behind a slow     | medium | The followers idle with vvar within 5 mV of | Rows varbias_settle and varbias_settle_error   |
+|       | filter leaves the frequency wrong   |        | its level while EN is low, and a timer      | (vvar within 0.15 mV of its final value 10 us  |
+|       | after EN.                           |        | bypasses the filters for 6 to 9 us after EN | after EN at every corner) and varbias_startup. |
+|       |                                     |        | (note 23).                                  |                                                |
++-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+

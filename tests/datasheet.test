@@ -133,4 +133,10 @@ test splice-2 {a README without the markers fails} -body {
     datasheet::splice "top\ntail" NEW
 } -returnCodes error -match glob -result {*no results markers*}
 
+test source-1 {each bench's figure names what was simulated} -body {
+    lmap figure {bands.fmin_ghz varbias_level.vvar_v bias.settle_pct core.amp_min_v model.mid_error_pct} {
+        datasheet::source $figure
+    }
+} -result {{extracted blocks} {extracted varactor bias alone} {extracted bias block alone} {extracted core alone} {model, fitted at the corner}}
+
 cleanupTests

@@ -170,6 +170,7 @@ proc datasheet::source {figure} {
         flow.*      { return "routed counter, OpenSTA" }
         core.*      { return "extracted core alone" }
         bias.*      { return "extracted bias block alone" }
+        varbias_*   { return "extracted varactor bias alone" }
         buffer.*    { return "extracted buffer alone" }
         detect.*    { return "extracted detector alone" }
         divide.*    { return "extracted prescaler alone" }

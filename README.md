@@ -11,9 +11,9 @@ pin.
 ## 1 Block diagram
 
 ```
- IREF ─► vco_bias ──vbp──┐                 ind_spiral (pi model, off the core)
- EN ───►                 │                    ┌────────┐
-                      ┌──▼──────────────── tankp        tankn ─┐
+ IREF, EN ─► vco_bias vbp┐                 ind_spiral (pi model, off the core)
+ EN ───► vco_varbias ─vvar─┐                  ┌────────┐
+                      ┌──▼─▼────────────── tankp        tankn ─┐
  VTUNE ─────────────► │ vco_core: PMOS tail, MIM-coupled pfet pair,      │
  BAND[1:0] ─────────► │ lvt nfet pair, AC-coupled varactors, MIM bank    │
                       └──┬──────────────────────────────────────────┬────┘
@@ -30,7 +30,8 @@ The table lists the blocks with their drawn sizes.
 | Block | Files | Contents | Drawn size |
 |---|---|---|---|
 | ind_spiral | spice/ind_spiral.sp | 2.06 nH, Q 7.11 at 2 GHz, 9.99 GHz self-resonance, loss in the top metal | not drawn, pi model |
-| vco_core | spice/vco_core.sp, layout/vco_core.tcl | lvt nfet pair, MIM-coupled pfet pair, 6.4 to 7.6 mA tail set by the band with its mirror diode in the array, AC-coupled varactors biased from an lvt replica, 2-bit bank | 265.7 x 191.8 um |
+| vco_core | spice/vco_core.sp, layout/vco_core.tcl | lvt nfet pair, MIM-coupled pfet pair, 6.4 to 7.6 mA tail set by the band with its mirror diode in the array, AC-coupled short-channel varactors fed from vvar, 2-bit bank | 265.7 x 256.6 um |
+| vco_varbias | spice/vco_varbias.sp, layout/vco_varbias.tcl | bandgap reference, filtered replica servo and follower drivers of the varactor gates' bias (vvar 1.23 V) | 186.8 x 212.4 um |
 | vco_bias | spice/vco_bias.sp, layout/vco_bias.tcl | IREF steering, dummy diode, tail gate parking | 40.0 x 40.0 um |
 | vco_buffer | spice/vco_buffer.sp, layout/vco_buffer.tcl | AC-coupled inverter buffers, test-mode tap | 52.0 x 40.0 um |
 | prescaler | spice/prescaler.sp, layout/prescaler.tcl | two TSPC divide-by-4 stages on a TM-gated rail | 37.8 x 24.4 um |
