@@ -11,8 +11,9 @@ capacitors and pfet accumulation varactors, and a cross-coupled lvt nfet pair
 with a MIM-coupled pfet pair, fed by a PMOS tail, restores the tank loss. Four
 bands, selected by BAND[1:0], cover 1.85 to 2.15 GHz with VTUNE from 0.3 to
 1.3 V at every process corner, from 1.62 to 1.98 V and from -40 to 125 C,
-with no trim. The varactor gates are AC-coupled from the tank and biased from
-an lvt replica of the pair, so the bands do not follow the supply.
+with no trim. The varactor gates are AC-coupled from the tank and biased at
+1.23 V from a bandgap-referenced block of their own, vco_varbias, so the bands
+do not follow the supply.
 
 An AC-coupled inverter buffer drives OUTP and OUTN rail to rail. In test mode
 a prescaler divides the tank frequency by 16, and a counter on
@@ -27,9 +28,9 @@ stock OpenROAD flow.
 
 ::
 
-   IREF ─► vco_bias ──vbp──┐                 ind_spiral (beside the core)
-   EN ───►                 │                    ┌────────┐
-                        ┌──▼──────────────── tankp        tankn ─┐
+   IREF, EN ─► vco_bias vbp┐                 ind_spiral (beside the core)
+   EN ───► vco_varbias ─vvar─┐                  ┌────────┐
+                        ┌──▼─▼────────────── tankp        tankn ─┐
    VTUNE ─────────────► │ vco_core: PMOS tail, MIM-coupled pfet pair,      │
    BAND[1:0] ─────────► │ lvt nfet pair, AC-coupled varactors, MIM bank    │
                         └──┬──────────────────────────────────────────┬────┘
@@ -128,12 +129,18 @@ stated. Rows marked stretch gate nothing.
 
 The phase noise row is Leeson's estimate on the model, from the model's tank
 Q, its amplitude and a noise factor from .noise at the operating point, with
-the varactor bias noise added from .noise of the gate nodes at VTUNE 0.35 V
-times the gain where the tuning is steepest (the model's, scaled by the
-transistors' between 0.3 and 0.4 V). ngspice has no periodic noise analysis,
-so it is an estimate and not a simulation of the oscillator's noise. The same
-holds for bias_noise, which takes the same noise times the transistors' gain
-between 0.3 and 0.4 V in bands 0 and 1.
+the varactor bias term added: the largest product, over the 0.1 V steps of
+the model's tuning curve, of the step's gain (scaled to the transistors' at
+their steepest step) and the gates' common-mode noise from .noise in the
+middle of the step. At 1 MHz the worst band reads -117.2 dBc/Hz at ff, 1.98
+V, 125 C, of which the tank's term is -118.4 dBc/Hz and the bias term -123.6
+dBc/Hz (band 0), -120.5 dBc/Hz at ss and -119.7 dBc/Hz at tt. The bias term
+is about 5 dB under the tank's at every corner (the model bench of the CI
+run). ngspice
+has no periodic noise analysis, so it is an estimate and not a simulation of
+the oscillator's noise. The same holds for bias_noise, which takes the
+transistors' settled gain of every 0.1 V step in bands 0 and 1 times the
+gates' noise in its middle.
 
 Figures from the crossings of process, passive corner and supply outside the
 sign-off corners are in section 9.
@@ -147,13 +154,12 @@ every band at every corner (row cv_monotonic and the sweep below).
 
 .. image:: plot_tuning.png
 
-Kvco is steep at the low end of VTUNE and flat at the top, because the steep
-part of the varactor's C-V lies near the low end with the gates biased near
-0.4 V. A loop filter must be designed for the whole spread. The table below
-gives Kvco in MHz/V over three VTUNE steps and the ratio of the steepest to
-the flattest 0.1 V step, from the sweep bench (0.1 V steps, 16 ns transients
-of the whole macro on the extracted core) as ``make plots`` ran it on
-2026-12-25. The plots name their runs in their titles.
+With the gates biased at 1.23 V the steep part of the varactor's C-V lies
+near the middle of the VTUNE window, so Kvco varies less than 3:1 inside a
+band (row kvco_spread). The table below gives Kvco in MHz/V over three VTUNE steps and
+the ratio of the steepest to the flattest 0.1 V step, from the sweep bench
+(0.1 V steps of the whole macro on the six drawn blocks, read once the bias
+nodes settle). The plots name their runs in their titles.
 
 .. include:: datasheet_kvco.rst
 
@@ -163,30 +169,36 @@ of the whole macro on the extracted core) as ``make plots`` ran it on
 ==============
 
 The figures of this section and the next are from the CI run of commit
-b552ebc on the extracted blocks, as in section 4. VTUNE drives the varactor
-wells only, so it draws no DC current. Its input
-capacitance at 100 kHz is at most 16.1 pF (row vtune_cin), which the loop
-filter's last capacitor must include. After a 0.1 V step the frequency reaches
-98.2% of its final step within 200 ns at the worst corner (row tune_settle),
-so the varactor bias adds no pole-zero doublet within a decade of a 100 kHz
-loop. The varactor gates are biased through 1 kOhm each from a stiff divider.
-Where the tuning is steepest (VTUNE 0.3 to 0.4 V, up to 653 MHz/V in band 0
-at ss, -40 C) their noise adds an estimated -111.8 dBc/Hz at 1 MHz (row
-bias_noise), which misses the project's own limit of -120 dBc/Hz and is
-listed as open. At mid-tune, where the gain is about a quarter, the same
-noise gives some 12 dB less.
+9eedb7b on the extracted blocks, as in section 4. VTUNE drives the varactor
+wells only, so it draws no DC current. Its input capacitance at 100 kHz is
+at most 9.66 pF (row vtune_cin), which the loop filter's last capacitor must
+include. After a 0.1 V step the frequency reaches 99.9% of its final step
+within 200 ns at the worst corner (row tune_settle), so the varactor bias
+adds no pole-zero doublet within a decade of a 100 kHz loop, and a tester
+that waits 1 us after a VTUNE step reads the settled frequency.
+
+The varactor gates are fed through 700 Ohm each from vco_varbias, whose
+output sits at 1.227 to 1.233 V over the corners with 2.35 nV/rtHz of noise
+at 1 MHz at the worst (its own configuration). The gates' common-mode noise
+times the gain of each settled 0.1 V step gives at most -121.0 dBc/Hz at 1
+MHz (row bias_noise, ss, 125 C, band 0), and the largest gain of a step at
+ss and tt, -40 C is 219 MHz/V (row peak_gain).
 
 7. Power and start-up
 =====================
 
 The supply power with the VCO running in band 3 and the test mode off is
-15.80 mW at tt, 1.8 V, 27 C (row power, limit 16 mW). The tail current grows
+15.71 mW at tt, 1.8 V, 27 C (row power, limit 16 mW). The tail current grows
 with the band from 6.4 mA (band 0) to 7.6 mA (band 3). With EN low the tail is
 off, the outputs are held low, and IREF flows into a dummy diode so that the
 pin stays near its working voltage.
 
-The VCO reaches 90% of its final amplitude within 16.3 ns of EN rising at the
-worst corner (row startup, limit 150 ns). The plot shows the two start-up
+The VCO reaches 90% of its final amplitude within 19.8 ns of EN rising at the
+worst corner (row startup, limit 150 ns). Its frequency settles later, with
+the varactor bias: vco_varbias holds vvar within 5 mV of its level while EN
+is low and brings it within 0.15 mV of its final value 7.2 us after EN at
+the worst corner (its row varbias_settle, limit 10 us), so the frequency
+should be read 10 us or more after EN. The plot shows the two start-up
 cases of the start-up bench at tt.
 
 .. image:: plot_startup.png
@@ -211,7 +223,8 @@ the counter in reset and pclk low.
 
 A frequency reading is taken as follows.
 
-1. Apply VDD, IREF and EN, and set BAND and VTUNE.
+1. Apply VDD, IREF and EN, set BAND and VTUNE, and wait 10 us for the
+   varactor bias.
 2. Pulse RST_N low. It clears the counter at once and is released through a
    synchroniser in each clock domain.
 3. Raise TM and wait 1 us for the prescaler rail.
@@ -226,15 +239,15 @@ A frequency reading is taken as follows.
 Kvco is measured with WSEL 6 (N = 1024) and REFCLK from 2.4 to about 9 MHz,
 from two readings at VTUNE V and V + 0.1 V: Kvco = (f2 - f1) / 0.1 V. After
 each VTUNE step the tester waits 1 us, five times the 200 ns in which the
-frequency step is 98% complete. One count is 16 x f_REF / N, which is
+frequency step is 99.9% complete. One count is 16 x f_REF / N, which is
 37.5 kHz at 2.4 MHz and 141 kHz at 9 MHz, and each reading is within one
 count, so Kvco is within two counts a step. The flattest 0.1 V step in the
 sweep (64 MHz/V, band 3 near 1.3 V, ss, -40 C, extracted core, make plots of
 2026-12-25) is 6.4 MHz, which is 170
 counts at 2.4 MHz and 45 counts at 9 MHz, so Kvco is within 1.2% and 4.4%
 respectively. A window of 1024 periods takes 427 us at 2.4 MHz. The highest
-tank frequency in the sign-off runs, 2.27 GHz (band 0, ff, 125 C), counts
-60,400 at 2.4 MHz, under saturation. A REFCLK much below 2.4 MHz can saturate
+tank frequency in the sign-off runs, 2.30 GHz (band 0, ff, 125 C), counts
+61,200 at 2.4 MHz, under saturation. A REFCLK much below 2.4 MHz can saturate
 COUNT.
 
 The counter's bench (section 12) checks every WSEL code, two consecutive
@@ -426,7 +439,7 @@ no fit uses.
 The parameters of a corner are written to model_parameters.txt in the bench's
 run folder, and as defparams in model_parameters.sv, which sets them on the
 model's instance in the bench. Its default
-parameters are the fit at tt, 1.8 V, 27 C.
+parameters are the fit at tt, 1.8 V, 27 C of the CI run of commit 9eedb7b.
 
 12. Design review
 =================

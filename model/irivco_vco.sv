@@ -4,7 +4,7 @@
 
 `timescale 1ns / 1fs
 
-// Defaults are the model bench's fit at tt, 1.8 V, 27 C on the extracted core.
+// Defaults are the model bench's fit at tt, 1.8 V, 27 C on the extracted blocks.
 module irivco_vco #(
     // reference point of the characterisation
     parameter real VDD_REF_V        = 1.8,
@@ -16,43 +16,43 @@ module irivco_vco #(
     parameter real RS_PER_K         = 3.5000e-3,
 
     // capacitance a side: all but the bank and the varactor branch
-    parameter real C_REST_F         = 1.9834e-12,
-    parameter real C_LSB_F          = 6.4194e-13,
-    parameter real C_MSB_F          = 1.3242e-12,
+    parameter real C_REST_F         = 2.9309e-12,
+    parameter real C_LSB_F          = 5.6989e-13,
+    parameter real C_MSB_F          = 1.1690e-12,
 
     // The gates take most of the tank's swing, and the transistors' tuning
     // curve under it is flatter than gate_large's averaging of the fitted
     // C-V gives. A factor on the gates' swing and a capacitance a side are
     // fitted together from settled transients at the VTUNE ends. The factor
     // comes out near 2 to 3 and is a fit, not a measured swing.
-    parameter real K_SWING          = 1.0,
-    parameter real C_SWING_F        = 0.0,
+    parameter real K_SWING          = 2.48,
+    parameter real C_SWING_F        = 3.6305e-14,
 
     // varactor branch a side: MIM block in series with the gate node, whose
     // capacitance against the gate-to-well voltage Vgw is
     // C_GATE_MIN + C_GATE_SPAN (1 + tanh((Vgw - V_MID) / V_WIDTH)) / 2 + C_GATE_SLOPE Vgw
-    parameter real C_BLOCK_F        = 1.0189e-11,
-    parameter real C_GATE_MIN_F     = 4.8249e-12,
-    parameter real C_GATE_SPAN_F    = 2.0431e-12,
-    parameter real C_GATE_SLOPE_F   = 9.6100e-13,
-    parameter real V_MID_V          = -0.05674,
-    parameter real V_WIDTH_V        = 0.2429,
+    parameter real C_BLOCK_F        = 2.5155e-11,
+    parameter real C_GATE_MIN_F     = 1.7370e-12,
+    parameter real C_GATE_SPAN_F    = 1.6130e-12,
+    parameter real C_GATE_SLOPE_F   = 2.8145e-13,
+    parameter real V_MID_V          = 0.4191,
+    parameter real V_WIDTH_V        = 0.3836,
 
     // varactor gate bias
-    parameter real V_BIAS_V         = 0.3633,
-    parameter real V_BIAS_PER_V     = 6.7600e-3,
-    parameter real V_BIAS_PER_K     = -1.7770e-4,
+    parameter real V_BIAS_V         = 1.234,
+    parameter real V_BIAS_PER_V     = 3.2000e-3,
+    parameter real V_BIAS_PER_K     = 2.1000e-5,
 
     // tail current of band 0 (32 units; B0 adds 2 and B1 adds 4), with its
     // relative slopes per volt and per kelvin
-    parameter real I_TAIL_A         = 6.2257e-3,
-    parameter real I_TAIL_PER_V     = 0.1037,
-    parameter real I_TAIL_PER_K     = 2.6043e-4,
+    parameter real I_TAIL_A         = 6.2266e-3,
+    parameter real I_TAIL_PER_V     = 0.1015,
+    parameter real I_TAIL_PER_K     = 2.5618e-4,
     parameter real TAIL_UNITS       = 32.0,
 
     // gate node quality factor, a straight line in the gate-to-well voltage
-    parameter real Q_GATE           = 2.568,
-    parameter real Q_GATE_PER_V     = -2.993,
+    parameter real Q_GATE           = 6.691,
+    parameter real Q_GATE_PER_V     = -3.047,
     parameter real Q_GATE_MIN       = 0.5,
 
     // Tank loss besides the spiral and the varactor branches, differential.
@@ -67,7 +67,7 @@ module irivco_vco #(
     // amplitude over the current-limited (4/pi) I Rp, fitted from settled
     // transients at the VTUNE ends; the tail node's capacitance lets the
     // pairs carry more than the DC tail current at the swing's peaks
-    parameter real K_AMPLITUDE      = 1.0
+    parameter real K_AMPLITUDE      = 1.04
 ) (
     input  real        vtune,
     input  logic [1:0] band,

@@ -99,42 +99,40 @@ routed counter the stock OpenROAD flow's routed block timed by OpenSTA.
 From the CI run (.ci/run) of commit b552ebc on 2026-12-26.
 <!-- results end -->
 
-In the CI run of commit b552ebc (five drawn blocks, extracted) the band edges
-clear the specification by 10.1 MHz at the bottom (ff, 125 C) and 13.2 MHz at
-the top (ff, -40 C), the least overlap is 7.8 MHz above its limit, the
-amplitude, read once the bias nodes settle, is 11.5 mV above its limit with
-mismatch, and the power is 0.20 mW under its limit. The model's mid-tune
-frequency is within 0.72% of the transistors and its amplitude within 9.1% at
-every corner. Against the CI run of commit 5d0d6bb, with only the core drawn,
-the top edge has 0.8 MHz and the power 0.35 mW less margin, because the drawn
-buffer and detector add 17 fF a side to the tank and the drawn buffer's
-wiring is charged at 2 GHz (design notes 17 and 19). One project row is not
-met: bias_noise reads -111.8 dBc/Hz against -120 dBc/Hz, now that the gate
-noise is taken where the tuning is steepest, and it is out of reach with
-three recorded attempts (design note 20). The bands and amplitude benches
-were run at the crossings of every process with the other passive corner and
-the other supply end outside CI (design note 9). The bands hold at every one,
-and the one miss there, the amplitude at ff with high passives at 1.62 V and
-125 C (0.4675 V), stays in signoff/pending with three attempts (design note
-13). signoff/irivco.toml therefore ends SIGNOFF OPEN, with everything that
-fails in signoff/pending, and the other five configurations end SIGNOFF PASS.
+In the CI run of commit 9eedb7b (six drawn blocks, extracted, the new tuning
+network) every row of the specification and of the project is met and
+signoff/irivco.toml ends SIGNOFF PASS, like the other six configurations.
+The band edges clear the specification by 14.1 MHz at the bottom (ff, 125 C)
+and 13.2 MHz at the top (ff, -40 C), the least overlap is 7.9 MHz above its
+limit, the amplitude with mismatch is 6.5 mV above its limit (ss, 125 C),
+and the power is 0.29 mW under its limit. The varactor gates are biased at
+1.23 V from their own block, vco_varbias, so the steep part of the tuning
+curve lies near mid-window: the bias noise is -121.0 dBc/Hz at the worst
+(ss, 125 C, band 0), the peak gain at ss and tt, -40 C 219 MHz/V and the
+largest-to-least Kvco in a band 2.9 at the worst (design notes 23 to 25).
+The model's mid-tune frequency is within 0.89% of the transistors and its
+amplitude within 4.3% at every corner (design note 26). The bands and
+amplitude benches were run at the crossings of every process with the other
+passive corner and the other supply end outside CI (design note 9), and the
+one case listed in signoff/pending, the amplitude at ff with high passives
+at 1.62 V and 125 C, stays there with its best figure.
 
-The datasheet's curves below come from `make plots` (the sweep and start-up
-benches on the extracted core, with the other blocks as schematics), and each
-names its run. They were not drawn again on the five drawn blocks.
+The datasheet's curves below come from the sweep bench on the six drawn
+blocks and the start-up bench of the CI run, and each names its runs.
 
 ![tuning](doc/plot_tuning.png)
 
 ![start-up](doc/plot_startup.png)
 
 The drawn blocks are shown below, as `make layout-image` draws them from
-build/layout/NAME.gds: the core (265.7 x 191.8 um, the tank leaving on met5 at
-the top edge toward the spiral), the bias block, the buffer, the peak detector
-and the prescaler.
+build/layout/NAME.gds: the core (265.7 x 256.6 um, the tank leaving on met5 at
+the top edge toward the spiral), the bias block, the varactor bias block, the
+buffer, the peak detector and the prescaler.
 
 ![vco_core layout](doc/vco_core_layout.png)
 
 ![vco_bias layout](doc/vco_bias_layout.png)
+![vco_varbias layout](doc/vco_varbias_layout.png)
 ![vco_buffer layout](doc/vco_buffer_layout.png)
 ![peak_detector layout](doc/peak_detector_layout.png)
 ![prescaler layout](doc/prescaler_layout.png)
@@ -208,32 +206,32 @@ use, checks the EDA tools, OpenROAD-flow-scripts and the PDK, builds the
 counter, draws every analog block and extracts the core (`make layout`),
 runs `make check`, runs `signoff run` whole on every configuration in
 signoff/, prints signoff/pending and ends with `N passed, N failed`. The
-sign-off of signoff/irivco.toml runs every bench on the five drawn blocks,
+sign-off of signoff/irivco.toml runs every bench on the six drawn blocks,
 the model bench, the counter's logic bench and the OpenROAD flow as command
 benches, and the logic fault. Each drawn block's own configuration
-(signoff/irivco_core.toml, vco_bias.toml, vco_buffer.toml, peak_detector.toml
-and prescaler.toml) runs DRC, LVS, extraction and its rows, and those of the
+(signoff/irivco_core.toml, vco_bias.toml, vco_varbias.toml, vco_buffer.toml,
+peak_detector.toml and prescaler.toml) runs DRC, LVS, extraction and its rows, and those of the
 core and the prescaler their faults: a pair segment swapped in the core's
 layout, a tail array drawn and netlisted short, which the core row catches,
 and a narrow prescaler rail header, which prescaler_alone catches. The block
 configurations are short, so .ci/run starts them beside the macro's and
 prints each one's log when it ends.
 
-On a clean clone of commit b552ebc on 2026-12-26, run with an empty HOME on
-this machine (8 cores) and nothing else running, .ci/run took 14 minutes 35
-seconds of wall time and 109 CPU minutes (6507 s user and 56 s system time
-of all its processes, from /usr/bin/time), with 9 steps passed and none
-failed. A second clean clone, of commit a5f72a9 (the same design with
-documents added), took 15 minutes 23 seconds and 115 CPU minutes, again with
-9 steps passed. It was not run pinned to two cores this time; at 109 CPU minutes and
-the longest single run (a start-up run, some 6 minutes) it would take
-about an hour there, against the 120 minutes of the design review's DR-8.
-The amplitude rows read the tank once the bias nodes settle (design note
-16); at a 5 ps step a four-case run of the amplitude bench at ss, 125 C
-takes 48 s against 44.5 s for the former reading 6 to 16 ns after the kick
-at a 2 ps step, both outside CI on commit b552ebc's design.
+On a clean clone of commit 9eedb7b on 2026-12-26, run with an empty HOME on
+this machine (8 cores) and nothing else running, .ci/run took 33 minutes 42
+seconds of wall time and 254 CPU minutes (15147 s user and 106 s system time
+of all its processes, from /usr/bin/time), with 10 steps passed and none
+failed. That is over the project's budget of 20 minutes on 8 cores. The run
+is bound by CPU time, not by its longest run: the sign-off of irivco.toml
+took 1962 s, and its benches' runs add up (from their run folders' times) to
+43 minutes of run time for the tuning bench (18 settled sweeps of 11 points at a
+10 ps step), 41 for the tune port (six 750 ns transients at 5 ps), 36 for
+the bands, 34 for the amplitude's twenty mismatch runs, 33 for start-up and
+17 for test mode. The tuning bench is new with the tuning network.
 
-Earlier runs, for comparison: on a clean clone of commit 5cacaf8, with only
+Earlier runs, for comparison: on a clean clone of commit b552ebc (five drawn
+blocks, the old tuning network) .ci/run took 14 minutes 35 seconds and 109
+CPU minutes on 8 cores; on a clean clone of commit 5cacaf8, with only
 the core drawn, .ci/run took 21 minutes 26 seconds on 8 cores, and a clean
 clone of commit defc438 pinned to two cores with taskset took 65 minutes 43
 seconds.
