@@ -415,7 +415,7 @@ gate bias less VTUNE) and whose loss follows a Q that is a straight line in
 the same voltage. Both are averaged over the sine at the gate, weighted by
 cos^2 as the fundamental of the charge. The gates take some 90% of the
 tank's swing, and the transistors' tuning curve under it is flatter than
-this averaging gives, so a factor on the gate's swing (K_SWING, 2.1 to 3.2)
+this averaging gives, so a factor on the gate's swing (K_SWING, 2.1 to 3.3)
 and a capacitance a side (C_SWING_F) are fitted at each corner from the
 settled transients at VTUNE 0.3 and 1.3 V in bands 0 and 3. They are fits
 and not measured quantities. The gate bias moves with the supply

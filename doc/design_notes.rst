@@ -804,7 +804,7 @@ returns the replica's drain voltage toward the output's and the followers to
 3.6 uA), which costs 2.4 degrees of its phase margin (66.6 degrees at the
 least). The block then reads 1.2268 to 1.2331 V, 7.17 us and 0.104 mV of
 settling, 24 us of start-up, 0.1467 mA and 2.35 nV/rtHz at vvar (limit 2.5)
-(signoff run of vco_varbias.toml on commit 9c8eb77, extracted block). A first
+(its own configuration in the CI run of commit 9eedb7b, extracted block). A first
 drawing of the longer shift resistor as a snake of seven legs put its far
 head where the pdrain net has no track, so it has eight.
 
@@ -901,9 +901,22 @@ Fix. The model carries a factor on the gates' swing, K_SWING, and a
 capacitance a side, C_SWING_F, fitted together from the settled transients
 at VTUNE 0.3 and 1.3 V in bands 0 and 3 that K_AMPLITUDE already uses: a
 grid of factors, the capacitance in closed form at each, and the least rms
-frequency error. The factors come out between 2.1 and 3.2, which is a fit
-and not a measured swing. The row then reads 0.87% at ff, 0.88% at ss and
-0.17% at tt (model bench by signoff sim on the extracted blocks of commit
-1115e08, outside CI, with the model of commit 1c58985, whose grid of
-factors ended at 3.2). The gain scale of the bias-noise term is taken on
+frequency error. The factors come out between 2.1 and 3.3, which is a fit
+and not a measured swing. The row then reads 0.89% at ff, 0.89% at ss and
+0.21% at tt, with the amplitude within 4.3% (CI run of commit 9eedb7b, on
+the extracted blocks). The gain scale of the bias-noise term is taken on
 the fitted curves.
+
+27. Band edges read settled, against a long run
+===============================================
+
+The bands, pushing and sweep benches read the tank 6 to 16 ns after the
+kick, while the varactor bias moved the frequency for some 300 ns: at ff,
+125 C the bottom edge read 1.83991 GHz early and settled at 1.83560 GHz. The
+three benches now start from the presets of benches/settled_tank.sp and read
+30 to 40 ns after the kick, and the tuning bench reads the same way. The
+bench bands_long runs the bottom edge (band 3, VTUNE 0.3 V) with the same
+start and reads it 390 to 400 ns after the kick. At ff, 1.98 V, 125 C it
+reads 1.8356 GHz, against 1.83591 GHz from the bands bench in the CI run of
+commit 9eedb7b, 0.3 MHz apart (signoff sim of bands_long on the extracted
+blocks of commit d297504, whose circuit is that of the CI run).
