@@ -269,19 +269,19 @@ the release of RST_N or TM starts a window at once, with a full count.
 The sign-off corners pair the fast process with 1.98 V and low passives, and
 the slow process with 1.62 V and high passives. The crossings of tt, ss and
 ff with both passive corners and both supply ends were run outside sign-off
-for the bands and the amplitude on the five drawn blocks (``make crossings``
-with CROSSING_BENCHES, the runs of design note 9 in the project's design
-notes, commits c212301 and b552ebc). The bands hold at every crossing, with
-7.7 MHz to spare at the bottom, 6.7 MHz at the top and 8.82 MHz of overlap,
-and the output swing is at least 0.925 of VDD. One figure misses there and
-stands open in the project's pending list: the tank amplitude falls to 0.468
-V at ff with high resistance and capacitance, 1.62 V, 125 C, in band 3 at
-VTUNE 0.3 V. The specification states the amplitude at the slow corner, where
-the crossings give 0.518 V at the least. More tail current in band 3 would
-break the power limit, so the case is left for a later revision of the core.
-The other blocks' benches were run at the crossings only on the earlier
-design with the core alone drawn; the peak detector then read within 8.3%
-there (ff, 1.62 V, 125 C, both passive corners).
+for the bands and the amplitude on the six drawn blocks with the new tuning
+network (design note 9 in the project's design notes, the circuit of commit
+9eedb7b). The bottom edge holds at every crossing with 13.6 MHz to spare,
+the overlap is 8.90 MHz at the least and the output swing at least 0.913 of
+VDD. Two figures miss there and stand open in the project's pending list:
+the top band edge reaches only 2.1467 GHz at ff with high resistance and
+capacitance, 1.98 V, -40 C, 3.3 MHz under the range, and the tank amplitude
+falls to 0.468 V at ff with high resistance and capacitance, 1.62 V, 125 C,
+in band 3 at VTUNE 0.3 V. The specification states the amplitude at the slow
+corner, where the crossings give 0.521 V at the least. The other blocks'
+benches were run at the crossings only on an earlier design with the core
+alone drawn; the peak detector then read within 8.3% there (ff, 1.62 V, 125
+C, both passive corners).
 
 At tt and ff below about -36 C, the operating points of bands 1 to 3 are found
 by gmin stepping rather than by Newton's method, because it cycles on the

@@ -336,6 +336,25 @@ settled, is 0.5175 V at the least at the slow process (ss, high, 1.62 V,
 1.62 V, 125 C with 0.4675 V, which stays in the pending list (design note 13).
 The other blocks' benches were not run at the crossings this time.
 
+With the new tuning network (notes 23 to 25) the bands and amplitude
+benches were run at the 24 crossings of tt, ss and ff once more, outside CI
+(``tclsh tools/crossings.tcl -benches "bands amplitude"``, one instance for
+each process, on the extracted blocks of commit d297504, whose circuit is
+that of the CI run of commit 9eedb7b). The bottom edge holds at every
+crossing, with 1.8364 GHz at the most (ff, low, 1.62 V, 125 C), the least
+overlap is 8.90 MHz (ff, low, 1.98 V, -40 C) and the least output swing
+0.913 of VDD (ss, low, 1.62 V, 125 C). The top edge misses at one crossing:
+2.1467 GHz at ff with res and cap high, 1.98 V, -40 C, 3.3 MHz under the
+limit, against 13.2 MHz of margin at the locked corners. It stands in
+signoff/pending as crossing_band_high. A smaller fixed MIM raises the top
+edge by some 0.43 MHz and the bottom edge by 0.23 MHz per um^2 of its area,
+so about 14 um^2 less (17.3 instead of 17.7 um) would clear the crossing by
+2.7 MHz and leave some 11 MHz at the bottom of the locked corners; it was
+not tried. The amplitude misses at ff with res and cap high at 1.62 V and
+125 C as before, now with 0.4683 V (0.5072 V at tt, high, 1.62 V, 125 C and
+0.5208 V at ss, high, 1.62 V, 125 C), and crossing_amplitude keeps its
+pending row with this figure.
+
 10. Tune-port settling read from unsettled runs
 ===============================================
 

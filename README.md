@@ -113,9 +113,11 @@ largest-to-least Kvco in a band 2.9 at the worst (design notes 23 to 25).
 The model's mid-tune frequency is within 0.89% of the transistors and its
 amplitude within 4.3% at every corner (design note 26). The bands and
 amplitude benches were run at the crossings of every process with the other
-passive corner and the other supply end outside CI (design note 9), and the
-one case listed in signoff/pending, the amplitude at ff with high passives
-at 1.62 V and 125 C, stays there with its best figure.
+passive corner and the other supply end outside CI (design note 9). Two
+cases there are listed in signoff/pending with their figures: the amplitude
+at ff with high passives at 1.62 V and 125 C (0.4683 V), as before, and the
+top band edge at ff with high passives at 1.98 V and -40 C (2.1467 GHz, 3.3
+MHz under the limit), which the new tuning network's re-centring left short.
 
 The datasheet's curves below come from the sweep bench on the six drawn
 blocks and the start-up bench of the CI run, and each names its runs.
