@@ -242,10 +242,9 @@ each VTUNE step the tester waits 1 us, five times the 200 ns in which the
 frequency step is 99.9% complete. One count is 16 x f_REF / N, which is
 37.5 kHz at 2.4 MHz and 141 kHz at 9 MHz, and each reading is within one
 count, so Kvco is within two counts a step. The flattest 0.1 V step in the
-sweep (64 MHz/V, band 3 near 1.3 V, ss, -40 C, extracted core, make plots of
-2026-12-25) is 6.4 MHz, which is 170
-counts at 2.4 MHz and 45 counts at 9 MHz, so Kvco is within 1.2% and 4.4%
-respectively. A window of 1024 periods takes 427 us at 2.4 MHz. The highest
+sweep (52 MHz/V, band 3 at 0.3 to 0.4 V, ss, -40 C, the sweep runs of
+section 5) is 5.2 MHz, which is 139 counts at 2.4 MHz and 37 counts at 9
+MHz, so Kvco is within 1.4% and 5.4% respectively. A window of 1024 periods takes 427 us at 2.4 MHz. The highest
 tank frequency in the sign-off runs, 2.30 GHz (band 0, ff, 125 C), counts
 61,200 at 2.4 MHz, under saturation. A REFCLK much below 2.4 MHz can saturate
 COUNT.

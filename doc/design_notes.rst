@@ -939,3 +939,11 @@ start and reads it 390 to 400 ns after the kick. At ff, 1.98 V, 125 C it
 reads 1.8356 GHz, against 1.83591 GHz from the bands bench in the CI run of
 commit 9eedb7b, 0.3 MHz apart (signoff sim of bands_long on the extracted
 blocks of commit d297504, whose circuit is that of the CI run).
+
+The first sweeps read settled (the datasheet's Kvco table) ran to the end
+and then failed in their post, which looked for the VTUNE 1.0 V files as
+sweep_b0_vt1.0.txt while the settled start writes sweep_b0_vt1.txt, because
+ngspice prints 1.0 as 1. The post now names them as the tuning bench's post
+does, and a test covers it. Earlier sweeps of these runs had been stopped by
+signoff's 30 minute time-out while the crossings shared the machine, so the
+sweep bench takes 60 minutes.

@@ -310,10 +310,14 @@ spiral's feed, which is not built yet, so no test covers them so far.
 +-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
 | R6-4  | The bands, pushing and sweep        | medium | The three benches start from the presets of | Bench bands_long (bottom edge read 390 to 400  |
 |       | benches read the tank before the    |        | benches/settled_tank.sp and read 30 to 40   | ns after the kick) against the bands bench at  |
-|       | bias nodes settle.                  |        | ns after the kick.                          | ff, 125 C, by hand (design note 27).           |
+|       | bias nodes settle.                  |        | ns after the kick.                          | ff, 125 C, run by hand: 0.3 MHz apart (design  |
+|       |                                     |        |                                             | note 27).                                      |
 +-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
-| R6-5  | The plots and the Kvco table came   | low    | Redrawn on five drawn blocks with the new   | make plots; the datasheet's figures name their |
-|       | from the core alone.                |        | tuning network.                             | runs.                                          |
+| R6-5  | The plots and the Kvco table came   | low    | Redrawn on six drawn blocks with the new    | The sweep bench at tt, 27 C and at ss and ff   |
+|       | from the core alone.                |        | tuning network.                             | at both temperature ends, each run by signoff  |
+|       |                                     |        |                                             | sim, drawn by make plots from the kept logs    |
+|       |                                     |        |                                             | (PLOT_REUSE=1); the datasheet's figures and    |
+|       |                                     |        |                                             | Kvco table name their runs.                    |
 +-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
 | R7-1  | Noise, loading and power budgets    | high   | Peak gain held to 400 MHz/V as a row of its | Rows peak_gain, bias_noise, power and          |
 |       | cannot all hold at the peak gain    |        | own; the old replica branch's current went  | amplitude; rows varbias_noise and              |

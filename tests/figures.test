@@ -396,4 +396,18 @@ test bands-long-2 {a missing long run fails} -setup {
     figures::bands_long [file join $scratch long]
 } -returnCodes error -match glob -result {*not written*}
 
+# ngspice names the files of a sweep by its VTUNE as it prints it, 1 for 1.0
+test sweep-1 {every band of the sweep is read, VTUNE 1.0 V from the file of 1} -setup {
+    file delete -force [file join $scratch sweep]
+    file mkdir [file join $scratch sweep]
+    foreach band {0 1 2 3} {
+        foreach vt {0.3 0.4 0.5 0.6 0.7 0.8 0.9 1 1.1 1.2 1.3} {
+            tonefile [file join $scratch sweep] sweep_b${band}_vt$vt.txt \
+                [expr {2.0e9 - $band * 1e8 + $vt * 1e8}]
+        }
+    }
+} -body {
+    figures::sweep [file join $scratch sweep]
+} -match glob -output "band 0: 2.0300 2.0400*"
+
 cleanupTests

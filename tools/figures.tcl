@@ -218,7 +218,7 @@ proc figures::sweep {folder} {
         set points {}
         set line [format "band %d:" $band]
         foreach vt $tunes {
-            set frequency [waveform::frequency [tank [file $folder sweep_b${band}_vt${vt}.txt]]]
+            set frequency [waveform::frequency [tank [file $folder sweep_b${band}_vt[format %g $vt].txt]]]
             lappend points [list $vt $frequency]
             append line [format " %.4f" [expr {$frequency / 1e9}]]
         }
