@@ -245,7 +245,8 @@ count, so Kvco is within two counts a step. The flattest 0.1 V step in the
 sweep (52 MHz/V, band 3 at 0.3 to 0.4 V, ss, -40 C, the sweep runs of
 section 5) is 5.2 MHz, which is 139 counts at 2.4 MHz and 37 counts at 9
 MHz, so Kvco is within 1.4% and 5.4% respectively. A window of 1024 periods takes 427 us at 2.4 MHz. The highest
-tank frequency in the sign-off runs, 2.30 GHz (band 0, ff, 125 C), counts
+tank frequency in the CI run of commit 9eedb7b (extracted blocks), 2.30 GHz
+(band 0, ff, 125 C), counts
 61,200 at 2.4 MHz, under saturation. A REFCLK much below 2.4 MHz can saturate
 COUNT.
 
@@ -414,7 +415,8 @@ gate bias less VTUNE) and whose loss follows a Q that is a straight line in
 the same voltage. Both are averaged over the sine at the gate, weighted by
 cos^2 as the fundamental of the charge. The gates take some 90% of the
 tank's swing, and the transistors' tuning curve under it is flatter than
-this averaging gives, so a factor on the gate's swing (K_SWING, 2.1 to 3.3)
+this averaging gives, so a factor on the gate's swing (K_SWING, 2.1 to 3.3
+in the model bench of the CI run of commit 9eedb7b)
 and a capacitance a side (C_SWING_F) are fitted at each corner from the
 settled transients at VTUNE 0.3 and 1.3 V in bands 0 and 3. They are fits
 and not measured quantities. The gate bias moves with the supply

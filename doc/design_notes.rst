@@ -353,7 +353,14 @@ so about 14 um^2 less (17.3 instead of 17.7 um) would clear the crossing by
 not tried. The amplitude misses at ff with res and cap high at 1.62 V and
 125 C as before, now with 0.4683 V (0.5072 V at tt, high, 1.62 V, 125 C and
 0.5208 V at ss, high, 1.62 V, 125 C), and crossing_amplitude keeps its
-pending row with this figure.
+pending row with this figure, now as missed, since the three attempts of
+note 13 were made on the earlier core.
+
+Cause of the top-edge miss. The locked fast corner pairs ff with low
+passives, against which the fixed MIM was trimmed (note 25). With high
+passives, and so more MIM capacitance, at ff, 1.98 V, -40 C the top edge
+sits 16.5 MHz lower (2.1467 against 2.1632 GHz), more than the 13.2 MHz kept
+at the locked corner.
 
 10. Tune-port settling read from unsettled runs
 ===============================================
@@ -793,7 +800,8 @@ core, through 1 kOhm feeds. At 1 MHz the gates saw the thermal noise of some
 The bias now comes from vco_varbias: a bandgap of 0.62 V, a servo that holds
 a replica of the output followers at twice that (Ra = Rb), and a native nfet
 follower over an lvt pfet follower in series, 123 uA at tt, whose output
-impedance at 1 MHz is 232 Ohm at the least favourable corner. Two 1.5 MOhm,
+impedance at 1 MHz is 232 Ohm at the least favourable corner (its own
+configuration in the CI run of commit 9eedb7b, extracted block). Two 1.5 MOhm,
 27 pF filters (3.9 kHz) keep the servo's and the bandgap's noise off the
 followers' gates. While EN is low the followers idle at a few uA with vvar
 within 5 mV of its level, and after EN a timer bypasses the filters for 6 to
@@ -808,7 +816,8 @@ block's rows on the extracted view (signoff run of vco_varbias.toml, commit
 ss, -40 C (112 us against 100), and the settling after EN at ss, 125 C (11.9
 us and 0.154 mV against 10 us and 0.15 mV).
 
-Cause. The output pfets carry vvar across them, so the higher level gave them
+Cause (the block's own benches on commit 2fa9d20, schematic and extracted).
+The output pfets carry vvar across them, so the higher level gave them
 0.14 V more drain voltage than the replica's, and their 0.5 um channels drew
 9 uA more. The filter node pquiet moved from 0.58 to 0.72 V, where the minimum
 nfet of the bypass pair was almost off (some 400 kOhm on 27 pF), so it was
@@ -841,9 +850,13 @@ um section of 190 um, behind thirteen 30 um and one 23.24 um block MIM
 units (about 25 pF a side), so that the gates take most of the tank's
 swing. The feeds are 700 Ohm a side.
 
+Unless a run is named, the figures of this note and the next are from
+``signoff sim`` of one bench at one corner on trial sizes that were not
+committed, on the schematic or the extracted view as each says.
+
 The first sizing kept the old 1.09 V level of the bias block. Its bands
-were far too high and too spread: 1.989 GHz at the bottom at ff, 125 C and
-2.386 GHz at the top at ss, -40 C (bands bench, schematic). At 1.09 V the
+were far too high: 1.989 GHz at the bottom at ff, 125 C and 2.386 GHz at
+the top at ss, -40 C (bands bench, schematic). At 1.09 V the
 L 0.25 channels are not yet deep in accumulation at VTUNE 0.3 V at ff, so
 the bottom edge rose most where it is already highest. The level was raised
 to 1.23 V (Ra = Rb, note 23) and the fixed MIM enlarged.
@@ -876,7 +889,7 @@ schematic (2.0166 GHz at ss, -40 C against 2.2286 GHz on a schematic with
 500 Ohm feeds) and its amplitude at ss, 125 C in band 3 at VTUNE 0.3 V 20%
 under it (0.4568 against 0.5676 V, core bench).
 
-Cause. The extraction adds about 0.36 pF from each gate node to VSS (the
+Cause. The extraction adds about 0.36 pF from each gate node to VSS in the extracted netlist (the
 block units' bottom plates and the gate bars), which the gate's small
 varactor sees in full, 0.6 pF from each tank node to other nets, and the
 long lines from the MIM row down to the pairs and the switches: 180 fF on
@@ -890,7 +903,15 @@ is 265.7 x 256.6 um instead of 265.7 x 292.1 um), and the bank switches
 were widened by half (7.5 um fingers), which read 1.8% more amplitude and
 5 MHz more overlap at ff, -40 C. The switch row had been placed a fixed
 5.025 um above the pull-down row's gate track, so its taller fingers
-shorted b0 to b1 until the row was placed from its own height. The gate
+shorted b0 to b1 until the row was placed from its own height. Moving the
+MIM units met four more failures in the drawing: new variables named inner
+and outer overwrote the tail bars' lists that the pin section reads (a Magic
+script error), the block's m5 plate stopped short of the top edge and left
+1.44 um m5 stubs at the via4 pads (DRC m5.1), a bank line ran 0.8 um from a
+MIM's top plate where 1.34 um is needed (DRC capm.11, the unit moved up),
+and a fix of m5 pads left the top row's units off the tank strip, which
+split the tank net in LVS. Each was fixed in the script before the
+committed drawing. The gate
 strap of the L 0.25 tiles covers both rows of poly contacts, because below
 L 0.26 the kit's generator alternates them between the finger ends.
 

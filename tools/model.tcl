@@ -902,12 +902,11 @@ proc model::main {} {
                 fail "the fit deck wrote no [file tail $path]"
             }
             set signal [figures::tank $path]
+            set tone [waveform::frequency $signal]
+            dict set tones [format %.1f $vtune] $tone
             if {[format %.1f $vtune] in [lmap tune $fit_tunes {format %.1f $tune}]} {
                 dict set swings_fit "$band [format %.1f $vtune]" [waveform::amplitude $signal]
-            }
-            dict set tones [format %.1f $vtune] [waveform::frequency $signal]
-            if {[format %.1f $vtune] in [lmap tune $fit_tunes {format %.1f $tune}]} {
-                dict set tones_fit "$band [format %.1f $vtune]" [waveform::frequency $signal]
+                dict set tones_fit "$band [format %.1f $vtune]" $tone
             }
         }
         lassign [dict get $steepest $band] low high gain

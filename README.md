@@ -130,7 +130,8 @@ largest-to-least Kvco in a band 2.9 at the worst (design notes 23 to 25).
 The model's mid-tune frequency is within 0.89% of the transistors and its
 amplitude within 4.3% at every corner (design note 26). The bands and
 amplitude benches were run at the crossings of every process with the other
-passive corner and the other supply end outside CI (design note 9). Two
+passive corner and the other supply end outside CI (design note 9; signoff
+sim on the extracted blocks of commit d297504, the CI run's circuit). Two
 cases there are listed in signoff/pending with their figures: the amplitude
 at ff with high passives at 1.62 V and 125 C (0.4683 V), as before, and the
 top band edge at ff with high passives at 1.98 V and -40 C (2.1467 GHz, 3.3
