@@ -74,7 +74,9 @@ The macro's pins are listed below.
 | DONE            | output    | window complete                                             |
 +-----------------+-----------+-------------------------------------------------------------+
 | ATEST           | output    | peak detector voltage: differential tank peak amplitude is  |
-|                 |           | 3.721 V(ATEST) - 0.0295 V                                   |
+|                 |           | 3.721 V(ATEST) - 0.0295 V, within 10% at the sign-off       |
+|                 |           | corners' own temperatures but not at ff when cold or at ff, |
+|                 |           | 1.62 V when hot (section 4)                                 |
 +-----------------+-----------+-------------------------------------------------------------+
 
 3. Operating conditions
@@ -127,6 +129,10 @@ stated. Rows marked stretch gate nothing.
 
 .. include:: datasheet_results.rst
 
+The peak detector's stretch row is met at the sign-off corners' own
+temperatures only. Read through the ATEST formula of section 2 at other
+temperatures, it misses 10% at ff when cold and at ff, 1.62 V when hot.
+
 The phase noise row is Leeson's estimate on the model, from the model's tank
 Q, its amplitude and a noise factor from .noise at the operating point, with
 the varactor bias term added: the largest product, over the 0.1 V steps of
@@ -168,14 +174,15 @@ nodes settle). The plots name their runs in their titles.
 6. Tuning port
 ==============
 
-The figures of this section and the next are from the CI run of commit
-9eedb7b on the extracted blocks, as in section 4. VTUNE drives the varactor
-wells only, so it draws no DC current. Its input capacitance at 100 kHz is
-at most 9.66 pF (row vtune_cin), which the loop filter's last capacitor must
-include. After a 0.1 V step the frequency reaches 99.9% of its final step
-within 200 ns at the worst corner (row tune_settle), so the varactor bias
-adds no pole-zero doublet within a decade of a 100 kHz loop, and a tester
-that waits 1 us after a VTUNE step reads the settled frequency.
+The figures of this section and the next are from the CI run of commit 9eedb7b
+on the extracted blocks, as in section 4. VTUNE drives the varactor wells
+only, so it draws no DC current. Its input capacitance at 100 kHz is at most
+9.66 pF at VTUNE 0.8 V (row vtune_cin, band 1) and larger toward VTUNE 0.3 V.
+The loop filter's last capacitor must include the capacitance at the lowest
+VTUNE of the loop's range. After a 0.1 V step the frequency reaches 99.9% of
+its final step within 200 ns at the worst corner (row tune_settle), so the
+varactor bias adds no pole-zero doublet within a decade of a 100 kHz loop, and
+a tester that waits 1 us after a VTUNE step reads the settled frequency.
 
 The varactor gates are fed through 700 Ohm each from vco_varbias, whose
 output sits at 1.227 to 1.233 V over the corners with 2.35 nV/rtHz of noise
@@ -194,12 +201,16 @@ off, the outputs are held low, and IREF flows into a dummy diode so that the
 pin stays near its working voltage.
 
 The VCO reaches 90% of its final amplitude within 19.8 ns of EN rising at the
-worst corner (row startup, limit 150 ns). Its frequency settles later, with
-the varactor bias: vco_varbias holds vvar within 5 mV of its level while EN
-is low and brings it within 0.15 mV of its final value 7.2 us after EN at
-the worst corner (its row varbias_settle, limit 10 us), so the frequency
-should be read 10 us or more after EN. The plot shows the two start-up
-cases of the start-up bench at tt.
+sign-off corners (row startup, limit 150 ns). The slow process is slower when
+hot than at its sign-off corner's -40 C. Its frequency settles later, with the
+varactor bias. With VDD settled, vco_varbias holds vvar within 5 mV of its
+level while EN is low and brings it within 0.15 mV of its final value 7.2 us
+after EN at the worst corner (its row varbias_settle, limit 10 us), so the
+frequency should be read 10 us or more after EN. After power-up with EN high,
+vvar comes within 0.15 mV 24.0 us after VDD reaches its level at the worst
+corner (row varbias_startup, with a 10 us supply ramp), so the frequency
+should be read 50 us or more after VDD has settled. The plot shows the two
+start-up cases of the start-up bench at tt.
 
 .. image:: plot_startup.png
 
@@ -223,8 +234,9 @@ the counter in reset and pclk low.
 
 A frequency reading is taken as follows.
 
-1. Apply VDD, IREF and EN, set BAND and VTUNE, and wait 10 us for the
-   varactor bias.
+1. Apply VDD, IREF and EN, set BAND and VTUNE, and wait for the varactor
+   bias: 10 us after EN rises with VDD settled, or 50 us after VDD settles
+   when EN is already high at power-up (section 7).
 2. Pulse RST_N low. It clears the counter at once and is released through a
    synchroniser in each clock domain.
 3. Raise TM and wait 1 us for the prescaler rail.
@@ -280,8 +292,7 @@ falls to 0.468 V at ff with high resistance and capacitance, 1.62 V, 125 C,
 in band 3 at VTUNE 0.3 V. The specification states the amplitude at the slow
 corner, where the crossings give 0.521 V at the least. The other blocks'
 benches were run at the crossings only on an earlier design with the core
-alone drawn; the peak detector then read within 8.3% there (ff, 1.62 V, 125
-C, both passive corners).
+alone drawn.
 
 At tt and ff below about -36 C, the operating points of bands 1 to 3 are found
 by gmin stepping rather than by Newton's method, because it cycles on the

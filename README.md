@@ -136,6 +136,9 @@ cases there are listed in signoff/pending with their figures: the amplitude
 at ff with high passives at 1.62 V and 125 C (0.4683 V), as before, and the
 top band edge at ff with high passives at 1.98 V and -40 C (2.1467 GHz, 3.3
 MHz under the limit), which the new tuning network's re-centring left short.
+The peak detector's stretch row is met at the sign-off corners' own
+temperatures only. Read through the ATEST formula, it misses 10% at ff when
+cold and at ff, 1.62 V when hot (datasheet section 4).
 
 The datasheet's curves below come from the sweep bench on the six drawn
 blocks and the start-up bench of the CI run, and each names its runs.
