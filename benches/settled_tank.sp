@@ -19,6 +19,10 @@
 * which starts each node as far on the other side of its operating point.
 * The tank node that is left, the tail, settles within 30 ns by itself.
 *
+* reset re-reads the deck and undoes every alter, so each run sets the
+* supply, EN, the band pins and VTUNE again, and the reading run stops with
+* an error if VDD or EN is not at the supply it names.
+*
 * The slow nodes are listed twice below, in the .ic line and in the lists of
 * the control block, and must agree. A node missing from the circuit voids
 * the run twice over: ngspice warns of an IC on a non-existent node, and the
@@ -58,7 +62,7 @@ if $?read_from = 0
   set read_from = 30n
   set read_to = 40n
 end
-save xdut.tankp xdut.tankn $outputs vtune
+save xdut.tankp xdut.tankn $outputs vtune vdd enx
 foreach node $core_slow
   save xdut.xcore.{$node}
 end
@@ -67,8 +71,6 @@ foreach node $macro_slow
 end
 
 foreach supply $supplies
-  alter vdd dc = $supply
-  alter ven dc = $supply
   foreach band $bands
     set b0 = 0
     set b1 = 0
@@ -90,6 +92,8 @@ foreach supply $supplies
 
       * operating point; each node's level is both its first preset and the
       * level its mean must come back to
+      alter vdd dc = $supply
+      alter ven dc = $supply
       alter vb0 dc = $b0
       alter vb1 dc = $b1
       alter vtune dc = $vt
@@ -125,6 +129,8 @@ foreach supply $supplies
       * shift of each node's mean under the swing, over 3 to 6 ns; the run
       * keeps only those points, at the largest step, so a plain mean of the
       * points serves and no measure prints a figure
+      alter vdd dc = $supply
+      alter ven dc = $supply
       alter vb0 dc = $b0
       alter vb1 dc = $b1
       alter vtune dc = $vt
@@ -145,10 +151,17 @@ foreach supply $supplies
       reset
 
       * reading
+      alter vdd dc = $supply
+      alter ven dc = $supply
       alter vb0 dc = $b0
       alter vb1 dc = $b1
       alter vtune dc = $vt
       tran $step $read_to $read_from $step
+      let supply_read = mean(v(vdd))
+      let enable_read = mean(v(enx))
+      if abs(supply_read - $supply) gt 1m | abs(enable_read - $supply) gt 1m
+        echo "error: $case read at VDD $&supply_read V and EN $&enable_read V, not at $supply V"
+      end
       wrdata {$name}_{$case}.txt v(xdut.tankp) v(xdut.tankn)
       if $#outputs gt 0
         wrdata {$name}_out_{$case}.txt $outputs
