@@ -32,6 +32,9 @@ Xdivider  psin tm pclk vdd 0 prescaler
 Coutp   outp   0      50f
 Coutn   outn   0      50f
 
+* psin route from the buffer's tap to the prescaler, Cwpsin of irivco_analog
+Cwpsin  psin   0      10f
+
 * The counter clock pin is taken as 10 fF (one clock buffer of sky130_fd_sc_hd
 * at the root of the counter clock tree) plus 15 fF for about 150 um of route.
 Cpclk   pclk   0      25f

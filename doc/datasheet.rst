@@ -220,14 +220,16 @@ start-up cases of the start-up bench at tt.
 8.1 Counter
 -----------
 
-In test mode the prescaler divides the tank frequency by 16 into pclk. START
-is synchronised into REFCLK, a window counter runs N = 16 x 2^min(WSEL, 6)
-REFCLK periods and asserts a gate, and a two-flop synchroniser carries the
-gate into pclk, where COUNT is cleared at the gate's rise and counts pclk
-edges while it is high. The gate's fall, synchronised back, raises DONE. Both
-ends of the gate see the same synchroniser latency, so COUNT is the prescaled
-edges in the window within one count. COUNT saturates at 65535. TM low holds
-the counter in reset and pclk low.
+In test mode the prescaler divides the tank frequency by 16 into pclk, from
+1.7 to 2.3 GHz at every corner and both temperature ends with a 0.5 V tank
+swing (rows prescaler and prescaler_ends). START is synchronised into REFCLK,
+a window counter runs N = 16 x 2^min(WSEL, 6) REFCLK periods and asserts a
+gate, and a two-flop synchroniser carries the gate into pclk, where COUNT is
+cleared at the gate's rise and counts pclk edges while it is high. The gate's
+fall, synchronised back, raises DONE. Both ends of the gate see the same
+synchroniser latency, so COUNT is the prescaled edges in the window within one
+count. COUNT saturates at 65535. TM low holds the counter in reset and pclk
+low.
 
 8.2 Tester's procedure
 ----------------------

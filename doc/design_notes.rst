@@ -968,3 +968,66 @@ ngspice prints 1.0 as 1. The post now names them as the tuning bench's post
 does, and a test covers it. Earlier sweeps of these runs had been stopped by
 signoff's 30 minute time-out while the crossings shared the machine, so the
 sweep bench takes 60 minutes.
+
+28. Prescaler behind the drawn tap, slow and hot
+================================================
+
+The prescaler row runs each corner at its own temperature only, so the slow
+process was never run hot. With the drawn buffer and prescaler at ss, 1.62
+V, 125 C, the 0.5 V drive at 2.3 GHz and the 10 fF of psin's route between
+the blocks, pclk did not toggle at all (signoff sim of the prescaler bench on
+the extracted blocks of commit 9c4f435, the route added to the bench). At
+-40 C, and at 2.0 GHz when hot, the same bench divided by 16.
+
+Cause. At ss and 2.3 GHz the buffer's second stage output cp swings only from
+0.18 to 1.36 V. The tap's NAND pulled tp down through two stacked 0.84 um
+nfets, so its trip point sat high on that partial swing, and hot the tp low
+phase became short and shallow (0.29 V). psin then peaked at 0.90 V and was
+above VDD/2 for 14% of the period, and stage 1's clock stayed high (the
+configured netlist of that run, rerun with cp, tp, psin and clk1 saved).
+
+Fix. Doubling both stacked nfets to 1.68 um mended the hot case but broke
+the cold one: at ss, -40 C, 2.3 GHz stage 1's clock was then high for only
+23% of the period and pclk stopped. The stack's lower nfet, whose gate is
+the static TM, is now 3 um, so the pull-down acts nearly as its upper nfet
+alone and cp carries no extra gate. The upper nfet is 0.9 um and the pull-up
+2 um. That keeps stage 1's clock high for 44 to 59% of the period at ss at
+both ends and 2.5 GHz, where a 1 um upper nfet gave 38 to 52% and missed
+at -40 C, and 1 um with a 2.2 um pull-up gave 48 to 57% with more load on
+cp (the same rerun netlist, sizes changed in the drawn extraction). The
+dummy tap on the N side follows, so cn keeps cp's load. The row
+prescaler_ends now runs the bench, with the route, at both temperature ends
+of every corner.
+
+On the redrawn buffer (signoff sim of the prescaler bench on the extracted
+blocks, with the route) the ratio is 16 at tt, ss and ff, at -40 and 125 C
+and at 1.7, 2.0 and 2.3 GHz, and at ss it divides by 16 up to 2.5 GHz at
+-40 C and 2.6 GHz at 125 C. The buffer's own row reads 0.925 of VDD at ss,
+-40 C, 2.3 GHz (0.936 before), buffer_tank_load stays 10.04 fF, and in the
+macro output_swing reads 0.9342 of VDD (ss, 125 C), power 15.72 mW at tt and
+function 0.155 counts at the worst (signoff sim of bands, power and testmode
+at the three corners, and signoff run of the buffer's and the prescaler's
+configurations, the narrow-header fault still caught).
+
+The fixed-seed mismatch of the buffer and prescaler was run at ss, 24
+samples at each end, outside CI. The table gives the samples that divide by
+16, before the fix (commit 9c4f435, the bench with the route) and after it.
+
++---------------------------+-----------------+-----------------+
+| Drive                     | Before, -40/125 | After, -40/125  |
++===========================+=================+=================+
+| 0.88 V at 2.23 GHz        | 24/24, 23/24    | 24/24, 24/24    |
++---------------------------+-----------------+-----------------+
+| 0.70 V at 2.3 GHz         | not run         | 24/24, 24/24    |
++---------------------------+-----------------+-----------------+
+| 0.5 V at 2.3 GHz          | 14/24, 5/24     | 16/24, 18/24    |
++---------------------------+-----------------+-----------------+
+
+At ss, 125 C the macro's tank swings 0.884 V at the top of band 0 (2.225
+GHz, the highest frequency of the slow process) and 0.521 V at the bottom of
+band 3 (1.694 GHz), in the bands bench of the runs above. The bench's 0.5 V
+at 2.3 GHz is a harder case than the macro meets at the slow corner, and its
+yield is left as measured. In the
+failing samples cp's duty moves by about 4% of the period, which the three
+inverting stages to stage 1's clock turn into a clock high for less than 35%
+or more than 60% of the period.

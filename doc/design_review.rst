@@ -339,3 +339,25 @@ spiral's feed, which is not built yet, so no test covers them so far.
 |       | after EN.                           |        | bypasses the filters for 6 to 9 us after EN | after EN at every corner) and varbias_startup. |
 |       |                                     |        | (note 23).                                  |                                                |
 +-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
+
+7. Cases found after the tuning-network landing
+===============================================
+
+The table lists the cases found in the landed design after the tuning
+network.
+
++-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
+| ID    | Failing case                        | Sev.   | Fix                                         | Test or run                                    |
++=======+=====================================+========+=============================================+================================================+
+| R8-1  | The prescaler was never run slow    | high   | Tap's TM nfet 3 um, cp nfet 0.9 um, pull-up | Row prescaler_ends at both temperature ends.   |
+|       | and hot: no pclk at ss, 125 C, 2.3  |        | 2 um (design note 28).                      |                                                |
+|       | GHz.                                |        |                                             |                                                |
++-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
+| R8-2  | reset undid the pushing bench's     | medium | VDD and EN set after every reset, and a     | Pushing bench at tt (6.302 MHz/V);             |
+|       | supply, so 1.467 MHz/V was read at  |        | reading off its supply stops the run.       | tests/settled_tank.test.                       |
+|       | 1.8 V.                              |        |                                             |                                                |
++-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+
+| R8-3  | Four datasheet statements held      | low    | VTUNE capacitance, wait after power-up,     | Reading of datasheet sections 2, 4, 6, 7 and   |
+|       | under fewer conditions than stated. |        | peak detector and start-up narrowed to      | 8.2.                                           |
+|       |                                     |        | their runs' conditions.                     |                                                |
++-------+-------------------------------------+--------+---------------------------------------------+------------------------------------------------+

@@ -24,9 +24,9 @@ set size(n3)  {w 1.5  l 0.15}
 set size(p3)  {w 3    l 0.35}
 set size(n4)  {w 2.3  l 0.15}
 set size(p4)  {w 4    l 0.15}
-set size(t1)  {w 0.84 l 0.15}
-set size(t2)  {w 0.84 l 0.15}
-set size(t3)  {w 1.68 l 0.15}
+set size(t1)  {w 0.9  l 0.15}
+set size(t2)  {w 3    l 0.15}
+set size(t3)  {w 2    l 0.15}
 set size(t4)  {w 0.84 l 0.15}
 set size(t5)  {w 2    l 0.15}
 set size(t6)  {w 4    l 0.15}

@@ -27,9 +27,9 @@ Xn4p   outp  dp     vss   vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 nf=2 ad=0.667
 Xp4p   outp  dp     vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * Test-mode tap
-Xt1p   tp    cp     xp    vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xt2p   xp    tm     vss   vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xt3p   tp    cp     vdd   vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94     $ 0.84 um before layout, raises tp within a short cp low at ss
+Xt1p   tp    cp     xp    vss sky130_fd_pr__nfet_01v8_lvt w=0.9 l=0.15 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38     $ t3/t1 of 2.2 centres clk1's duty between ss at -40 and 125 C
+Xt2p   xp    tm     vss   vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58           $ 3x t1, so the stack pulls down nearly as t1 alone and cp carries no more gate
+Xt3p   tp    cp     vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58             $ with t1, divides to 2.5 GHz at ss, 0.5 V, at -40 and 125 C
 Xt4p   tp    tm     vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xt5p   psin  tp     vss   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ the prescaler's clock inverter and psin's wiring at ss, 2.3 GHz
 Xt6p   psin  tp     vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -55,9 +55,9 @@ Xn4n   outn  dn     vss   vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 nf=2 ad=0.667
 Xp4n   outn  dn     vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * Dummy tap, so cn carries the same load as cp
-Xt1n   tn    cn     xn    vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xt2n   xn    tm     vss   vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xt3n   tn    cn     vdd   vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xt1n   tn    cn     xn    vss sky130_fd_pr__nfet_01v8_lvt w=0.9 l=0.15 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38
+Xt2n   xn    tm     vss   vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xt3n   tn    cn     vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xt4n   tn    tm     vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xt5n   dummy tn     vss   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xt6n   dummy tn     vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
