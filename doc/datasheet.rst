@@ -113,19 +113,19 @@ The macro is specified and signed off over the conditions below.
 The table gives every row of the specification and of the project with its
 limit and its worst figure at each process corner, over both temperature ends,
 the input frequencies and the mismatch samples that the row names. The figures
-come from the sign-off runs of .ci/run on a clean clone of commit b552ebc on
-2026-12-26, written into the table by tools/datasheet.tcl. Source says what
+come from the sign-off runs of .ci/run on a clean clone of commit 680c802 on
+2026-12-27, written into the table by tools/datasheet.tcl. Source says what
 was simulated: extracted blocks means the whole analog macro with every drawn
 block as its extraction (Magic's capacitances to substrate and between nets,
 the core as its folded view), only the spiral as a model and estimated wiring
 between the blocks; extracted core alone is the core with the spiral and the
 bias block's schematic only, and the other "alone" sources and "extraction of
-the block" are a drawn block's own configuration; model is the
-real-number model of section 11, fitted at each corner and judged against a
-transistor transient of the whole macro; RTL is the counter in Icarus; routed
-counter is the stock OpenROAD flow's routed block, timed by OpenSTA at its own
-slow and fast Liberty corners. A dash marks a corner at which the row is not
-stated. Rows marked stretch gate nothing.
+the block" are a drawn block's own configuration; model is the real-number
+model of section 11, fitted at each corner and judged against a transistor
+transient of the whole macro; RTL is the counter in Icarus; routed counter is
+the stock OpenROAD flow's routed block, timed by OpenSTA at its own slow and
+fast Liberty corners. A dash marks a corner at which the row is not stated.
+Rows marked stretch gate nothing.
 
 .. include:: datasheet_results.rst
 
@@ -135,18 +135,17 @@ temperatures, it misses 10% at ff when cold and at ff, 1.62 V when hot.
 
 The phase noise row is Leeson's estimate on the model, from the model's tank
 Q, its amplitude and a noise factor from .noise at the operating point, with
-the varactor bias term added: the largest product, over the 0.1 V steps of
-the model's tuning curve, of the step's gain (scaled to the transistors' at
-their steepest step) and the gates' common-mode noise from .noise in the
-middle of the step. At 1 MHz the worst band reads -117.2 dBc/Hz at ff, 1.98
-V, 125 C, of which the tank's term is -118.4 dBc/Hz and the bias term -123.6
-dBc/Hz (band 0), -120.5 dBc/Hz at ss and -119.7 dBc/Hz at tt. The bias term
-is about 5 dB under the tank's at every corner (the model bench of the CI
-run). ngspice
-has no periodic noise analysis, so it is an estimate and not a simulation of
-the oscillator's noise. The same holds for bias_noise, which takes the
-transistors' settled gain of every 0.1 V step in bands 0 and 1 times the
-gates' noise in its middle.
+the varactor bias term added: the largest product, over the 0.1 V steps of the
+model's tuning curve, of the step's gain (scaled to the transistors' at their
+steepest step) and the gates' common-mode noise from .noise in the middle of
+the step. At 1 MHz the worst band reads -117.2 dBc/Hz at ff, 1.98 V, 125 C, of
+which the tank's term is -118.4 dBc/Hz and the bias term -123.6 dBc/Hz (band
+0), -120.5 dBc/Hz at ss and -119.7 dBc/Hz at tt. The bias term is about 5 dB
+under the tank's at every corner (the model bench of the CI run of commit
+680c802). ngspice has no periodic noise analysis, so it is an estimate and not
+a simulation of the oscillator's noise. The same holds for bias_noise, which
+takes the transistors' settled gain of every 0.1 V step in bands 0 and 1 times
+the gates' noise in its middle.
 
 Figures from the crossings of process, passive corner and supply outside the
 sign-off corners are in section 9.
@@ -174,7 +173,7 @@ nodes settle). The plots name their runs in their titles.
 6. Tuning port
 ==============
 
-The figures of this section and the next are from the CI run of commit 9eedb7b
+The figures of this section and the next are from the CI run of commit 680c802
 on the extracted blocks, as in section 4. VTUNE drives the varactor wells
 only, so it draws no DC current. Its input capacitance at 100 kHz is at most
 9.66 pF at VTUNE 0.8 V (row vtune_cin, band 1) and larger toward VTUNE 0.3 V.
@@ -195,22 +194,23 @@ ss and tt, -40 C is 219 MHz/V (row peak_gain).
 =====================
 
 The supply power with the VCO running in band 3 and the test mode off is
-15.71 mW at tt, 1.8 V, 27 C (row power, limit 16 mW). The tail current grows
+15.72 mW at tt, 1.8 V, 27 C (row power, limit 16 mW). The tail current grows
 with the band from 6.4 mA (band 0) to 7.6 mA (band 3). With EN low the tail is
 off, the outputs are held low, and IREF flows into a dummy diode so that the
 pin stays near its working voltage.
 
 The VCO reaches 90% of its final amplitude within 19.8 ns of EN rising at the
 sign-off corners (row startup, limit 150 ns). The slow process is slower when
-hot than at its sign-off corner's -40 C. Its frequency settles later, with the
-varactor bias. With VDD settled, vco_varbias holds vvar within 5 mV of its
-level while EN is low and brings it within 0.15 mV of its final value 7.2 us
-after EN at the worst corner (its row varbias_settle, limit 10 us), so the
-frequency should be read 10 us or more after EN. After power-up with EN high,
-vvar comes within 0.15 mV 24.0 us after VDD reaches its level at the worst
-corner (row varbias_startup, with a 10 us supply ramp), so the frequency
-should be read 50 us or more after VDD has settled. The plot shows the two
-start-up cases of the start-up bench at tt.
+hot than at its sign-off corner's -40 C: 24.8 ns at ss, 1.62 V, 125 C (signoff
+sim of the start-up bench on the extracted blocks of commit 680c802). Its
+frequency settles later, with the varactor bias. With VDD settled, vco_varbias
+holds vvar within 5 mV of its level while EN is low and brings it within 0.15
+mV of its final value 7.2 us after EN at the worst corner (its row
+varbias_settle, limit 10 us), so the frequency should be read 10 us or more
+after EN. After power-up with EN high, vvar comes within 0.15 mV 24.0 us after
+VDD reaches its level at the worst corner (row varbias_startup, with a 10 us
+supply ramp), so the frequency should be read 50 us or more after VDD has
+settled. The plot shows the two start-up cases of the start-up bench at tt.
 
 .. image:: plot_startup.png
 

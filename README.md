@@ -66,12 +66,12 @@ routed counter the stock OpenROAD flow's routed block timed by OpenSTA.
 | band_overlap | at least 1 MHz | 8.900 MHz | ff_125C_1v98 temp=-40 | extracted blocks |
 | amplitude | at least 0.5 V | 0.5065 V | ss_n40C_1v62 temp=125 sample 2 | extracted blocks |
 | startup | at most 150 ns | 19.83 ns | ff_125C_1v98 | extracted blocks |
-| pushing | at most 150 MHz/V | 1.467 MHz/V | tt_027C_1v80 | extracted blocks |
-| power | at most 16 mW | 15.71 mW | tt_027C_1v80 | extracted blocks |
+| pushing | at most 150 MHz/V | 6.302 MHz/V | tt_027C_1v80 | extracted blocks |
+| power | at most 16 mW | 15.72 mW | tt_027C_1v80 | extracted blocks |
 | prescaler | at least 15.95, at most 16.05 input periods per output period | 16.00 to 16.00 input periods per output period | tt_027C_1v80 fin=1700000000.0 | extracted buffer and prescaler |
 | function_tt | at most 1 counts | 0.1550 counts | tt_027C_1v80 | extracted blocks |
 | function | at most 1 counts | 0.1550 counts | tt_027C_1v80 | extracted blocks |
-| model_agreement | at most 1.5 % | 0.8910 % | ff_125C_1v98 | model, fitted at the corner |
+| model_agreement | at most 1.5 % | 0.8940 % | ff_125C_1v98 | model, fitted at the corner |
 | phase_noise | at most -110 dBc/Hz | -117.2 dBc/Hz | ff_125C_1v98 | model, fitted at the corner, stretch |
 | peak_detector | at most 10 % | 5.844 % | ff_125C_1v98 | extracted blocks, stretch |
 | logic_bench | at most 0 checks | 0 checks | no corner | RTL, Icarus |
@@ -80,7 +80,8 @@ routed counter the stock OpenROAD flow's routed block timed by OpenSTA.
 | flow_hold | at least 0 ns | 0.1073 ns | no corner | routed counter, OpenSTA |
 | flow_violations | at most 0 violations | 0 violations | no corner | routed counter, OpenSTA |
 | oxide_stress | at most 1.98 V | 1.799 V | ff_125C_1v98 temp=-40 | extracted blocks |
-| output_swing | at least 0.9 of VDD | 0.9346 of VDD | ss_n40C_1v62 temp=125 | extracted blocks |
+| output_swing | at least 0.9 of VDD | 0.9342 of VDD | ss_n40C_1v62 temp=125 | extracted blocks |
+| prescaler_ends | at least 15.95, at most 16.05 input periods per output period | 16.00 to 16.00 input periods per output period | tt_027C_1v80 fin=1700000000.0 temp=-40 | extracted buffer and prescaler |
 | startup_seed | at most 10 ns | 0.0150 ns | ss_n40C_1v62 | extracted blocks |
 | model_amplitude | at most 10 % | 4.248 % | ff_125C_1v98 | model, fitted at the corner |
 | tail_headroom | at least 0.1 V | 0.1892 V | ss_n40C_1v62 temp=-40 | extracted blocks |
@@ -88,8 +89,8 @@ routed counter the stock OpenROAD flow's routed block timed by OpenSTA.
 | tune_settle | at least 95 % | 99.92 % | tt_027C_1v80 temp=125 | extracted blocks |
 | vtune_cin | at most 25 pF | 9.657 pF | ss_n40C_1v62 temp=-40 | extracted blocks |
 | bias_noise | at most -120 dBc/Hz | -121.0 dBc/Hz | ss_n40C_1v62 band=0 temp=125 | extracted blocks |
-| peak_gain | at most 400 MHz/V | 219.0 MHz/V | ss_n40C_1v62 band=0 temp=-40 | extracted blocks |
-| kvco_spread | at most 4 largest to least | 2.907 largest to least | ss_n40C_1v62 band=0 temp=-40 | extracted blocks |
+| peak_gain | at most 400 MHz/V | 219.1 MHz/V | ss_n40C_1v62 band=0 temp=-40 | extracted blocks |
+| kvco_spread | at most 4 largest to least | 2.908 largest to least | ss_n40C_1v62 band=0 temp=-40 | extracted blocks |
 | core_amplitude | at least 0.5 V | 0.5243 V | ss_n40C_1v62 temp=125 | extracted core alone |
 | bias_settle | at most 2 % | 0.7520 % | ss_n40C_1v62 | extracted bias block alone |
 | varbias_level | at least 1.0, at most 1.25 V | 1.227 to 1.233 V | ss_n40C_1v62 temp=125 | extracted varactor bias alone |
@@ -107,22 +108,23 @@ routed counter the stock OpenROAD flow's routed block timed by OpenSTA.
 | varbias_servo_margin | at least 60 deg | 66.57 deg | ff_125C_1v98 temp=-40 | extracted varactor bias alone |
 | varbias_servo_margin_disabled | at least 60 deg | 95.38 deg | ff_125C_1v98 temp=125 | extracted varactor bias alone |
 | varbias_bandgap_margin | at least 60 deg | 72.53 deg | ss_n40C_1v62 temp=-40 | extracted varactor bias alone |
-| buffer_swing | at least 0.9 of VDD | 0.9362 of VDD | ss_n40C_1v62 fin=2300000000.0 | extracted buffer alone |
+| buffer_swing | at least 0.9 of VDD | 0.9251 of VDD | ss_n40C_1v62 fin=2300000000.0 | extracted buffer alone |
 | buffer_tank_load | at most 15 fF | 10.04 fF | tt_027C_1v80 | extraction of the block |
 | peak_detector_alone | at most 10 % | 2.659 % | ff_125C_1v98 amp=0.9 | extracted detector alone, stretch |
 | peak_detector_tank_load | at most 8 fF | 6.961 fF | tt_027C_1v80 | extraction of the block |
 | prescaler_alone | at least 15.95, at most 16.05 input periods per output period | 16.00 to 16.00 input periods per output period | tt_027C_1v80 fin=1700000000.0 | extracted prescaler alone |
 
-From the CI run (.ci/run) of commit 9eedb7b on 2026-12-26.
+From the CI run (.ci/run) of commit 680c802 on 2026-12-27.
 <!-- results end -->
 
-In the CI run of commit 9eedb7b (six drawn blocks, extracted, the new tuning
-network) every row of the specification and of the project is met and
+In the CI run of commit 680c802 (six drawn blocks, extracted) every row of the specification and of the project is met and
 signoff/irivco.toml ends SIGNOFF PASS, like the other six configurations.
 The band edges clear the specification by 14.1 MHz at the bottom (ff, 125 C)
 and 13.2 MHz at the top (ff, -40 C), the least overlap is 7.9 MHz above its
 limit, the amplitude with mismatch is 6.5 mV above its limit (ss, 125 C),
-and the power is 0.29 mW under its limit. The varactor gates are biased at
+and the power is 0.28 mW under its limit. The prescaler divides by 16 from
+1.7 to 2.3 GHz at both temperature ends of every corner (row
+prescaler_ends). The varactor gates are biased at
 1.23 V from their own block, vco_varbias, so the steep part of the tuning
 curve lies near mid-window: the bias noise is -121.0 dBc/Hz at the worst
 (ss, 125 C, band 0), the peak gain at ss and tt, -40 C 219 MHz/V and the
@@ -131,7 +133,8 @@ The model's mid-tune frequency is within 0.89% of the transistors and its
 amplitude within 4.3% at every corner (design note 26). The bands and
 amplitude benches were run at the crossings of every process with the other
 passive corner and the other supply end outside CI (design note 9; signoff
-sim on the extracted blocks of commit d297504, the CI run's circuit). Two
+sim on the extracted blocks of commit d297504, whose tank and tuning network
+are those of the CI run). Two
 cases there are listed in signoff/pending with their figures: the amplitude
 at ff with high passives at 1.62 V and 125 C (0.4683 V), as before, and the
 top band edge at ff with high passives at 1.98 V and -40 C (2.1467 GHz, 3.3
@@ -141,7 +144,8 @@ temperatures only. Read through the ATEST formula, it misses 10% at ff when
 cold and at ff, 1.62 V when hot (datasheet section 4).
 
 The datasheet's curves below come from the sweep bench on the six drawn
-blocks and the start-up bench of the CI run, and each names its runs.
+blocks and the start-up bench of the CI run of commit 9eedb7b, and each names
+its runs.
 
 ![tuning](doc/plot_tuning.png)
 
@@ -240,17 +244,19 @@ and a narrow prescaler rail header, which prescaler_alone catches. The block
 configurations are short, so .ci/run starts them beside the macro's and
 prints each one's log when it ends.
 
-On a clean clone of commit 9eedb7b on 2026-12-26, run with an empty HOME on
-this machine (8 cores) and nothing else running, .ci/run took 33 minutes 42
-seconds of wall time and 254 CPU minutes (15147 s user and 106 s system time
+On a clean clone of commit 680c802 on 2026-12-27, run with an empty HOME on
+this machine (8 cores) and nothing else running, .ci/run took 33 minutes 49
+seconds of wall time and 246 CPU minutes (14674 s user and 105 s system time
 of all its processes, from /usr/bin/time), with 10 steps passed and none
 failed. That is over the project's budget of 20 minutes on 8 cores. The run
 is bound by CPU time, not by its longest run: the sign-off of irivco.toml
-took 1962 s, and its benches' runs add up (from their run folders' times) to
-43 minutes of run time for the tuning bench (18 settled sweeps of 11 points at a
-10 ps step), 41 for the tune port (six 750 ns transients at 5 ps), 36 for
-the bands, 34 for the amplitude's twenty mismatch runs, 33 for start-up and
-17 for test mode. The tuning bench is new with the tuning network.
+took 1976 s. In the CI run of commit 9eedb7b its benches' runs added up
+(from their run folders' times) to 43 minutes of run time for the tuning
+bench (18 settled sweeps of 11 points at a 10 ps step), 41 for the tune port
+(six 750 ns transients at 5 ps), 36 for the bands, 34 for the amplitude's
+twenty mismatch runs, 33 for start-up and 17 for test mode. The row
+prescaler_ends adds twelve runs of the prescaler bench, each about 40 s (one
+signoff sim at ss, 125 C, 2.3 GHz).
 
 Earlier runs, for comparison: on a clean clone of commit b552ebc (five drawn
 blocks, the old tuning network) .ci/run took 14 minutes 35 seconds and 109
