@@ -28,7 +28,7 @@ Xp4p   outp  dp     vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as
 
 * Test-mode tap
 Xt1p   tp    cp     xp    vss sky130_fd_pr__nfet_01v8_lvt w=0.9 l=0.15 nf=1 ad=0.261 as=0.261 pd=2.38 ps=2.38     $ t3/t1 of 2.2 centres clk1's duty between ss at -40 and 125 C
-Xt2p   xp    tm     vss   vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58           $ 3x t1, so the stack pulls down nearly as t1 alone and cp carries no more gate
+Xt2p   xp    tm     vss   vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58           $ 3 um, so the stack pulls down nearly as t1 alone and cp carries no more gate
 Xt3p   tp    cp     vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58             $ with t1, divides to 2.5 GHz at ss, 0.5 V, at -40 and 125 C
 Xt4p   tp    tm     vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xt5p   psin  tp     vss   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ the prescaler's clock inverter and psin's wiring at ss, 2.3 GHz
