@@ -982,22 +982,22 @@ the extracted blocks of commit 9c4f435, the route added to the bench). At
 Cause. At ss and 2.3 GHz the buffer's second stage output cp swings only from
 0.18 to 1.36 V. The tap's NAND pulled tp down through two stacked 0.84 um
 nfets, so its trip point sat high on that partial swing, and hot the tp low
-phase became short and shallow (0.29 V). psin then peaked at 0.90 V and was
-above VDD/2 for 14% of the period, and stage 1's clock stayed high (the
-configured netlist of that run, rerun with cp, tp, psin and clk1 saved).
+phase became short and shallow (0.29 V). psin then peaked at 0.91 V and was
+above VDD/2 for 15% of the period, and stage 1's clock stayed high (the
+configured netlist of that run, rerun in ngspice with signoff's
+compatibility mode hsa and cp, tp, psin and clk1 saved).
 
-Fix. Doubling both stacked nfets to 1.68 um mended the hot case but broke
-the cold one: at ss, -40 C, 2.3 GHz stage 1's clock was then high for only
-23% of the period and pclk stopped. The stack's lower nfet, whose gate is
-the static TM, is now 3 um, so the pull-down acts nearly as its upper nfet
-alone and cp carries no extra gate. The upper nfet is 0.9 um and the pull-up
-2 um. That keeps stage 1's clock high for 44 to 59% of the period at ss at
-both ends and 2.5 GHz, where a 1 um upper nfet gave 38 to 52% and missed
-at -40 C, and 1 um with a 2.2 um pull-up gave 48 to 57% with more load on
-cp (the same rerun netlist, sizes changed in the drawn extraction). The
-dummy tap on the N side follows, so cn keeps cp's load. The row
-prescaler_ends now runs the bench, with the route, at both temperature ends
-of every corner.
+Fix. Doubling both stacked nfets to 1.68 um mended the hot case but broke the
+cold one: at ss, -40 C, 2.3 GHz stage 1's clock was then high for only 23% of
+the period and pclk stopped. The stack's lower nfet, whose gate is the static
+TM, is now 3 um, so the pull-down acts nearly as its upper nfet alone and cp
+carries no extra gate. The upper nfet is 0.9 um and the pull-up 2 um. That
+keeps stage 1's clock high for 44 to 58% of the period at ss at both ends and
+2.5 GHz, where a 1 um upper nfet gave 38 to 52% and missed at -40 C, and 1 um
+with a 2.2 um pull-up gave 48 to 57% with more load on cp (the same rerun
+netlist, sizes changed in the drawn extraction). The dummy tap on the N side
+follows, so cn keeps cp's load. The row prescaler_ends now runs the bench,
+with the route, at both temperature ends of every corner.
 
 On the redrawn buffer (signoff sim of the prescaler bench on the extracted
 blocks, with the route) the ratio is 16 at tt, ss and ff, at -40 and 125 C

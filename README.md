@@ -117,31 +117,30 @@ routed counter the stock OpenROAD flow's routed block timed by OpenSTA.
 From the CI run (.ci/run) of commit 680c802 on 2026-12-27.
 <!-- results end -->
 
-In the CI run of commit 680c802 (six drawn blocks, extracted) every row of the specification and of the project is met and
-signoff/irivco.toml ends SIGNOFF PASS, like the other six configurations.
-The band edges clear the specification by 14.1 MHz at the bottom (ff, 125 C)
-and 13.2 MHz at the top (ff, -40 C), the least overlap is 7.9 MHz above its
-limit, the amplitude with mismatch is 6.5 mV above its limit (ss, 125 C),
-and the power is 0.28 mW under its limit. The prescaler divides by 16 from
-1.7 to 2.3 GHz at both temperature ends of every corner (row
-prescaler_ends). The varactor gates are biased at
+In the CI run of commit 680c802 (six drawn blocks, extracted) every row of the
+specification and of the project is met and signoff/irivco.toml ends SIGNOFF
+PASS, like the other six configurations. The band edges clear the
+specification by 14.1 MHz at the bottom (ff, 125 C) and 13.2 MHz at the top
+(ff, -40 C), the least overlap is 7.9 MHz above its limit, the amplitude with
+mismatch is 6.5 mV above its limit (ss, 125 C), and the power is 0.28 mW under
+its limit. The prescaler divides by 16 from 1.7 to 2.3 GHz at both temperature
+ends of every corner (row prescaler_ends). The varactor gates are biased at
 1.23 V from their own block, vco_varbias, so the steep part of the tuning
-curve lies near mid-window: the bias noise is -121.0 dBc/Hz at the worst
-(ss, 125 C, band 0), the peak gain at ss and tt, -40 C 219 MHz/V and the
-largest-to-least Kvco in a band 2.9 at the worst (design notes 23 to 25).
-The model's mid-tune frequency is within 0.89% of the transistors and its
+curve lies near mid-window: the bias noise is -121.0 dBc/Hz at the worst (ss,
+125 C, band 0), the peak gain at ss and tt, -40 C 219 MHz/V and the
+largest-to-least Kvco in a band 2.9 at the worst (design notes 23 to 25). The
+model's mid-tune frequency is within 0.89% of the transistors and its
 amplitude within 4.3% at every corner (design note 26). The bands and
 amplitude benches were run at the crossings of every process with the other
-passive corner and the other supply end outside CI (design note 9; signoff
-sim on the extracted blocks of commit d297504, whose tank and tuning network
-are those of the CI run). Two
-cases there are listed in signoff/pending with their figures: the amplitude
-at ff with high passives at 1.62 V and 125 C (0.4683 V), as before, and the
-top band edge at ff with high passives at 1.98 V and -40 C (2.1467 GHz, 3.3
-MHz under the limit), which the new tuning network's re-centring left short.
-The peak detector's stretch row is met at the sign-off corners' own
-temperatures only. Read through the ATEST formula, it misses 10% at ff when
-cold and at ff, 1.62 V when hot (datasheet section 4).
+passive corner and the other supply end outside CI (design note 9; signoff sim
+on the extracted blocks of commit d297504, whose tank and tuning network are
+those of the CI run). Two cases there are listed in signoff/pending with their
+figures: the amplitude at ff with high passives at 1.62 V and 125 C (0.4683
+V), as before, and the top band edge at ff with high passives at 1.98 V and
+-40 C (2.1467 GHz, 3.3 MHz under the limit), which the new tuning network's
+re-centring left short. The peak detector's stretch row is met at the sign-off
+corners' own temperatures only. Read through the ATEST formula, it misses 10%
+at ff when cold and at ff, 1.62 V when hot (datasheet section 4).
 
 The datasheet's curves below come from the sweep bench on the six drawn
 blocks and the start-up bench of the CI run of commit 9eedb7b, and each names
